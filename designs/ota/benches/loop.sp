@@ -1,0 +1,46 @@
+* loop  OTA loop gain, GBW and phase margin as a unity-gain follower into 5 pF
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+
+.param av=1 ai=0
+vsupply  vdd   0     {vdd}
+vinput   inp   0     dc 0.6
+ireference vdd ibias dc 2u
+xdut     vdd 0 inp inn out ibias ota
+cload    out   0     5p
+
+* Tian probe: the loop is broken between OUT and INN
+vprobe   inn   out   dc 0 ac {av}
+iprobe   0     inn   dc 0 ac {ai}
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+ac dec 40 0.1 1g
+let voltage_gain = -v(out)/v(inn)
+
+alterparam av=0
+alterparam ai=1
+reset
+ac dec 40 0.1 1g
+let current_gain = i(vprobe)/(1 - i(vprobe))
+let t = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
+
+let loop_db = vdb(t)
+let loop_deg = cph(t)*180/pi
+let gain_db = loop_db[0]
+meas ac unity_hz when loop_db=0 fall=1
+meas ac unity_deg find loop_deg when loop_db=0 fall=1
+let gbw_mhz = unity_hz/1e6
+let pm_deg = 180 + unity_deg
+print gain_db
+print gbw_mhz
+print pm_deg
+.endc
+
+.end

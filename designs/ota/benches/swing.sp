@@ -1,0 +1,36 @@
+* swing  OTA open-loop output range with gain within 6 dB of its maximum
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+
+.param vcm=0.6
+vsupply    vdd   0     {vdd}
+vdiff      diff  0     dc 0
+ereference inp   cm    diff 0 0.5
+einverse   inn   cm    diff 0 -0.5
+vcommon    cm    0     dc {vcm}
+ireference vdd   ibias dc 2u
+xdut       vdd 0 inp inn out ibias ota
+cload      out   0     5p
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+* The window is every output level whose slope is at least half the peak slope.
+.control
+set num_threads=1
+dc vdiff -20m 20m 10u
+let slope = deriv(v(out))
+let peak = vecmax(slope)
+let inside = slope ge (peak/2)
+let upper = vecmax(v(out)*inside - 10*(1 - inside))
+let lower = vecmin(v(out)*inside + 10*(1 - inside))
+let swing_vpp = upper - lower
+let gain_max_db = 20*log10(peak)
+print swing_vpp
+print gain_max_db
+.endc
+
+.end

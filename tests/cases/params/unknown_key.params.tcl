@@ -1,0 +1,8 @@
+# ==============================================================================
+# unknown_key.params.tcl  Device line with a key the writer does not know
+# ==============================================================================
+
+block pair
+ports VDD VSS A Y
+
+device  MN    nmos  w 2  l 0.13 nf 2  d Y  g A  s VSS b VSS  m 2

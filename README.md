@@ -1,0 +1,43 @@
+# omegm
+
+omegm is a sizing tool written in Tcl for the 1.2 V CMOS devices of the IHP SG13G2 kit (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It turns a block's design targets into a sized SPICE netlist, ngspice testbenches and a Magic layout, and writes the block's datasheet from the figures that sign-off measured. It is proven on the blocks of a continuous-time analog ODE-solver tile, after the dissertation "Solving differential equations in analog domain" (NOVA University Lisbon, 2023), sections 4.1 to 5.3.
+
+## 1 Blocks
+
+The release holds the three blocks listed below. Only the OTA is built so far; the open items of every block stand in `signoff/pending`.
+
+| Block | Cell | State |
+|---|---|---|
+| Folded-cascode OTA | `ota` | netlist, benches and layout built; see `signoff/pending` |
+| Exponential-decay solver cell | `decay` | not built yet |
+| Gain-cell eDRAM coefficient store | `edram` | not built yet |
+
+## 2 Set-up
+
+The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Every make target sets `PDK=ihp-sg13g2`.
+
+The two set-up commands are given below.
+
+| Command | What it does |
+|---|---|
+| `bash .ci/run` | the main job: installs missing packages, builds every netlist and layout, runs the tests and signs off every block |
+| `make test` | the tests alone (tcltest); its last line reads `N passed, N failed` |
+
+## 3 Sign-off
+
+Sign-off uses `signoff`, a command that the project needs on the machine and does not ship. `signoff run signoff/ota.toml` runs the kit's DRC and LVS, extracts parasitics, runs the project's benches on the extracted netlist at the corners of `signoff/ota.limits.toml` and holds each figure against that table. The last line of its output decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` and is still unmet.
+
+The specification tables `signoff/NAME.limits.toml` are locked copies and are never edited here.
+
+## 4 Flow
+
+A block is built in the stages below, each reading only what the stage before it wrote.
+
+| Stage | Command | Writes |
+|---|---|---|
+| Netlist | `tclsh bin/omegm netlist designs/NAME/NAME.params.tcl` | `build/netlist/NAME.spice` |
+| Layout | Magic Tcl under `designs/NAME/layout/`, leaf cells in `layout/` | `build/mag/`, `build/gds/NAME.gds` |
+| Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
+| Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
+
+The params file lists the block's ports and every device with its kind, total width, length, finger count and terminals, in um.
