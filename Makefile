@@ -23,8 +23,12 @@ layouts: $(LAYOUTS)
 # Netlists
 # ------------------------------------------------------------------------------
 
-build/netlist/%.spice: designs/%/%.params.tcl omegm/params.tcl omegm/netlist.tcl
-	$(OMEGM) netlist $< -o $@
+define netlist_rule
+build/netlist/$(1).spice: designs/$(1)/$(1).params.tcl omegm/params.tcl omegm/netlist.tcl
+	$$(OMEGM) netlist $$< -o $$@
+endef
+
+$(foreach block,$(BLOCKS),$(eval $(call netlist_rule,$(block))))
 
 # ------------------------------------------------------------------------------
 # Layouts

@@ -64,8 +64,8 @@ The table below holds every finding of the reviews of the plan, with the case th
    * - DR10
      - Halving a 0.13 um length leaves the model's range, and a quarter of the pair's fingers breaks ABBA unless the count divides by 8.
      - minor
-     - Every OTA device at least 0.26 um long (the shortest is now 2 um); pair of 8 fingers per side; finger template with W and L as parameters.
-     - ``faults`` check, once the two OTA faults exist (not built yet)
+     - Every OTA device at least 0.26 um long (the shortest is now 2 um); pair of 8 fingers per side; finger template with W and L as parameters, which widens the diffusion around contacts on fingers under 0.30 um.
+     - ``faults`` check in every CI sign-off; both fault copies build and pass DRC and LVS; ``pair_quarter_width`` is caught, ``half_length`` is not yet (listed in ``signoff/pending``)
    * - DR11
      - The store's outputs came from a precharged sense inverter and were valid only during a read.
      - minor

@@ -1,0 +1,18 @@
+# ==============================================================================
+# layout.mk  Magic builds of the block layouts
+# ==============================================================================
+
+LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_MAGIC   := magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC)
+
+# ------------------------------------------------------------------------------
+# Folded-cascode OTA
+# ------------------------------------------------------------------------------
+
+# Magic reads commands from standard input once the script ends, so it gets
+# none; the script deletes its old outputs first, so test -s catches a run
+# that wrote nothing.
+build/gds/ota.gds: designs/ota/ota.params.tcl layout/leaf.tcl designs/ota/layout/ota.tcl omegm/params.tcl
+	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	$(LAYOUT_MAGIC) designs/ota/layout/ota.tcl </dev/null
+	test -s $@

@@ -8,7 +8,7 @@ The release holds the three blocks listed below. Only the OTA is built so far; t
 
 | Block | Cell | State |
 |---|---|---|
-| Folded-cascode OTA | `ota` | netlist, benches and layout built; see `signoff/pending` |
+| Folded-cascode OTA | `ota` | hand-picked sizing, netlist, benches, layout and two planted faults; open items in `signoff/pending` |
 | Exponential-decay solver cell | `decay` | not built yet |
 | Gain-cell eDRAM coefficient store | `edram` | not built yet |
 
