@@ -11,7 +11,9 @@ ireference vdd ibias dc 2u
 xdut     vdd 0 inp inn out ibias ota
 cload    out   0     5p
 
-* Tian probe: the loop is broken between OUT and INN
+* Tian probe: the loop is broken between OUT and INN. The two runs combine as
+* T = (Tv Ti - 1) / (Tv + Ti + 2) with Ti = i / (1 - i), written without the
+* division by 1 - i, which is zero where INN draws no current at all.
 vprobe   inn   out   dc 0 ac {av}
 iprobe   0     inn   dc 0 ac {ai}
 
@@ -28,8 +30,9 @@ alterparam av=0
 alterparam ai=1
 reset
 ac dec 40 0.1 1g
-let current_gain = i(vprobe)/(1 - i(vprobe))
-let t = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
+let return_share = i(vprobe)
+let tv = ac1.voltage_gain
+let t = (tv*return_share + return_share - 1)/(tv*(1 - return_share) + 2 - return_share)
 
 let loop_db = vdb(t)
 let loop_deg = cph(t)*180/pi

@@ -21,7 +21,7 @@ The two set-up commands are given below.
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | the main job: installs missing packages, builds every netlist and layout, runs the tests and signs off every block |
-| `make test` | the tests alone (tcltest); its last line reads `N passed, N failed` |
+| `make test` | the tests alone (tcltest, with ngspice for the bench tests); its last line reads `N passed, N failed` |
 
 ## 3 Sign-off
 
