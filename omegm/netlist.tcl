@@ -9,7 +9,7 @@ namespace eval omegm::netlist {}
 # ------------------------------------------------------------------------------
 
 proc omegm::netlist::format_um {value} {
-    return [format %.4gu $value]
+    return [format %.10gu $value]
 }
 
 proc omegm::netlist::text {params source} {

@@ -16,7 +16,7 @@ namespace eval omegm::params {
 # Parsing
 # ------------------------------------------------------------------------------
 
-# Returns a dict: block, ports, devices (ordered list of name/dict pairs), values.
+# Returns a dict: block, ports, devices (ordered list of name/dict pairs).
 proc omegm::params::read {path} {
     if {![file readable $path]} {
         error "params file $path cannot be read"
@@ -25,7 +25,7 @@ proc omegm::params::read {path} {
     set text [::read $handle]
     close $handle
 
-    set result [dict create block "" ports {} devices {} values {}]
+    set result [dict create block "" ports {} devices {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -33,14 +33,13 @@ proc omegm::params::read {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[catch {llength $line}] || ![string is list $line]} {
+        if {![string is list $line]} {
             error "$path:$number: garbled line: $line"
         }
         set words [lrange $line 1 end]
         switch -- [lindex $line 0] {
             block   { dict set result block [omegm::params::one_word $path $number $words] }
             ports   { dict set result ports $words }
-            value   { omegm::params::add_value result $path $number $words }
             device  { omegm::params::add_device result $path $number $words }
             default { error "$path:$number: garbled line: $line" }
         }
@@ -63,14 +62,6 @@ proc omegm::params::one_word {path number words} {
         error "$path:$number: expected one word, got '$words'"
     }
     return [lindex $words 0]
-}
-
-proc omegm::params::add_value {resultVar path number words} {
-    upvar 1 $resultVar result
-    if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
-        error "$path:$number: a value line takes a name and a number, got '$words'"
-    }
-    dict set result values [lindex $words 0] [lindex $words 1]
 }
 
 # ------------------------------------------------------------------------------

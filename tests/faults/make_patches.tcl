@@ -37,7 +37,7 @@ set handle [open [file join $root $params] r]
 set original [split [read $handle] \n]
 close $handle
 
-set work [file join [pwd] build faults]
+set work [file join $root build faults]
 file mkdir [file join $work a designs ota] [file join $work b designs ota]
 file copy -force [file join $root $params] [file join $work a $params]
 

@@ -27,7 +27,7 @@ proc plant_stale {} {
 # Good input
 # ------------------------------------------------------------------------------
 
-test netlist-good "writes the subcircuit at the kit's minimum sizes" -body {
+test netlist-good "writes the subcircuit at the kit's minimum length and every digit of a width" -body {
     lassign [run_netlist [file join $cases good.params.tcl]] status exists
     set handle [open $output r]
     set text [read $handle]
@@ -36,7 +36,7 @@ test netlist-good "writes the subcircuit at the kit's minimum sizes" -body {
 } -result [list 0 1 [list \
     ".subckt pair VDD VSS A Y" \
     "XMN     Y A VSS VSS                  sg13_lv_nmos w=2u l=0.13u ng=2" \
-    "XMP     Y A VDD VDD                  sg13_lv_pmos w=0.3u l=0.5u ng=2" \
+    "XMP     Y A VDD VDD                  sg13_lv_pmos w=12.345u l=0.5u ng=2" \
     ".ends pair"]]
 
 # ------------------------------------------------------------------------------
