@@ -1,11 +1,11 @@
-=====================
+======================
 Design review of omegm
-=====================
+======================
 
 1 Findings
 ==========
 
-The table below holds every finding of the reviews of the plan, with the case that showed it, its severity, the fix taken (or the reason for none) and the test or run that covers it. Findings DR1 to DR12 come from the first review, which worked its cases with short ngspice decks on the kit's models. Findings R2-1 to R2-4 come from a second review, which read the plan and the specification and simulated nothing; each of them held for the plan as written. A covering test that does not exist yet is marked "not built yet", and its block stays on ``signoff/pending``.
+The table below holds every finding of the reviews of the plan, with the case that showed it, its severity, the fix taken (or the reason for none) and the test or run that covers it. Findings DR1 to DR12 come from the first review, which worked its cases with short ngspice decks on the kit's models. Findings R2-1 to R2-4 come from a second review, which read the plan and the specification and simulated nothing; each of them held for the plan as written. Findings R3-1 to R3-5 come from a review of the changed plan (two-stage amplifier, decay cell on that amplifier, store latches and sensing), which worked its cases with behavioural ngspice models. Findings R4-1 to R4-5 come from a review of the amplifier's compensation after its speed study, and R5-1 to R5-5 from a review of the coefficient store after the gain-cell study; both worked their cases by hand from the studies' operating points. A covering test that does not exist yet is marked "not built yet", and its block stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +96,78 @@ The table below holds every finding of the reviews of the plan, with the case th
      - serious
      - The 3-sigma offset at ``Y`` is budgeted inside the 10 mV, by larger pairs or an offset trim, and checked by a 40-sample fixed-seed Monte Carlo of the worst cases. Written into the decay cell's design notes.
      - Monte Carlo row of the decay cell (not built yet); listed in ``signoff/pending``
+   * - R3-1
+     - With 5 to 5.5 MHz amplifiers the decay case t1c7 settles at a ratio of 1.30 to 1.32 at ss against the bar of 1.3, because the amplifiers add about 7 % and the passives 21 %.
+     - serious
+     - R0 Cf drawn a few percent short and amplifiers of 6 to 8 MHz; a macromodel then gave 1.25 at ss and 0.83 at ff.
+     - ``settling`` row of the decay cell at every corner and its crossing run at ss and -40 C (not built yet)
+   * - R3-2
+     - An ``opamp`` whose output pole lies at 2.2 times GBW keeps only 66 to 68 degrees before the first stage's own poles, and a folding pole at 10 times GBW leaves 55 degrees with Cc at bcs.
+     - serious
+     - The first stage is sized for ``opamp`` itself; phase-margin target of 63 degrees (65 degrees after R4-1) at every point before extraction, a nulling zero no lower than 0.75 GBW and a step bench.
+     - ``phase_margin`` row of ``opamp`` and its fault ``half_cc`` (not built yet)
+   * - R3-3
+     - With 2 mV 3-sigma offset in each amplifier the decay cell's 3-sigma error at ``Y`` reaches 8.9 mV at t1c1, and 10.8 mV with the systematic parts.
+     - serious
+     - ``U`` switched off by ``UEN`` in every case (noise gain 3 at t1c1) and 1.5 mV 3-sigma offset for each amplifier, about 7 mV at ``Y`` in all.
+     - ``final_error_mc`` row of the decay cell (not built yet); listed in ``signoff/pending``
+   * - R3-4
+     - The CI budget summed to 64 minutes against the limit of 60.
+     - serious
+     - Budget of 50 minutes; each fault simulates only the row it must fail; one ngspice run per Monte Carlo sample covers all 13 decay cases.
+     - minutes of each step printed by ``.ci/run`` (in place for the OTA; the other blocks not built yet)
+   * - R3-5
+     - The ``pattern`` bench checked ``QB`` from row 1, which it never wrote, and never filled a column.
+     - minor
+     - Two phases after the 16 cycles: rows 0 and 1 written and read with both latches checked, and a read against a preset full column.
+     - ``pattern`` bench of the store (not built yet)
+   * - R4-1
+     - Sized to 63 degrees before layout, ``opamp`` loses about 0.6 degrees for each 10 fF on its folding node; about 50 fF of wiring there and 20 fF on each high-impedance node would leave about 58.5 degrees at ff and 1.08 V.
+     - serious
+     - Sizing benches carry 50 fF on each folding node and 20 fF on each high-impedance node, the target before extraction is 65 degrees, the folding nodes are kept short, and the design is closed on the extracted loop bench.
+     - ``phase_margin`` row of ``opamp`` after extraction at nine points (not built yet)
+   * - R4-2
+     - The amplifier study's point breaks the 80 mV VDS-minus-VDSAT margin at 1.2 V (folding sources 50 mV, mirror cascode 23 mV at ff, mirror -36 to 3 mV), because shared gate-source voltages fix the sums of the two stacks.
+     - serious
+     - The margin is held at the quiescent point for every stacked device, the mirror included; the cost (about 4 degrees at ff, bought back with about 9 % more Cc or 5 uA) is accepted.
+     - operating-point check of the sizer's prediction against ngspice at 1.2 V (not built yet)
+   * - R4-3
+     - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
+     - serious
+     - Each bypass capacitor is at least the summing node's own capacitance.
+     - ``settling`` row of the decay cell at ss (not built yet)
+   * - R4-4
+     - The nulling zero was placed at tt only, but Rz Cc spreads from 0.81 to 1.21, so the zero lay at 0.67 GBW at ss and 1.08 V, where the 0.1 % settling took 265 ns against 203 ns at tt.
+     - minor
+     - The zero lies at 0.75 GBW or above at every corner.
+     - ``step`` bench and the stretch row ``settling`` of ``opamp`` at nine points (not built yet)
+   * - R4-5
+     - The decay cell's section of the plan still quoted 5.5 MHz amplifiers and the older macromodel figures.
+     - minor
+     - The section was brought in line with the settling row.
+     - none needed
+   * - R5-1
+     - The retention bench held the write bitlines at the opposite level, which the 0.9 V park exists to avoid; a 0 then lasts 196 us at ff and 17 us at ff and 85 C, so the rows would measure a disturb, not the hold.
+     - serious
+     - The hold runs with the write bitlines at their park, and a second run prints the droop for each opposite write.
+     - ``retention`` rows and ``disturb_mv`` of the store (not built yet)
+   * - R5-2
+     - The pattern's last phase preset the storage node exactly at its trip level, so ``errors`` passed or failed on numerical noise.
+     - serious
+     - The node is preset at the level it reaches after the 100 us of the binding retention, and the comparator's margin is printed.
+     - ``pattern`` row and the stretch row ``read_margin`` of the store (not built yet)
+   * - R5-3
+     - A read of 0xFF at ff and 1.32 V sinks about 0.16 mA into the 0.4 V read level for 20 ns, and the trip level of a 1 follows ``RWL`` about one to one against a margin of 110 mV at ss.
+     - serious
+     - The 0.4 V level holds under a full row, from a switched source or local decoupling; the pattern's last phase reads a full row in an array of 1s through the real driver and prints ``rwl_low_v``.
+     - ``pattern`` row of the store (not built yet)
+   * - R5-4
+     - A stored 1 leaks toward the 0.9 V park and its droop counts down from VDD, so at ff and 1.08 V it trips after about 1.3 ms at 27 C and 0.55 ms at 85 C, short of the 1 ms aim.
+     - minor
+     - The storage capacitor is sized at ff and 1.08 V as well as at 1.32 V.
+     - ``retention`` row of the store at 1.08 V (not built yet)
+   * - R5-5
+     - The area estimate left out the 0.6 um Metal5 enclosure of each cap_cmim; the cell pitch is at least 2.58 um, 426 um2 for 64 cells.
+     - minor
+     - Estimate corrected; the coupling between neighbouring plates is taken from the extraction.
+     - stretch row ``area`` of the store (not built yet)

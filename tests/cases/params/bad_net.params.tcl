@@ -1,0 +1,9 @@
+# ==============================================================================
+# bad_net.params.tcl  Net name with a semicolon
+# ==============================================================================
+
+block pair
+ports VDD VSS A Y
+
+device  MN    nmos  w 2    l 0.13 nf 2  d Y  g A;B  s VSS b VSS
+device  MP    pmos  w 2    l 0.5  nf 2  d Y  g A  s VDD b VDD

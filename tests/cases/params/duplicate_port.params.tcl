@@ -1,0 +1,9 @@
+# ==============================================================================
+# duplicate_port.params.tcl  Port named twice
+# ==============================================================================
+
+block pair
+ports VDD VSS A Y A
+
+device  MN    nmos  w 2    l 0.13 nf 2  d Y  g A  s VSS b VSS
+device  MP    pmos  w 2    l 0.5  nf 2  d Y  g A  s VDD b VDD

@@ -1,0 +1,9 @@
+# ==============================================================================
+# hex_size.params.tcl  Width written in hexadecimal
+# ==============================================================================
+
+block pair
+ports VDD VSS A Y
+
+device  MN    nmos  w 0x10 l 0.13 nf 2  d Y  g A  s VSS b VSS
+device  MP    pmos  w 2    l 0.5  nf 2  d Y  g A  s VDD b VDD

@@ -1,0 +1,10 @@
+# ==============================================================================
+# second_block.params.tcl  Second block line after the first
+# ==============================================================================
+
+block pair
+block other
+ports VDD VSS A Y
+
+device  MN    nmos  w 2    l 0.13 nf 2  d Y  g A  s VSS b VSS
+device  MP    pmos  w 2    l 0.5  nf 2  d Y  g A  s VDD b VDD
