@@ -12,8 +12,8 @@ ports VDD VSS INP INN OUT IBIAS
 #       name  kind
 device  M1    nmos  w 10.4 l 4   nf 8  d F1  g INP  s TAIL b VSS
 device  M2    nmos  w 10.4 l 4   nf 8  d F2  g INN  s TAIL b VSS
-device  M10   pmos  w 36   l 2   nf 9  d F1  g VBP  s VDD  b VDD
-device  M11   pmos  w 36   l 2   nf 9  d F2  g VBP  s VDD  b VDD
+device  M10   pmos  w 32   l 2   nf 8  d F1  g VBP  s VDD  b VDD
+device  M11   pmos  w 32   l 2   nf 8  d F2  g VBP  s VDD  b VDD
 device  M3    pmos  w 16   l 2   nf 4  d X   g VCP  s F1   b VDD
 device  M4    pmos  w 16   l 2   nf 4  d OUT g VCP  s F2   b VDD
 device  M5    nmos  w 8    l 8   nf 2  d X   g VCN  s N1   b VSS
