@@ -185,8 +185,8 @@ proc omegm::params::add_device {resultVar path number words} {
     if {[dict get $pairs l] < $min_length_um - 1e-9} {
         error "$path:$number: $name has l [dict get $pairs l] um, under the kit's minimum of $min_length_um um"
     }
-    if {[dict get $pairs w] / $fingers < $min_finger_um - 1e-9} {
-        error "$path:$number: $name has fingers of [expr {[dict get $pairs w] / $fingers}] um, under the kit's minimum of $min_finger_um um"
+    if {double([dict get $pairs w]) / $fingers < $min_finger_um - 1e-9} {
+        error "$path:$number: $name has fingers of [expr {double([dict get $pairs w]) / $fingers}] um, under the kit's minimum of $min_finger_um um"
     }
 
     # terminals

@@ -39,17 +39,18 @@ test netlist-good "writes the subcircuit at the kit's minimum length and every d
     "XMP     Y A VDD VDD                  sg13_lv_pmos w=12.345u l=0.5u ng=2" \
     ".ends pair"]]
 
-test netlist-inside-bounds "passes the smallest sizes, a port used once, names with _ and a bus bit" -body {
+test netlist-inside-bounds "passes the smallest sizes, a whole-number width over fingers, a port used once, names with _ and a bus bit" -body {
     lassign [run_netlist [file join $cases inside_bounds.params.tcl]] status exists
     set handle [open $output r]
     set text [read $handle]
     close $handle
-    list $status $exists [lrange [split $text \n] 1 5]
+    list $status $exists [lrange [split $text \n] 1 6]
 } -result [list 0 1 [list \
     ".subckt pair_2 VDD VSS IN_A Q\[0\]" \
     "XMN     MID_1 IN_A VSS VSS           sg13_lv_nmos w=0.15u l=0.13u ng=1" \
     "XMP     MID_1 MID_1 VDD VDD          sg13_lv_pmos w=0.3u l=0.13u ng=2" \
     "XMO     Q\[0\] MID_1 VSS VSS           sg13_lv_nmos w=1u l=0.13u ng=1" \
+    "XMX     Q\[0\] MID_1 VSS VSS           sg13_lv_nmos w=1u l=0.13u ng=4" \
     ".ends pair_2"]]
 
 # ------------------------------------------------------------------------------
