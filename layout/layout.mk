@@ -16,3 +16,20 @@ build/gds/ota.gds: designs/ota/ota.params.tcl layout/leaf.tcl designs/ota/layout
 	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
 	$(LAYOUT_MAGIC) designs/ota/layout/ota.tcl </dev/null
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Common-centroid check
+# ------------------------------------------------------------------------------
+
+# Blocks with matched groups; each tiler writes build/layout/BLOCK.groups
+# beside its GDS.
+CENTROID_BLOCKS := ota
+
+.PHONY: centroid
+
+centroid: $(CENTROID_BLOCKS:%=build/gds/%.gds)
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@status=0; for block in $(CENTROID_BLOCKS); do \
+	    $(PYTHON_EXE) layout/centroid.py build/gds/$$block.gds build/layout/$$block.groups \
+	        designs/$$block/$$block.params.tcl || status=1; \
+	done; exit $$status

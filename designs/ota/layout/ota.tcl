@@ -5,13 +5,14 @@
 namespace eval ota {
     variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
 
-    # Rows from the bottom, NMOS below the well. Pairs interleave ABBA; a split
-    # pair takes two rows, the upper one BAAB, when each side has a multiple
-    # of four fingers. The rest group takes every device of the row's kind
-    # named nowhere else, so a new bias device needs no edit here.
+    # Rows from the bottom, NMOS below the well. Pairs interleave ABBA, which
+    # needs an even finger count a side; a split pair takes two rows, the
+    # upper one BAAB, when each side has a multiple of four fingers. The rest
+    # group takes every device of the row's kind named nowhere else, so a new
+    # bias device needs no edit here.
     variable rows {
         {nmos {rest}}
-        {nmos {pair M1 M2 centroid dummies split}}
+        {nmos {pair M1 M2 dummies split}}
         {nmos {pair M7 M8}}
         {nmos {pair M5 M6}}
         {pmos {pair M3 M4} {rest}}
@@ -85,8 +86,9 @@ proc ota::pair_rows {devices names options rail} {
         [dict get $devices $first l] != [dict get $devices $second l]} {
         error "pair $first $second has unequal sizes"
     }
-    if {"centroid" in $options && $count % 2 != 0} {
-        error "pair $first $second needs an even finger count for ABBA, has $count"
+    # no single row of an odd count a side shares one centroid
+    if {$count % 2 != 0} {
+        error "pair $first $second has $count fingers a side; a matched pair needs an even count"
     }
     set units [list [ota::device_finger $devices $first] [ota::device_finger $devices $second]]
 
@@ -310,7 +312,8 @@ proc ota::join_rails {columns rails vias} {
 }
 
 # A column's ends pass its outer vias; a port label goes in the longest
-# stretch between vias, or in room added above a lone via.
+# stretch between vias, or in room added above a lone via. An inner net gets
+# a plain label in that stretch, so that a reader of the GDS can name it.
 proc ota::draw_columns {columns vias ports ring_bottom ring_top} {
     variable column_end
     variable label_room
@@ -333,7 +336,7 @@ proc ota::draw_columns {columns vias ports ring_bottom ring_top} {
             set top    $ring_top
         }
 
-        set label_y {}
+        set label_y [lindex $centres 0]
         set gap     0
         foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
             if {$upper - $lower > $gap} {
@@ -350,8 +353,37 @@ proc ota::draw_columns {columns vias ports ring_bottom ring_top} {
         if {$net in $ports} {
             set use [expr {$net eq $ground ? "ground" : ($net eq $power ? "power" : "signal")}]
             leaf::port_label $net $middle [leaf::snap $label_y] metal3 $use
+        } else {
+            ota::net_label $net $middle [leaf::snap $label_y]
         }
     }
+}
+
+# A point label, because Magic writes a label's area to the text layer.
+proc ota::net_label {net x y} {
+    box values [leaf::internal $x] [leaf::internal $y] [leaf::internal $x] [leaf::internal $y]
+    label $net c metal3
+}
+
+# ------------------------------------------------------------------------------
+# Matched groups
+# ------------------------------------------------------------------------------
+
+# The groups go under build/ for layout/centroid.py, which finds each side's
+# fingers in the GDS itself.
+proc ota::write_groups {path block} {
+    variable rows
+    set handle [open $path w]
+    puts $handle "# Matched groups of $block, written by designs/ota/layout/ota.tcl"
+    puts $handle "block $block"
+    foreach row $rows {
+        foreach group [lrange $row 1 end] {
+            if {[lindex $group 0] eq "pair"} {
+                puts $handle "pair [lrange $group 1 2]"
+            }
+        }
+    }
+    close $handle
 }
 
 # ------------------------------------------------------------------------------
@@ -374,10 +406,12 @@ proc ota::main {} {
     set plans  [ota::plan [dict get $params devices]]
     set widest [tcl::mathfunc::max {*}[lmap plan $plans {lindex $plan 2}]]
 
-    set mag_dir [file join $root build mag]
-    set gds_dir [file join $root build gds]
-    file mkdir $mag_dir $gds_dir
-    file delete -force [file join $mag_dir $block.mag] [file join $gds_dir $block.gds]
+    set mag_dir    [file join $root build mag]
+    set gds_dir    [file join $root build gds]
+    set groups_dir [file join $root build layout]
+    file mkdir $mag_dir $gds_dir $groups_dir
+    file delete -force [file join $mag_dir $block.mag] [file join $gds_dir $block.gds] \
+        [file join $groups_dir $block.groups]
     leaf::init
     load $block
     cellname filepath $block $mag_dir
@@ -418,6 +452,7 @@ proc ota::main {} {
 
     select top cell
     puts [format "layout of %s: %.3f x %.3f um" $block [expr {$right - $left}] [expr {$ring_top - $ring_bottom}]]
+    ota::write_groups [file join $groups_dir $block.groups] $block
     gds write [file join $gds_dir $block.gds]
     save
 }

@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# centroid.py  Common-centroid check of matched device groups
+# ==============================================================================
+
+import os
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+
+GRID_UM = Fraction(5, 1000)
+
+# IHP SG13G2 GDS layers
+ACTIV   = (1, 0)
+PSD     = (14, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METALS  = [(8, 0), (10, 0), (30, 0)]
+VIAS    = [(19, 0), (29, 0)]
+TEXTS   = [(8, 25), (10, 25), (30, 25)]
+
+
+class InputError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Params and groups
+# ------------------------------------------------------------------------------
+
+def read_params(path):
+    devices = {}
+    block = None
+    for number, line in enumerate(read_lines(path), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if words[0] == "block" and len(words) == 2:
+            block = words[1]
+        elif words[0] == "ports":
+            continue
+        elif words[0] == "device" and len(words) >= 3 and len(words) % 2 == 1:
+            device = dict(zip(words[3::2], words[4::2]))
+            device["kind"] = words[2]
+            if not all(key in device for key in ("nf", "g", "s", "d")) or not device["nf"].isdigit():
+                raise InputError(f"{where}: device line lacks nf, g, s or d: {line.strip()}")
+            device["nf"] = int(device["nf"])
+            devices[words[1]] = device
+        else:
+            raise InputError(f"{where}: garbled line: {line.strip()}")
+    if block is None or not devices:
+        raise InputError(f"{path}: no block line or no device lines")
+    return block, devices
+
+
+def read_groups(path, block, devices):
+    groups = []
+    named = None
+    for number, line in enumerate(read_lines(path), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "block" and len(words) == 2:
+            named = words[1]
+        elif words[0] == "pair" and len(words) == 3 and words[1] != words[2]:
+            for name in words[1:]:
+                if name not in devices:
+                    raise InputError(f"{path}:{number}: device {name} is not in the params file")
+            groups.append(tuple(words[1:]))
+        else:
+            raise InputError(f"{path}:{number}: garbled line: {line.strip()}")
+    if named != block:
+        raise InputError(f"{path}: groups of block {named}, params of block {block}")
+    if not groups:
+        raise InputError(f"{path}: no matched group")
+    return groups
+
+
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path} cannot be read: {error}")
+
+
+# ------------------------------------------------------------------------------
+# Fingers from the GDS
+# ------------------------------------------------------------------------------
+
+# Each finger is one extracted MOS: kind, gate net, source and drain nets
+# (unordered) and its gate polygon's area and first moments in dbu.
+def read_fingers(path):
+    if not os.path.isfile(path):
+        raise InputError(f"{path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise InputError(f"{path} cannot be read: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise InputError(f"{path} has {len(tops)} top cells, not one")
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, tops[0], []))
+    def layer(number):
+        return l2n.make_layer(layout.layer(*number), f"{number[0]}_{number[1]}")
+
+    # Derived layers. pSD tells PMOS from NMOS, as in the kit's LVS deck; no
+    # bulk terminal is extracted, so NWell is not read.
+    activ = layer(ACTIV)
+    psd   = layer(PSD)
+    poly  = layer(GATPOLY)
+    gate  = activ & poly
+    sd    = activ - poly
+    kinds = {"nmos": (gate - psd, sd - psd), "pmos": (gate & psd, sd & psd)}
+    for kind, (channel, diffusion) in kinds.items():
+        l2n.register(channel, f"{kind}_gate")
+        l2n.register(diffusion, f"{kind}_sd")
+        extractor = db.DeviceExtractorMOS3Transistor(kind)
+        l2n.extract_devices(extractor, {"SD": diffusion, "G": channel, "tG": poly})
+
+    # connectivity up to Metal3
+    cont   = layer(CONT)
+    metals = [layer(number) for number in METALS]
+    vias   = [layer(number) for number in VIAS]
+    stack  = [cont, metals[0], vias[0], metals[1], vias[1], metals[2]]
+    for region in [poly, kinds["nmos"][1], kinds["pmos"][1]] + stack:
+        l2n.connect(region)
+    for region in [poly, kinds["nmos"][1], kinds["pmos"][1]]:
+        l2n.connect(region, cont)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    for metal, number in zip(metals, TEXTS):
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(*number), f"{number[0]}_{number[1]}"))
+    l2n.extract_netlist()
+
+    fingers = []
+    circuit = l2n.netlist().circuit_by_name(tops[0].name)
+    for device in circuit.each_device() if circuit else []:
+        kind  = device.device_class().name
+        names = {}
+        for terminal in ("S", "G", "D"):
+            net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+            names[terminal] = net.name if net and net.name else ""
+        area = x_moment = y_moment = 0
+        gate_id = device.device_class().terminal_id("G")
+        for region in l2n.shapes_of_terminal(device.terminal_ref(gate_id)).values():
+            for polygon in region.each():
+                area, x_moment, y_moment = add_moments(polygon, area, x_moment, y_moment)
+        fingers.append({"kind": kind, "g": names["G"], "sd": sorted([names["S"], names["D"]]),
+                        "area": area, "x": x_moment, "y": y_moment})
+    return fingers, Fraction(layout.dbu).limit_denominator(10**9)
+
+
+# Twice the area and six times the first moments, from the shoelace sums,
+# in exact integers.
+def add_moments(polygon, area, x_moment, y_moment):
+    points = list(polygon.each_point_hull())
+    for first, second in zip(points, points[1:] + points[:1]):
+        cross = first.x * second.y - second.x * first.y
+        area += cross
+        x_moment += (first.x + second.x) * cross
+        y_moment += (first.y + second.y) * cross
+    return area, x_moment, y_moment
+
+
+# ------------------------------------------------------------------------------
+# Centroids
+# ------------------------------------------------------------------------------
+
+def side_of(finger, group, devices):
+    sides = [name for name in group
+             if devices[name]["kind"] == finger["kind"] and devices[name]["g"] == finger["g"]
+             and sorted([devices[name]["s"], devices[name]["d"]]) == finger["sd"]]
+    if len(sides) > 1:
+        raise InputError(f"group {' '.join(group)}: both sides have the same nets, so the GDS cannot tell them apart")
+    return sides[0] if sides else None
+
+
+def centroid(fingers, dbu):
+    area = sum(finger["area"] for finger in fingers)
+    return (Fraction(sum(finger["x"] for finger in fingers), 3 * area) * dbu,
+            Fraction(sum(finger["y"] for finger in fingers), 3 * area) * dbu)
+
+
+def check_group(group, fingers, devices, dbu):
+    sides = {name: [] for name in group}
+    for finger in fingers:
+        name = side_of(finger, group, devices)
+        if name:
+            sides[name].append(finger)
+
+    first, second = group
+    text = f"{first} {second}:"
+    problems = []
+    places = {}
+    for name in group:
+        count = len(sides[name])
+        if count == 0:
+            text += f"  {name} no fingers"
+            problems.append(f"{name} has no fingers in the GDS")
+            continue
+        places[name] = centroid(sides[name], dbu)
+        text += f"  {name} {count} fingers x {float(places[name][0]):.4f} y {float(places[name][1]):.4f}"
+        if count != devices[name]["nf"]:
+            problems.append(f"{name} has {count} fingers, the params file {devices[name]['nf']}")
+
+    if len(places) == 2:
+        dx = places[first][0] - places[second][0]
+        dy = places[first][1] - places[second][1]
+        text += f"  difference x {float(dx):.4f} y {float(dy):.4f} um"
+        if abs(dx) > GRID_UM or abs(dy) > GRID_UM:
+            problems.append(f"off centroid by more than {float(GRID_UM):.3f} um")
+    print(text + ("  " + "; ".join(problems) if problems else "  common centroid"))
+    return not problems
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: centroid.py LAYOUT.gds BLOCK.groups BLOCK.params.tcl", file=sys.stderr)
+        return 2
+    gds, groups_path, params_path = arguments
+    try:
+        block, devices = read_params(params_path)
+        groups = read_groups(groups_path, block, devices)
+        fingers, dbu = read_fingers(gds)
+        print(f"{block}: {len(groups)} matched groups, {len(fingers)} fingers in {gds}, centroids in um")
+        misses = [group for group in groups if not check_group(group, fingers, devices, dbu)]
+    except InputError as error:
+        print(f"centroid.py: {error}", file=sys.stderr)
+        return 2
+    if misses:
+        print(f"{block}: centroid check FAILED for {', '.join(' '.join(group) for group in misses)}")
+        return 1
+    print(f"{block}: centroid check passed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

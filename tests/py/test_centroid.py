@@ -1,0 +1,131 @@
+# ==============================================================================
+# test_centroid.py  Tests of the common-centroid check
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CHECK   = os.path.join(ROOT, "layout", "centroid.py")
+CASES   = os.path.join(ROOT, "tests", "cases", "centroid")
+BUILT   = os.path.join(ROOT, "build", "tests", "centroid")
+SIDE    = re.compile(r"(\w+) (\d+) fingers x (-?\d+\.\d+) y (-?\d+\.\d+)")
+MISSING = re.compile(r"(\w+) no fingers")
+DIFF    = re.compile(r"difference x (-?\d+\.\d+) y (-?\d+\.\d+) um")
+TIGHT   = 1e-4
+
+
+def read_expected():
+    rows = []
+    with open(os.path.join(CASES, "expected.txt")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                assert len(words) == 9, line
+                rows.append(words)
+    return rows
+
+
+EXPECTED = read_expected()
+
+
+@pytest.fixture(scope="session")
+def cases():
+    shutil.rmtree(BUILT, ignore_errors=True)
+    subprocess.run([sys.executable, os.path.join(CASES, "make_cases.py"), BUILT], check=True)
+    return BUILT
+
+
+def run(gds, groups="pair.groups", params="pair.params.tcl"):
+    result = subprocess.run([sys.executable, CHECK, gds, os.path.join(CASES, groups), os.path.join(CASES, params)],
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout, result.stderr
+
+
+def number(text):
+    return None if text == "-" else float(text)
+
+
+# ------------------------------------------------------------------------------
+# Drawn cases
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("row", EXPECTED, ids=[f"{row[0]}-{row[1]}" for row in EXPECTED])
+def test_case(cases, row):
+    name, params, verdict = row[:3]
+    m1_x, m1_y, m2_x, m2_y, dx, dy = [number(text) for text in row[3:]]
+    code, out, err = run(os.path.join(cases, f"{name}.gds"), params=f"{params}.params.tcl")
+    assert code == (0 if verdict == "pass" else 1), out + err
+
+    group = [line for line in out.splitlines() if line.startswith("M1 M2:")]
+    assert len(group) == 1, out
+    sides = {side: (int(count), float(x), float(y)) for side, count, x, y in SIDE.findall(group[0])}
+    for side, x, y in (("M1", m1_x, m1_y), ("M2", m2_x, m2_y)):
+        if x is None:
+            assert side not in sides and side in MISSING.findall(group[0]), group[0]
+        else:
+            assert sides[side][0] == 4
+            assert abs(sides[side][1] - x) < TIGHT and abs(sides[side][2] - y) < TIGHT, group[0]
+
+    difference = DIFF.search(group[0])
+    if dx is None:
+        assert difference is None, group[0]
+    else:
+        assert abs(float(difference.group(1)) - dx) < TIGHT, group[0]
+        assert abs(float(difference.group(2)) - dy) < TIGHT, group[0]
+    assert ("common centroid" in group[0]) == (verdict == "pass"), group[0]
+
+
+# ------------------------------------------------------------------------------
+# Inputs that cannot be read
+# ------------------------------------------------------------------------------
+
+def test_missing_gds(cases):
+    code, out, err = run(os.path.join(cases, "absent.gds"))
+    assert code == 2 and "missing" in err
+
+
+def test_garbled_gds(cases):
+    code, out, err = run(os.path.join(cases, "garbled.gds"))
+    assert code == 2 and "cannot be read" in err
+
+
+def test_missing_groups(cases):
+    code, out, err = run(os.path.join(cases, "abba.gds"), groups="absent.groups")
+    assert code == 2 and "cannot be read" in err
+
+
+@pytest.mark.parametrize("groups", ["garbled.groups", "empty.groups", "other_block.groups"])
+def test_bad_groups(cases, groups):
+    code, out, err = run(os.path.join(cases, "abba.gds"), groups=groups)
+    assert code == 2 and "centroid.py:" in err
+
+
+@pytest.mark.parametrize("params", ["absent.params.tcl", "garbled.params.tcl"])
+def test_bad_params(cases, params):
+    code, out, err = run(os.path.join(cases, "abba.gds"), params=params)
+    assert code == 2 and "centroid.py:" in err
+
+
+def test_sides_alike(cases):
+    code, out, err = run(os.path.join(cases, "abba.gds"), params="same_nets.params.tcl")
+    assert code == 2 and "cannot tell them apart" in err
+
+
+# ------------------------------------------------------------------------------
+# Built OTA
+# ------------------------------------------------------------------------------
+
+# make builds the GDS when it is missing or stale, and fails when it cannot.
+def test_ota():
+    result = subprocess.run(["make", "-s", "centroid"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    with open(os.path.join(ROOT, "build", "layout", "ota.groups")) as handle:
+        pairs = [line for line in handle if line.startswith("pair ")]
+    lines = [line for line in result.stdout.splitlines() if "common centroid" in line]
+    assert len(pairs) >= 1 and len(lines) == len(pairs), result.stdout
