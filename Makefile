@@ -4,6 +4,7 @@
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 OMEGM   := tclsh bin/omegm
 BLOCKS  := ota
@@ -13,7 +14,7 @@ LAYOUTS  := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts test signoff clean
 
-all: netlists layouts
+all: netlists layouts gmid build/ota/ota.params.tcl
 
 netlists: $(NETLISTS)
 
@@ -37,14 +38,63 @@ $(foreach block,$(BLOCKS),$(eval $(call netlist_rule,$(block))))
 include layout/layout.mk
 
 # ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+GMID_JOBS   ?= 2
+GMID_TABLES := $(foreach corner,tt ss ff sf fs,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/gmid/$(corner)/$(device).tsv))
+
+.PHONY: gmid
+
+gmid: $(GMID_TABLES)
+
+# One run writes all ten tables, so they form one grouped target.
+$(GMID_TABLES) &: omegm/gmid.tcl
+	$(OMEGM) gmid -jobs $(GMID_JOBS)
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# The build sizes into build/, and sign-off holds the committed params equal
+# to that output; make size is the designer's step that renews them.
+SIZE_TABLES := $(foreach corner,tt ss ff,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/gmid/$(corner)/$(device).tsv))
+SIZE_INPUTS := designs/ota/targets.tcl omegm/size_ota.tcl omegm/gmid.tcl $(SIZE_TABLES)
+
+.PHONY: size
+
+build/ota/ota.params.tcl build/ota/predicted.tsv &: $(SIZE_INPUTS)
+	$(OMEGM) size designs/ota/targets.tcl -o build/ota/ota.params.tcl -p build/ota/predicted.tsv
+
+size: $(SIZE_INPUTS)
+	$(OMEGM) size designs/ota/targets.tcl -o designs/ota/ota.params.tcl -p build/ota/predicted.tsv
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test:
-	tclsh tests/tcl/all.tcl
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@status=0; tclsh tests/tcl/all.tcl || status=1; \
+	    $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/py || status=1; exit $$status
 
 signoff: all
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Own checks
+# ------------------------------------------------------------------------------
+
+.PHONY: predict offset500
+
+predict: build/ota/predicted.tsv build/netlist/ota.spice
+	$(PYTHON_EXE) checker/predict.py --predicted build/ota/predicted.tsv --netlist build/netlist/ota.spice \
+	    --bench-dir designs/ota/benches --work build/checker/predict
+
+# signoff sim leaves one run folder for each sample, and the statistics are read from those logs.
+offset500: build/netlist/ota.spice build/gds/ota.gds
+	signoff sim signoff/ota.toml offset --samples 500 --at vdd=1.08
+	$(PYTHON_EXE) checker/offset_stats.py build/signoff/ota.sim.offset/spec/offset --figure offset_mv --samples 500

@@ -30,22 +30,22 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The OTA output range within 6 dB of peak gain at 1.08 V is 0.40 V for the planned stack, and at most 0.57 V for any ideal stack that keeps 60 dB.
      - serious
      - The output stack is sized against the swing bench's own definition; three recorded attempts on the extracted layout; recorded as out of reach with its best figure if none passes.
-     - ``swing`` row of the OTA, run in every CI sign-off; the first layout misses it (see ``signoff/pending``); the attempts are not built yet
+     - ``swing`` row of the OTA, run in every CI sign-off; the sized OTA gives 0.366 V at ss and 1.08 V after extraction and misses it (see ``signoff/pending``); the attempts are not made yet
    * - DR4
      - With the planned lengths the OTA gain at 1.08 V is 59.6 to 59.9 dB before extraction; the NMOS side caps it near 64 dB when gm1 equals gm8.
      - serious
-     - NMOS mirror at long length with gm8 below gm1; target 63 dB at ss and 1.08 V before extraction.
-     - ``gain`` row of the OTA at tt, ss and ff and 1.08, 1.2 and 1.32 V in every CI sign-off
+     - Gain sized from the table's intrinsic gains of every device in the output stack. The sizer's target is 61.5 dB predicted at every corner and 1.08 V, not the plan's 63 dB, because at the plan's lengths a gain of 63 dB leaves the halved-length fault above 60 dB (the plan's own study found 62 dB and a loss of 4 to 9.5 dB).
+     - ``gain`` row of the OTA at tt, ss and ff and 1.08, 1.2 and 1.32 V in every CI sign-off (least 61.69 dB on the schematic at ss and 1.08 V); ``tests/tcl/size.test``
    * - DR5
      - Generators wrote committed views in place, so ``[[rebuilt]]`` would compare a file with itself.
      - serious
      - Every generator writes under ``build/``; committed copies live in ``views/`` and change only by ``make views``; sign-off reads the built netlist as the schematic.
-     - ``signoff/ota.toml`` names ``build/netlist/ota.spice`` as the schematic; ``[[rebuilt]]`` entries not built yet (no committed views yet)
+     - ``signoff/ota.toml`` names ``build/netlist/ota.spice`` as the schematic, and its ``[[rebuilt]]`` holds the committed OTA params equal to the sizer's output under ``build/``; the views' ``[[rebuilt]]`` entries are not built yet (no committed views yet)
    * - DR6
      - The offset budget used one device's VT coefficient for a pair; a design sized to 4 mV at 3 sigma has 5.3 to 5.7 mV.
      - serious
      - Pair coefficients of 5.5 and 3.1 mV um plus current-factor terms; 3-sigma target 4.5 mV.
-     - ``offset`` row (40 samples at 1.08 V) in every CI sign-off; ``make offset500`` and the prediction test not built yet
+     - ``offset`` row (40 samples at 1.08 V) in every CI sign-off; ``make offset500`` (500 samples on the extracted layout at tt and 1.08 V, run outside CI); the sizer's pair sigma held within 20 % of a 200-sample Monte Carlo of the pair by ``make predict`` in every CI run
    * - DR7
      - Worst-case rppd and cap_cmim alone give a decay settling ratio of 1.21 against the bar of 1.3; 1/2 um switches add enough to reach 1.37 at ss and -40 C.
      - serious
@@ -64,8 +64,8 @@ The table below holds every finding of the reviews of the plan, with the case th
    * - DR10
      - Halving a 0.13 um length leaves the model's range, and a quarter of the pair's fingers breaks ABBA unless the count divides by 8.
      - minor
-     - Every OTA device at least 0.26 um long (the shortest is now 2 um); pair of 8 fingers per side; finger template with W and L as parameters, which widens the diffusion around contacts on fingers under 0.30 um.
-     - ``faults`` check in every CI sign-off; both fault copies build and pass DRC and LVS; ``pair_quarter_width`` is caught, ``half_length`` is not yet (listed in ``signoff/pending``)
+     - Every OTA device at least 0.26 um long (the shortest is now 2 um); pair of 8 fingers per side; finger template with W and L as parameters, which widens the diffusion around contacts on fingers under 0.30 um. The sizer predicts both faults' copies and holds them to targets of their own.
+     - ``faults`` check in every CI sign-off, where ``pair_quarter_width``, ``half_length`` and ``pair_aabb`` are each caught
    * - DR11
      - The store's outputs came from a precharged sense inverter and were valid only during a read.
      - minor
@@ -75,7 +75,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - A 30 % band on gain in dB hides a gain error of eight times.
      - minor
      - Gain is compared as a ratio in V/V.
-     - prediction test with a twice-too-high gain case (not built yet)
+     - ``make predict`` in every CI run, and the doubled-gain cases of ``tests/py/test_predict.py``
    * - R2-1
      - The decay cell needs ``A[5:0]`` and ``B[4:0]`` at once, but the store has a single 8-bit latch, so reading row 1 overwrites the ``A`` read from row 0.
      - serious

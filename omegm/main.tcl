@@ -8,13 +8,15 @@ namespace eval omegm {
 
 source [file join $omegm::home params.tcl]
 source [file join $omegm::home netlist.tcl]
+source [file join $omegm::home gmid.tcl]
+source [file join $omegm::home size_ota.tcl]
 
 # ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
 proc omegm::usage {} {
-    return "usage: omegm netlist PARAMS \[-o FILE\]"
+    return "usage: omegm netlist PARAMS \[-o FILE\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]"
 }
 
 proc omegm::main {argv} {
@@ -23,6 +25,8 @@ proc omegm::main {argv} {
     if {[catch {
         switch -- $command {
             netlist { omegm::netlist_command $rest }
+            gmid    { omegm::gmid_command $rest }
+            size    { omegm::size_command $rest }
             default { error [omegm::usage] }
         }
     } message]} {

@@ -4,24 +4,25 @@ omegm is a sizing tool written in Tcl for the 1.2 V CMOS devices of the IHP SG13
 
 ## 1 Blocks
 
-The release holds the three blocks listed below. Only the OTA is built so far; the open items of every block stand in `signoff/pending`.
+The release holds the four blocks listed below. Only the OTA is built so far; the open items of every block stand in `signoff/pending`.
 
 | Block | Cell | State |
 |---|---|---|
-| Folded-cascode OTA | `ota` | hand-picked sizing, netlist, benches, layout and two planted faults; open items in `signoff/pending` |
+| Folded-cascode OTA | `ota` | sized by `omegm size`, netlist, benches, layout, common-centroid check and three planted faults; open items in `signoff/pending` |
+| Two-stage amplifier | `opamp` | not built yet |
 | Exponential-decay solver cell | `decay` | not built yet |
 | Gain-cell eDRAM coefficient store | `edram` | not built yet |
 
 ## 2 Set-up
 
-The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Every make target sets `PDK=ihp-sg13g2`.
+The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. Every make target sets `PDK=ihp-sg13g2`.
 
 The two set-up commands are given below.
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | the main job: installs missing packages, builds every netlist and layout, runs the tests and signs off every block |
-| `make test` | the tests alone (tcltest, with ngspice for the bench tests); its last line reads `N passed, N failed` |
+| `make all test` | the build and the tests alone: tcltest (its summary line reads `N passed, N failed`) and pytest under `$PYTHON_EXE` |
 
 ## 3 Sign-off
 
@@ -35,9 +36,12 @@ A block is built in the stages below, each reading only what the stage before it
 
 | Stage | Command | Writes |
 |---|---|---|
+| Device tables | `tclsh bin/omegm gmid` (`make gmid`) | `build/gmid/CORNER/DEVICE.tsv` for tt, ss, ff, sf and fs |
+| Sizing | `tclsh bin/omegm size designs/ota/targets.tcl` | `build/ota/ota.params.tcl`, `build/ota/predicted.tsv` |
 | Netlist | `tclsh bin/omegm netlist designs/NAME/NAME.params.tcl` | `build/netlist/NAME.spice` |
-| Layout | Magic Tcl under `designs/NAME/layout/`, leaf cells in `layout/` | `build/mag/`, `build/gds/NAME.gds` |
+| Layout | Magic Tcl under `designs/NAME/layout/`, leaf cells in `layout/` | `build/mag/`, `build/gds/NAME.gds`, `build/layout/NAME.groups` |
+| Centroid check | `make centroid` (`layout/centroid.py`) | a line for each matched group |
 | Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
 
-The params file lists the block's ports and every device with its kind, total width, length, finger count and terminals, in um.
+The params file lists the block's ports and every device with its kind, total width, length, finger count and terminals, in um. The OTA's params file is written by the sizer from `designs/ota/targets.tcl`. `make size` renews the committed copy, and sign-off holds it equal to the copy that the build writes under `build/`.
