@@ -1,0 +1,1237 @@
+# ==============================================================================
+# datasheet.tcl  Block datasheet from a sign-off run
+# ==============================================================================
+
+package require json
+package require csv
+package require sha256
+
+namespace eval omegm::datasheet {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable values_header  {row where value unit netlist}
+
+    # Two figures are one when they agree to this share of their size; the
+    # report and values.csv print every digit, so only rounding can differ.
+    variable same_share 1e-9
+
+    # Bounding box against the report's area, after rounding to 0.1 nm
+    variable area_share 1e-4
+
+    variable check_titles {
+        lock    "Locked files"
+        drc     "DRC"
+        lvs     "LVS"
+        pex     "Extraction"
+        lef     "LEF"
+        spec    "Specification"
+        rebuilt "Rebuilt views"
+        goals   "Goals"
+        faults  "Planted faults"
+    }
+    variable check_words {
+        pass "passed"
+        fail "failed"
+        open "open"
+        n/a  "nothing to judge"
+    }
+    variable spice_scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+}
+
+# ------------------------------------------------------------------------------
+# Block descriptions
+# ------------------------------------------------------------------------------
+
+# What the params file cannot say: the title, each port's direction and use,
+# and a sentence on the topology built from the params.
+namespace eval omegm::datasheet {
+    variable blocks {
+        ota {
+            title    "Folded-cascode OTA"
+            topology omegm::datasheet::topology_ota
+            ports {
+                VDD   {supply "Positive supply, 1.08 to 1.32 V"}
+                VSS   {supply "Ground"}
+                INP   {input  "Non-inverting input, common mode 0.6 V"}
+                INN   {input  "Inverting input, common mode 0.6 V"}
+                OUT   {output "Single-ended output"}
+                IBIAS {input  "2 uA reference current, sunk into the block"}
+            }
+        }
+    }
+}
+
+proc omegm::datasheet::topology_ota {params} {
+    set pair {}
+    dict for {name device} [dict get $params devices] {
+        if {[dict get $device g] in {INP INN}} {
+            lappend pair $name
+        }
+    }
+    if {[llength $pair] != 2} {
+        error "the ota description expects two devices gated by INP and INN, the params file has [llength $pair]"
+    }
+    lassign $pair first second
+    set one [dict get $params devices $first]
+    set two [dict get $params devices $second]
+    foreach key {kind w l nf} {
+        if {[dict get $one $key] ne [dict get $two $key]} {
+            error "the input pair $first and $second differ in $key"
+        }
+    }
+    if {[dict get $one kind] ne "nmos"} {
+        error "the ota description expects an NMOS input pair, $first is [dict get $one kind]"
+    }
+    set size "[dict get $one w]/[dict get $one l] um in [dict get $one nf] fingers"
+    return [join [list \
+        "`ota` is a single-ended folded-cascode OTA built from the IHP SG13G2 1.2 V devices." \
+        "An NMOS input pair ($first and $second, each $size) with an NMOS tail folds into PMOS current sources and PMOS cascodes," \
+        "and a low-voltage NMOS cascode mirror turns the two branches into one output." \
+        "The block's own bias network mirrors the reference current into the tail, the folding sources and the two cascode bias voltages."] " "]
+}
+
+# ------------------------------------------------------------------------------
+# Numbers and text
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet::is_number {text} {
+    variable number_pattern
+    return [regexp $number_pattern [string trim $text]]
+}
+
+proc omegm::datasheet::same {a b} {
+    variable same_share
+    set scale [expr {max(abs($a), abs($b))}]
+    return [expr {abs($a - $b) <= $same_share * $scale || $a == $b}]
+}
+
+# Five significant digits, as the run's own table prints them
+proc omegm::datasheet::figure {value} {
+    if {abs($value) >= 1e5} {
+        return [format %.0f $value]
+    }
+    set text [format %.5g $value]
+    if {$text eq "-0"} {
+        set text 0
+    }
+    return $text
+}
+
+proc omegm::datasheet::cell {text} {
+    return [string map {| \\|} $text]
+}
+
+proc omegm::datasheet::table_row {cells} {
+    return "| [join [lmap cell $cells {omegm::datasheet::cell $cell}] { | }] |"
+}
+
+proc omegm::datasheet::table {header rows} {
+    set lines [list [omegm::datasheet::table_row $header]]
+    lappend lines "|[string repeat ---| [llength $header]]"
+    foreach row $rows {
+        lappend lines [omegm::datasheet::table_row $row]
+    }
+    return [join $lines \n]
+}
+
+proc omegm::datasheet::spoken_list {words} {
+    set count [llength $words]
+    if {$count == 0} {
+        return ""
+    } elseif {$count == 1} {
+        return [lindex $words 0]
+    } elseif {$count == 2} {
+        return "[lindex $words 0] and [lindex $words 1]"
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# Whole numbers that follow on are written as a range
+proc omegm::datasheet::spoken_numbers {numbers} {
+    set sorted [lsort -integer -unique $numbers]
+    if {[llength $sorted] > 2 && [lindex $sorted end] - [lindex $sorted 0] == [llength $sorted] - 1} {
+        return "[lindex $sorted 0] to [lindex $sorted end]"
+    }
+    return [omegm::datasheet::spoken_list $sorted]
+}
+
+proc omegm::datasheet::sorted_numbers {numbers} {
+    return [lsort -real -unique $numbers]
+}
+
+proc omegm::datasheet::spice_value {text} {
+    variable spice_scales
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)[a-z]*$} $text -> number suffix]} {
+        return ""
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return $number
+    }
+    return [expr {$number * [dict get $spice_scales $suffix]}]
+}
+
+proc omegm::datasheet::capacitance {farad} {
+    foreach {unit scale} {pF 1e-12 fF 1e-15 nF 1e-9} {
+        if {abs($farad) >= $scale} {
+            return "[omegm::datasheet::figure [expr {$farad / $scale}]] $unit"
+        }
+    }
+    return "[omegm::datasheet::figure [expr {$farad / 1e-15}]] fF"
+}
+
+# Path of target as seen from the folder of the file that links to it
+proc omegm::datasheet::relative {from_folder target} {
+    set from [file split [file normalize $from_folder]]
+    set to   [file split [file normalize $target]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] - 1
+           && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    return [join [concat $parts [lrange $to $common end]] /]
+}
+
+proc omegm::datasheet::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no $what at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Specification table
+# ------------------------------------------------------------------------------
+
+# Reads the subset of TOML that a limits file uses: top-level keys, [[corner]]
+# and [[spec]] arrays, and one-line strings, numbers, booleans, arrays and
+# inline tables. Arrays and inline tables are kept as their text.
+proc omegm::datasheet::read_limits {path} {
+    set text [omegm::datasheet::read_text $path "limits file"]
+    set result [dict create top {} corner {} spec {}]
+    set array  top
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [omegm::datasheet::strip_comment $line]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> array]} {
+            if {$array ni {corner spec}} {
+                error "$path:$number: unexpected table \[\[$array\]\]"
+            }
+            dict lappend result $array {}
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key raw]} {
+            error "$path:$number: garbled line: $line"
+        }
+        set value [omegm::datasheet::toml_value $path $number $raw]
+        if {$array eq "top"} {
+            dict set result top $key $value
+        } else {
+            set entries [dict get $result $array]
+            set entry [lindex $entries end]
+            if {[dict exists $entry $key]} {
+                error "$path:$number: key $key given twice"
+            }
+            dict set entry $key $value
+            lset entries end $entry
+            dict set result $array $entries
+        }
+    }
+    if {[llength [dict get $result spec]] == 0} {
+        error "$path: no \[\[spec\]\] row"
+    }
+    foreach spec [dict get $result spec] {
+        foreach key {name figure} {
+            if {![dict exists $spec $key]} {
+                error "$path: a \[\[spec\]\] row lacks its $key"
+            }
+        }
+        foreach key {min max samples} {
+            if {[dict exists $spec $key] && ![omegm::datasheet::is_number [dict get $spec $key]]} {
+                error "$path: row [dict get $spec name] has $key '[dict get $spec $key]', not a number"
+            }
+        }
+    }
+    foreach corner [dict get $result corner] {
+        foreach key {name vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a \[\[corner\]\] lacks its $key"
+            }
+        }
+    }
+    return $result
+}
+
+proc omegm::datasheet::strip_comment {line} {
+    set quoted 0
+    set index 0
+    foreach char [split $line ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$char eq "#" && !$quoted} {
+            return [string range $line 0 [expr {$index - 1}]]
+        }
+        incr index
+    }
+    return $line
+}
+
+proc omegm::datasheet::toml_value {path number raw} {
+    set raw [string trim $raw]
+    if {[regexp {^"([^"\\]*)"$} $raw -> text]} {
+        return $text
+    }
+    if {$raw in {true false}} {
+        return $raw
+    }
+    if {[omegm::datasheet::is_number $raw]} {
+        return $raw
+    }
+    set first [string index $raw 0]
+    set last  [string index $raw end]
+    if {($first eq "\[" && $last eq "\]") || ($first eq "\{" && $last eq "\}")} {
+        return $raw
+    }
+    error "$path:$number: value '$raw' is not one this reader takes"
+}
+
+proc omegm::datasheet::limit_text {spec} {
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts "at least [dict get $spec min]"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "at most [dict get $spec max]"
+    }
+    if {[llength $parts] == 0} {
+        return "no limit"
+    }
+    return [join $parts ", "]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet::read_report {folder block} {
+    set path [file join $folder report.json]
+    set text [omegm::datasheet::read_text $path "report.json"]
+    if {[catch {json::json2dict $text} report]} {
+        error "$path cannot be parsed as JSON: $report"
+    }
+    if {![string is list $report] || [llength $report] % 2 != 0} {
+        error "$path holds no JSON object"
+    }
+    foreach key {name verdict figures checks} {
+        if {![dict exists $report $key]} {
+            error "$path has no '$key'"
+        }
+    }
+    if {[dict get $report name] ne $block} {
+        error "$path is the report of '[dict get $report name]', not of '$block'"
+    }
+    if {![regexp {^[A-Z]+$} [dict get $report verdict]]} {
+        error "$path has verdict '[dict get $report verdict]', not a word of signoff's"
+    }
+    if {![dict exists $report checks spec items]} {
+        if {[dict exists $report not_run] && "spec" in [dict get $report not_run]} {
+            error "$path is of a run that left out the spec check (verdict [dict get $report verdict]), so it holds no figures"
+        }
+        error "$path has no spec check with items"
+    }
+    dict for {name value} [dict get $report figures] {
+        if {![omegm::datasheet::is_number $value]} {
+            error "$path gives figure $name as '$value', not a number"
+        }
+    }
+    dict for {name check} [dict get $report checks] {
+        foreach key {status items} {
+            if {![dict exists $check $key]} {
+                error "$path: check $name has no '$key'"
+            }
+        }
+        foreach item [dict get $check items] {
+            foreach key {name status text} {
+                if {![dict exists $item $key]} {
+                    error "$path: an item of check $name has no '$key'"
+                }
+            }
+        }
+    }
+    dict set report path $path
+    return $report
+}
+
+proc omegm::datasheet::spec_item {report name} {
+    foreach item [dict get $report checks spec items] {
+        if {[dict get $item name] eq $name} {
+            return $item
+        }
+    }
+    return ""
+}
+
+# Stretch rows stand among the spec check's notes as
+# "stretch row NAME, STATE: TEXT".
+proc omegm::datasheet::stretch_note {report name} {
+    set notes {}
+    if {[dict exists $report checks spec notes]} {
+        set notes [dict get $report checks spec notes]
+    }
+    foreach note $notes {
+        if {[regexp {^stretch row (\S+), (\S+): (.*)$} $note -> row state text] && $row eq $name} {
+            return [dict create state $state text $text]
+        }
+    }
+    return ""
+}
+
+# The limit that the report's text states in parentheses, held against the
+# limits file so that a datasheet never mixes two specifications.
+proc omegm::datasheet::check_limit {path spec text} {
+    set name [dict get $spec name]
+    if {![regexp {\(([^()]*)\)} $text -> stated]} {
+        error "$path states no limit for row $name in '$text'"
+    }
+    set found {}
+    foreach part [split $stated ,] {
+        set part [string trim $part]
+        if {[regexp {^at least (\S+)$} $part -> number] && [omegm::datasheet::is_number $number]} {
+            dict set found min $number
+        } elseif {[regexp {^at most (\S+)$} $part -> number] && [omegm::datasheet::is_number $number]} {
+            dict set found max $number
+        } elseif {$part ne "no limit"} {
+            error "$path states limit '$stated' for row $name, which is not read"
+        }
+    }
+    foreach key {min max} {
+        set given [dict exists $spec $key]
+        set said  [dict exists $found $key]
+        if {$given != $said || ($given && ![omegm::datasheet::same [dict get $spec $key] [dict get $found $key]])} {
+            error "$path states limit '$stated' for row $name, the limits file '[omegm::datasheet::limit_text $spec]'"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Values
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet::read_values {folder} {
+    variable values_header
+    set path [file join $folder spec values.csv]
+    set text [omegm::datasheet::read_text $path "values.csv"]
+    set lines [split [string trimright $text \n] \n]
+    if {[llength $lines] < 2} {
+        error "$path holds no values"
+    }
+    if {[catch {csv::split [lindex $lines 0]} header] || $header ne $values_header} {
+        error "$path has header '[lindex $lines 0]', expected '[join $values_header ,]'"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != [llength $values_header]} {
+            error "$path:$number: garbled line: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {![omegm::datasheet::is_number $value]} {
+            error "$path:$number: value '$value' of row $row is not a number"
+        }
+        if {$row eq "" || $where eq ""} {
+            error "$path:$number: line lacks its row or point: $line"
+        }
+        lappend values [dict create row $row where $where value $value unit $unit netlist $netlist line $number]
+    }
+    return [dict create path $path values $values]
+}
+
+# A point reads "CORNER key=value ...", then after a comma any words of the
+# run's own (a statistic). A point that starts with no corner is kept whole.
+proc omegm::datasheet::parse_point {where corners} {
+    set head  $where
+    set extra ""
+    set comma [string first ", " $where]
+    if {$comma >= 0} {
+        set head  [string range $where 0 [expr {$comma - 1}]]
+        set extra [string range $where [expr {$comma + 2}] end]
+    }
+    set words [split [string trim $head] " "]
+    set corner [lindex $words 0]
+    if {![dict exists $corners $corner]} {
+        return [dict create corner "" text $where]
+    }
+    set point [dict create corner $corner vdd [dict get $corners $corner vdd] \
+                   temp [dict get $corners $corner temp] extra $extra text $where]
+    foreach word [lrange $words 1 end] {
+        if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
+            error "point '$where' has '$word', not key=value"
+        }
+        dict set point $key $value
+    }
+    return $point
+}
+
+# ------------------------------------------------------------------------------
+# Rows of the electrical table
+# ------------------------------------------------------------------------------
+
+# The worst of a one-sided row is its least or greatest value; of a two-sided
+# row, the value nearest a limit; of a statistic, the report's own figure.
+proc omegm::datasheet::row_figures {report values spec corners} {
+    set path [dict get $report path]
+    set name [dict get $spec name]
+
+    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+        set note [omegm::datasheet::stretch_note $report $name]
+        if {$note eq ""} {
+            error "$path has no result for stretch row $name"
+        }
+        set stretch 1
+        set state [dict get $note state]
+        set text  [dict get $note text]
+        if {$state ni {met missed measured}} {
+            error "$path gives stretch row $name the state '$state', which is not read"
+        }
+        set status "$state (stretch)"
+    } else {
+        set item [omegm::datasheet::spec_item $report $name]
+        if {$item eq ""} {
+            error "$path has no result for row $name"
+        }
+        set stretch 0
+        set text [dict get $item text]
+        switch -- [dict get $item status] {
+            pass    { set status met }
+            fail    { set status missed }
+            default { error "$path gives row $name the status '[dict get $item status]', which is not read" }
+        }
+    }
+    omegm::datasheet::check_limit $path $spec $text
+
+    if {![dict exists $report figures spec.$name]} {
+        error "$path gives no figure for row $name (no spec.$name among its figures)"
+    }
+    set reported [dict get $report figures spec.$name]
+
+    set points {}
+    foreach value [dict get $values values] {
+        if {[dict get $value row] eq $name} {
+            lappend points $value
+        }
+    }
+    if {[llength $points] == 0} {
+        error "[dict get $values path] holds no value of row $name, whose figure $reported $path names"
+    }
+    set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+    foreach point $points {
+        if {$unit ne "" && [dict get $point unit] ne $unit} {
+            error "[dict get $values path]:[dict get $point line]: row $name in '[dict get $point unit]', the limits file gives '$unit'"
+        }
+    }
+
+    set match ""
+    foreach point $points {
+        if {[omegm::datasheet::same [dict get $point value] $reported]} {
+            set match $point
+            break
+        }
+    }
+    if {$match eq ""} {
+        error "[dict get $values path] lacks the figure $reported of row $name that $path names"
+    }
+
+    set numbers  [lmap point $points {dict get $point value}]
+    set least    [tcl::mathfunc::min {*}$numbers]
+    set greatest [tcl::mathfunc::max {*}$numbers]
+    set has_min  [dict exists $spec min]
+    set has_max  [dict exists $spec max]
+
+    if {[dict exists $spec statistic] || (!$has_min && !$has_max)} {
+        set worst $match
+    } else {
+        set worst ""
+        set worst_margin ""
+        foreach point $points {
+            set value [dict get $point value]
+            set margin {}
+            if {$has_min} { lappend margin [expr {$value - [dict get $spec min]}] }
+            if {$has_max} { lappend margin [expr {[dict get $spec max] - $value}] }
+            set margin [tcl::mathfunc::min {*}$margin]
+            if {$worst eq "" || $margin < $worst_margin} {
+                set worst $point
+                set worst_margin $margin
+            }
+        }
+        if {![omegm::datasheet::same [dict get $worst value] $reported]} {
+            error "the worst value of row $name in [dict get $values path] is [dict get $worst value] at [dict get $worst where], $path gives $reported"
+        }
+    }
+
+    set pending ""
+    if {!$stretch && [dict exists $item pending]} {
+        set pending [dict get $item pending]
+    }
+    set netlists [lsort -unique [lmap point $points {dict get $point netlist}]]
+    return [dict create name $name spec $spec stretch $stretch status $status \
+                worst [dict get $worst value] point [omegm::datasheet::parse_point [dict get $worst where] $corners] \
+                least $least greatest $greatest unit $unit points $points netlists $netlists \
+                pending $pending]
+}
+
+# ------------------------------------------------------------------------------
+# Decks of the run
+# ------------------------------------------------------------------------------
+
+# Each run folder under spec/ holds the deck that signoff wrote, which states
+# the corner's model sections, the seed and the bench's load.
+proc omegm::datasheet::read_decks {folder outputs} {
+    set decks {}
+    foreach path [lsort [glob -nocomplain -types f -directory [file join $folder spec] */*/run.sp]] {
+        set point [file tail [file dirname $path]]
+        set bench [file tail [file dirname [file dirname $path]]]
+        set deck [dict create path $path bench $bench point $point sample "" seed "" \
+                      corner "" mos "" res "" cap "" loads {}]
+        if {[regexp {_sample_([0-9]+)$} $point -> sample]} {
+            dict set deck sample $sample
+        }
+        set lines [split [omegm::datasheet::read_text $path "deck"] \n]
+        if {![regexp {^\* run at ([A-Za-z0-9_]+),} [lindex $lines 0] -> corner]} {
+            error "$path does not open with signoff's '* run at' title"
+        }
+        dict set deck corner $corner
+        foreach line $lines {
+            set line [string trim $line]
+            if {[string tolower $line] eq ".control"} {
+                break
+            }
+            if {[regexp {^\.lib\s+(\S+)\s+(\S+)$} $line -> library section]} {
+                switch -- [file tail $library] {
+                    cornerMOSlv.lib { dict set deck mos $section }
+                    cornerRES.lib   { dict set deck res $section }
+                    cornerCAP.lib   { dict set deck cap $section }
+                }
+            } elseif {[regexp -nocase {^\.options?\s+seed\s*=\s*([0-9]+)} $line -> seed]} {
+                dict set deck seed $seed
+            } elseif {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> one two value]} {
+                foreach node [list $one $two] {
+                    if {[string toupper $node] in $outputs} {
+                        dict lappend deck loads [list [string toupper $node] $value]
+                    }
+                }
+            }
+        }
+        foreach key {mos res cap} {
+            if {[dict get $deck $key] eq ""} {
+                error "$path names no section of the kit's [dict get {mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib} $key]"
+            }
+        }
+        lappend decks $deck
+    }
+    if {[llength $decks] == 0} {
+        error "no run decks under [file join $folder spec]"
+    }
+    return $decks
+}
+
+# ------------------------------------------------------------------------------
+# Run identity
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet::run_identity {report root} {
+    set path [dict get $report path]
+    set identity [dict create]
+
+    if {[dict exists $report date] && [dict get $report date] ne "null"} {
+        dict set identity date [dict get $report date]
+        dict set identity date_source report
+    } else {
+        set stamp [file mtime $path]
+        dict set identity date [clock format $stamp -format "%Y-%m-%d %H:%M UTC" -timezone :UTC]
+        dict set identity date_source file
+    }
+
+    if {[dict exists $report commit] && [dict get $report commit] ne "null"} {
+        dict set identity commit [dict get $report commit]
+        dict set identity commit_source report
+    } else {
+        if {[catch {exec git -C $root rev-parse HEAD} commit]} {
+            error "report.json holds no commit, and git gives none for $root: $commit"
+        }
+        if {[catch {exec git -C $root status --porcelain} changes]} {
+            error "git status fails in $root: $changes"
+        }
+        dict set identity commit $commit
+        dict set identity commit_source worktree
+        dict set identity dirty [expr {[string trim $changes] ne ""}]
+    }
+    return $identity
+}
+
+proc omegm::datasheet::run_name {identity} {
+    return "the sign-off run of [dict get $identity date]"
+}
+
+# ------------------------------------------------------------------------------
+# Layout picture
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet::render {gds picture} {
+    global env
+    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+        error "set PYTHON_EXE to a Python with the klayout module to draw the layout"
+    }
+    if {![file isfile $gds]} {
+        error "no layout at $gds"
+    }
+    set script [file join [file dirname $omegm::home] layout render.py]
+    if {[catch {exec $env(PYTHON_EXE) $script $gds $picture 2>@1} output]} {
+        error "layout picture failed: $output"
+    }
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^bbox_um (\S+) (\S+) (\S+) (\S+)$} $line -> left bottom right top]} {
+            dict set result width  [expr {$right - $left}]
+            dict set result height [expr {$top - $bottom}]
+        } elseif {[regexp {^picture_px ([0-9]+) ([0-9]+)$} $line -> width height]} {
+            dict set result pixels [list $width $height]
+        } elseif {[regexp {^cell (\S+)$} $line -> cell]} {
+            dict set result cell $cell
+        }
+    }
+    foreach key {width height pixels cell} {
+        if {![dict exists $result $key]} {
+            error "layout/render.py printed no $key: $output"
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Sections
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet::section_description {block description params params_path params_hash} {
+    set lines {}
+    lappend lines "## 1 Description" ""
+    lappend lines [[dict get $description topology] $params] ""
+
+    lappend lines "The ports are given in the following table." ""
+    set rows {}
+    foreach port [dict get $params ports] {
+        lassign [dict get $description ports $port] direction use
+        lappend rows [list "`$port`" $direction $use]
+    }
+    lappend lines [omegm::datasheet::table {Port Direction Use} $rows] ""
+
+    set devices [dict get $params devices]
+    set counts [dict create]
+    dict for {name device} $devices {
+        dict incr counts [dict get $device model]
+    }
+    set parts {}
+    dict for {model count} $counts {
+        lappend parts "$count $model"
+    }
+    lappend lines "The block contains [dict size $devices] devices ([omegm::datasheet::spoken_list $parts]),\
+        sized as in the params file that the run read (`$params_path`, sha256 [string range $params_hash 0 11]).\
+        Their sizes and connections are given in the following table, W being the total width of all fingers." ""
+    set rows {}
+    dict for {name device} $devices {
+        lappend rows [list $name [dict get $device model] [dict get $device w] [dict get $device l] \
+                          [dict get $device nf] [dict get $device d] [dict get $device g] \
+                          [dict get $device s] [dict get $device b]]
+    }
+    lappend lines [omegm::datasheet::table {Device Model {W (um)} {L (um)} Fingers Drain Gate Source Bulk} $rows] ""
+    return $lines
+}
+
+proc omegm::datasheet::section_electrical {rows run} {
+    set lines {}
+    lappend lines "## 2 Electrical characteristics" ""
+
+    set netlists [lsort -unique [concat {*}[lmap row $rows {dict get $row netlists}]]]
+    if {$netlists eq "layout"} {
+        set measured "measured on the netlist extracted from the layout"
+    } else {
+        set measured "measured on the netlists named in section 3"
+    }
+    lappend lines "The following table holds every row of the specification with the figures that $run $measured.\
+        Worst is the figure that the run held against the limit, found at the corner, supply and temperature given.\
+        Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off." ""
+
+    set table {}
+    foreach row $rows {
+        set spec  [dict get $row spec]
+        set point [dict get $row point]
+        if {[dict get $point corner] eq ""} {
+            set corner [dict get $point text]
+            set supply "n/a"
+            set temp   "n/a"
+        } else {
+            set corner [dict get $point corner]
+            if {[dict get $point extra] ne ""} {
+                append corner " ([dict get $point extra])"
+            }
+            set supply [dict get $point vdd]
+            set temp   [dict get $point temp]
+        }
+        set about [expr {[dict exists $spec about] ? [dict get $spec about] : [dict get $row name]}]
+        lappend table [list "`[dict get $row name]`" $about [omegm::datasheet::limit_text $spec] \
+                           [omegm::datasheet::figure [dict get $row worst]] \
+                           [omegm::datasheet::figure [dict get $row least]] \
+                           [omegm::datasheet::figure [dict get $row greatest]] \
+                           [dict get $row unit] $corner $supply $temp [dict get $row status]]
+    }
+    lappend lines [omegm::datasheet::table \
+        {Row Parameter Limit Worst Least Greatest Unit Corner {Supply (V)} {Temperature (C)} Status} $table] ""
+
+    foreach row $rows {
+        set spec [dict get $row spec]
+        if {![dict exists $spec statistic]} {
+            continue
+        }
+        set name      [dict get $row name]
+        set statistic [dict get $spec statistic]
+        set samples   [expr {[dict exists $spec samples] ? [dict get $spec samples] : "the"}]
+        set unit      [dict get $row unit]
+        set points    [dict get $row points]
+        if {$statistic eq "3sigma" && [llength $points] == 2} {
+            set low  [dict get $row least]
+            set high [dict get $row greatest]
+            set mean [expr {($low + $high) / 2.0}]
+            set wide [expr {($high - $low) / 2.0}]
+            lappend lines "The `$name` row is a statistic over $samples mismatch samples. Its two values are the mean\
+                minus and plus 3 sigma, so the mean is [omegm::datasheet::figure $mean] $unit and 3 sigma is\
+                [omegm::datasheet::figure $wide] $unit. Its worst is the figure that the run reports." ""
+        } else {
+            lappend lines "The `$name` row is the $statistic statistic over $samples mismatch samples, and its worst\
+                is the figure that the run reports." ""
+        }
+    }
+
+    set pending [lmap row $rows {expr {[dict get $row pending] ne "" ? [dict get $row name] : [continue]}}]
+    if {[llength $pending] > 0} {
+        set names [lmap name $pending {string cat "`" $name "`"}]
+        lappend lines "The missed binding [expr {[llength $pending] == 1 ? "row is" : "rows are"}]\
+            [omegm::datasheet::spoken_list $names], on the run's list of open items (section 5)." ""
+    }
+    return $lines
+}
+
+proc omegm::datasheet::section_conditions {rows decks report corners run description} {
+    set path [dict get $report path]
+    set lines {}
+    lappend lines "## 3 Conditions" ""
+
+    set corners_item [omegm::datasheet::spec_item $report corners]
+    if {$corners_item eq ""} {
+        error "$path has no corners item in its spec check"
+    }
+    set run_corners [lmap word [split [dict get $corners_item text] ,] {string trim $word}]
+    foreach corner $run_corners {
+        if {![dict exists $corners $corner]} {
+            error "$path names corner '$corner', which the limits file does not define"
+        }
+    }
+
+    # supplies and temperatures of each corner, from the points of every row
+    set supplies [dict create]
+    set temps    [dict create]
+    foreach row $rows {
+        foreach value [dict get $row points] {
+            set point [omegm::datasheet::parse_point [dict get $value where] $corners]
+            set corner [dict get $point corner]
+            if {$corner eq ""} {
+                continue
+            }
+            if {$corner ni $run_corners} {
+                error "values.csv holds a point at corner '$corner', which $path does not list"
+            }
+            dict lappend supplies $corner [dict get $point vdd]
+            dict lappend temps    $corner [dict get $point temp]
+        }
+    }
+
+    lappend lines "[string toupper $run 0 0] covered the corners below. The model sections are those that the run's decks load, and the\
+        supplies and temperatures are those at which its rows were measured." ""
+    set table {}
+    foreach corner $run_corners {
+        set sections [dict create]
+        foreach deck $decks {
+            if {[dict get $deck corner] eq $corner && [dict get $deck sample] eq ""} {
+                dict set sections [list [dict get $deck mos] [dict get $deck res] [dict get $deck cap]] 1
+            }
+        }
+        if {[dict size $sections] == 0} {
+            error "no deck of the run states the models of corner $corner"
+        }
+        if {[dict size $sections] > 1} {
+            error "the decks of corner $corner load different model sections: [dict keys $sections]"
+        }
+        lassign [lindex [dict keys $sections] 0] mos res cap
+        set corner_supplies [expr {[dict exists $supplies $corner] ? [join [omegm::datasheet::sorted_numbers [dict get $supplies $corner]] {, }] : "none"}]
+        set corner_temps    [expr {[dict exists $temps $corner] ? [join [omegm::datasheet::sorted_numbers [dict get $temps $corner]] {, }] : "none"}]
+        lappend table [list $corner $mos $res $cap $corner_supplies $corner_temps]
+    }
+    lappend lines [omegm::datasheet::table {Corner MOS rppd cap_cmim {Supplies (V)} {Temperatures (C)}} $table] ""
+
+    lappend lines "Each row was measured at the following points." ""
+    set table {}
+    foreach row $rows {
+        set spec [dict get $row spec]
+        set bench [lindex [split [dict get $spec figure] .] 0]
+        set row_corners {}
+        set row_supplies {}
+        set row_temps {}
+        foreach value [dict get $row points] {
+            set point [omegm::datasheet::parse_point [dict get $value where] $corners]
+            if {[dict get $point corner] eq ""} {
+                continue
+            }
+            lappend row_corners  [dict get $point corner]
+            lappend row_supplies [dict get $point vdd]
+            lappend row_temps    [dict get $point temp]
+        }
+        if {[llength $row_corners] == 0} {
+            set bench "layout"
+            set where [dict get $row point text]
+            lappend table [list "`[dict get $row name]`" $bench [llength [dict get $row points]] $where "n/a" "n/a"]
+            continue
+        }
+        set ordered [lmap corner $run_corners {expr {$corner in $row_corners ? $corner : [continue]}}]
+        lappend table [list "`[dict get $row name]`" $bench [llength [dict get $row points]] [join $ordered {, }] \
+                           [join [omegm::datasheet::sorted_numbers $row_supplies] {, }] \
+                           [join [omegm::datasheet::sorted_numbers $row_temps] {, }]]
+    }
+    lappend lines [omegm::datasheet::table {Row Bench Points Corners {Supplies (V)} {Temperatures (C)}} $table] ""
+
+    # load
+    set outputs {}
+    dict for {port entry} [dict get $description ports] {
+        if {[lindex $entry 0] eq "output"} {
+            lappend outputs $port
+        }
+    }
+    set loads [dict create]
+    foreach deck $decks {
+        foreach load [dict get $deck loads] {
+            lassign $load node value
+            set farad [omegm::datasheet::spice_value $value]
+            if {$farad eq ""} {
+                error "[dict get $deck path] loads $node with '$value', not a capacitance"
+            }
+            dict set loads [dict get $deck bench] "[omegm::datasheet::capacitance $farad] on `$node`" 1
+        }
+    }
+    set benches [lsort -unique [lmap deck $decks {dict get $deck bench}]]
+    set phrases [dict create]
+    foreach bench $benches {
+        if {![dict exists $loads $bench]} {
+            dict lappend phrases "no capacitor on [join $outputs {, }]" "`$bench`"
+        } else {
+            dict lappend phrases [join [dict keys [dict get $loads $bench]] " and "] "`$bench`"
+        }
+    }
+    if {[dict size $phrases] == 1} {
+        lappend lines "Every bench of the run ([omegm::datasheet::spoken_list [lindex [dict values $phrases] 0]]) loads the output with [lindex [dict keys $phrases] 0]." ""
+    } else {
+        set parts {}
+        dict for {phrase names} $phrases {
+            lappend parts "[omegm::datasheet::spoken_list $names] with $phrase"
+        }
+        lappend lines "The run's benches load the output as follows: [omegm::datasheet::spoken_list $parts]." ""
+    }
+
+    # mismatch samples
+    foreach row $rows {
+        set spec [dict get $row spec]
+        if {![dict exists $spec samples]} {
+            continue
+        }
+        set bench [lindex [split [dict get $spec figure] .] 0]
+        set samples [lmap deck $decks {expr {[dict get $deck bench] eq $bench && [dict get $deck sample] ne "" ? $deck : [continue]}}]
+        if {[llength $samples] != [dict get $spec samples]} {
+            error "the run holds [llength $samples] sample decks of bench $bench, row [dict get $row name] asks for [dict get $spec samples]"
+        }
+        set seeds [lmap deck $samples {dict get $deck seed}]
+        if {"" in $seeds} {
+            error "a sample deck of bench $bench states no seed"
+        }
+        if {[llength [lsort -unique $seeds]] != [llength $seeds]} {
+            error "the sample decks of bench $bench repeat a seed"
+        }
+        set sections [lsort -unique [lmap deck $samples {list [dict get $deck mos] [dict get $deck res] [dict get $deck cap]}]]
+        if {[llength $sections] != 1} {
+            error "the sample decks of bench $bench load different model sections"
+        }
+        set point [dict get $row point]
+        set at "[dict get $point corner] and [dict get $point vdd] V"
+        lappend lines "The `[dict get $row name]` row ran [llength $samples] mismatch samples at $at with the model sections\
+            [omegm::datasheet::spoken_list [lindex $sections 0]], one fixed seed to a sample\
+            (seeds [omegm::datasheet::spoken_numbers $seeds])." ""
+    }
+    return $lines
+}
+
+proc omegm::datasheet::section_layout {block report layout gds gds_hash picture_link run} {
+    set path [dict get $report path]
+    set lines {}
+    lappend lines "## 4 Layout" ""
+
+    if {![dict exists $report figures $block.area_um2]} {
+        error "$path gives no $block.area_um2"
+    }
+    set area   [dict get $report figures $block.area_um2]
+    set width  [dict get $layout width]
+    set height [dict get $layout height]
+    if {abs($width * $height - $area) > $omegm::datasheet::area_share * $area} {
+        error "$gds measures [format %.3f $width] by [format %.3f $height] um, which is not the $area um2 that $path gives"
+    }
+    lappend lines "The layout of `$block` measures [format %.2f $width] um by [format %.2f $height] um, and its bounding\
+        box takes [omegm::datasheet::figure $area] um2 as $run records it." ""
+
+    set inputs [expr {[dict exists $report inputs] ? [dict get $report inputs] : {}}]
+    set key build/gds/$block.gds
+    if {[dict exists $inputs $key] && [dict get $inputs $key] eq $gds_hash} {
+        set origin "It is the GDS that the run read (sha256 [string range $gds_hash 0 11])."
+    } elseif {[dict exists $inputs $key]} {
+        set origin "This GDS (sha256 [string range $gds_hash 0 11]) is not the file that the run read\
+            (sha256 [string range [dict get $inputs $key] 0 11]) but has its bounding box. A GDS holds the time at which it\
+            was written, so every rebuild changes its hash."
+    } else {
+        set origin "The run's report records no hash of its GDS, and the drawn layout has the run's bounding box."
+    }
+    lappend lines "The layout is shown below, drawn by KLayout with the kit's layer properties from `$gds`. $origin" ""
+    lappend lines "!\[Layout of $block\]($picture_link)" ""
+
+    set table {}
+    set notes {}
+    foreach check {drc lvs pex} {
+        if {![dict exists $report checks $check]} {
+            error "$path has no $check check"
+        }
+        set entry [dict get $report checks $check]
+        foreach item [dict get $entry items] {
+            lappend table [list [dict get $omegm::datasheet::check_titles $check] "`[dict get $item name]`" \
+                               [omegm::datasheet::check_word [dict get $item status]] [dict get $item text]]
+        }
+        if {[llength [dict get $entry items]] == 0} {
+            lappend table [list [dict get $omegm::datasheet::check_titles $check] "n/a" \
+                               [omegm::datasheet::check_word [dict get $entry status]] "no item"]
+        }
+        if {[dict exists $entry notes]} {
+            foreach note [dict get $entry notes] {
+                lappend notes "- [dict get $omegm::datasheet::check_titles $check] notes that $note."
+            }
+        }
+    }
+    lappend lines "The kit's DRC and LVS and the extraction of $run gave the following results." ""
+    lappend lines [omegm::datasheet::table {Check Item Result Detail} $table] ""
+    if {[llength $notes] > 0} {
+        lappend lines "The run states what these checks leave out." "" {*}$notes ""
+    }
+    return $lines
+}
+
+proc omegm::datasheet::check_word {status} {
+    variable check_words
+    if {[dict exists $check_words $status]} {
+        return [dict get $check_words $status]
+    }
+    return $status
+}
+
+proc omegm::datasheet::section_record {block report identity folder root} {
+    set path [dict get $report path]
+    set lines {}
+    lappend lines "## 5 Sign-off record" ""
+
+    set verdict [dict get $report verdict]
+    set release [expr {[dict exists $report release] && [dict get $report release] eq "true"}]
+    lappend lines "The run of `signoff run signoff/$block.toml` ended with the verdict line `SIGNOFF $verdict`[expr {$release ? " as a release run" : ""}]." ""
+
+    if {[dict get $identity date_source] eq "report"} {
+        set date "The run is dated [dict get $identity date] in its report."
+    } else {
+        set date "The report holds no date, so the run is dated by its report file, written [dict get $identity date]."
+    }
+    if {[dict get $identity commit_source] eq "report"} {
+        set commit "It signed off commit [dict get $identity commit]."
+    } else {
+        set state [expr {[dict get $identity dirty] ? "with uncommitted changes (dirty)" : "with no uncommitted change (clean)"}]
+        set commit "The report holds no commit, so the commit given is that of the work tree when this datasheet was\
+            written, [dict get $identity commit], $state."
+    }
+    set shown [file normalize $folder]
+    set inside [file normalize $root]
+    if {[string first $inside/ $shown] == 0} {
+        set shown [string range $shown [string length $inside/] end]
+    }
+    lappend lines "$date $commit The figures were read from `report.json` and `spec/values.csv` in `$shown`." ""
+
+    set table {}
+    dict for {name check} [dict get $report checks] {
+        set items  [dict get $check items]
+        set passed [llength [lmap item $items {expr {[dict get $item status] eq "pass" ? 1 : [continue]}}]]
+        set title [expr {[dict exists $omegm::datasheet::check_titles $name] ? [dict get $omegm::datasheet::check_titles $name] : $name}]
+        lappend table [list "`$name`" $title [omegm::datasheet::check_word [dict get $check status]] \
+                           "$passed of [llength $items]"]
+    }
+    lappend lines "Each check of the run gave the result in the following table." ""
+    lappend lines [omegm::datasheet::table {Check What {Result} {Items passed}} $table] ""
+
+    if {[dict exists $report checks faults] && [llength [dict get $report checks faults items]] > 0} {
+        set table {}
+        foreach item [dict get $report checks faults items] {
+            lappend table [list "`[dict get $item name]`" [omegm::datasheet::check_word [dict get $item status]] [dict get $item text]]
+        }
+        lappend lines "Each planted fault was applied to a copy of the design, with the result in the following table." ""
+        lappend lines [omegm::datasheet::table {Fault Result {How it was caught}} $table] ""
+    }
+
+    set table {}
+    dict for {name check} [dict get $report checks] {
+        foreach item [dict get $check items] {
+            if {[dict exists $item pending]} {
+                lappend table [list "`$block:$name:[dict get $item name]`" [dict get $item text] [dict get $item pending]]
+            }
+        }
+    }
+    if {[llength $table] > 0} {
+        lappend lines "The run listed the following open items, which stand on the pending list." ""
+        lappend lines [omegm::datasheet::table {Item Measured Reason} $table] ""
+    } else {
+        lappend lines "The run listed no open item." ""
+    }
+
+    set not_run [expr {[dict exists $report not_run] ? [dict get $report not_run] : {}}]
+    if {[llength $not_run] > 0} {
+        lappend lines "The run left out the checks [omegm::datasheet::spoken_list $not_run]." ""
+    } else {
+        lappend lines "Every check of the configuration was run." ""
+    }
+
+    lappend lines "This datasheet is a generated file. `omegm datasheet` wrote it from the run's report and values, and\
+        `layout/render.py` drew its picture, so it is rewritten after each sign-off run and never edited by hand."
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+proc omegm::datasheet_command {arguments} {
+    set block   ""
+    set folder  ""
+    set output  ""
+    set picture ""
+    set params  ""
+    set gds     ""
+    set limits  ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            -report  { set arguments [lassign $arguments folder] }
+            -o       { set arguments [lassign $arguments output] }
+            -picture { set arguments [lassign $arguments picture] }
+            -params  { set arguments [lassign $arguments params] }
+            -gds     { set arguments [lassign $arguments gds] }
+            -limits  { set arguments [lassign $arguments limits] }
+            default {
+                if {$block ne "" || [string index $word 0] eq "-"} { error [omegm::usage] }
+                set block $word
+            }
+        }
+    }
+    if {$block eq ""} {
+        error [omegm::usage]
+    }
+    foreach {name fallback} [list folder  build/signoff/$block \
+                                  output  doc/$block.md \
+                                  picture doc/${block}_layout.png \
+                                  params  designs/$block/$block.params.tcl \
+                                  gds     build/gds/$block.gds \
+                                  limits  signoff/$block.limits.toml] {
+        if {[set $name] eq ""} {
+            set $name $fallback
+        }
+    }
+    if {![dict exists $omegm::datasheet::blocks $block]} {
+        error "no description of block '$block' in omegm/datasheet.tcl"
+    }
+    set description [dict get $omegm::datasheet::blocks $block]
+    set root [file dirname $omegm::home]
+
+    # inputs, each checked before anything is written
+    set report [omegm::datasheet::read_report $folder $block]
+    set values [omegm::datasheet::read_values $folder]
+    set spec_table [omegm::datasheet::read_limits $limits]
+    set corners [dict create]
+    foreach corner [dict get $spec_table corner] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set rows [lmap spec [dict get $spec_table spec] {
+        omegm::datasheet::row_figures $report $values $spec $corners
+    }]
+
+    set device_params [omegm::params::read $params]
+    if {[dict get $device_params block] ne $block} {
+        error "$params is the params file of '[dict get $device_params block]', not of '$block'"
+    }
+    set described [lsort [dict keys [dict get $description ports]]]
+    if {[lsort [dict get $device_params ports]] ne $described} {
+        error "$params has the ports [dict get $device_params ports], the description of $block has $described"
+    }
+    set params_hash [sha2::sha256 -hex -filename $params]
+    set inputs [expr {[dict exists $report inputs] ? [dict get $report inputs] : {}}]
+    set params_key designs/$block/$block.params.tcl
+    if {![dict exists $inputs $params_key]} {
+        error "[dict get $report path] records no hash of $params_key, so its sizes cannot be tied to the run"
+    }
+    if {[dict get $inputs $params_key] ne $params_hash} {
+        error "$params (sha256 [string range $params_hash 0 11]) is not the params file that the run read\
+            (sha256 [string range [dict get $inputs $params_key] 0 11])"
+    }
+
+    set outputs [lmap {port entry} [dict get $description ports] {expr {[lindex $entry 0] eq "output" ? $port : [continue]}}]
+    set decks    [omegm::datasheet::read_decks $folder $outputs]
+    set identity [omegm::datasheet::run_identity $report $root]
+    set run      [omegm::datasheet::run_name $identity]
+
+    # Both files are written whole or not at all; a failed run leaves any
+    # older ones as they were.
+    set picture_partial [file rootname $picture].partial.png
+    set output_partial  $output.partial
+    if {[catch {
+        file mkdir [file dirname $picture] [file dirname $output]
+        set layout   [omegm::datasheet::render $gds $picture_partial]
+        set gds_hash [sha2::sha256 -hex -filename $gds]
+        set link     [omegm::datasheet::relative [file dirname $output] $picture]
+
+        set lines [list "# `$block` [dict get $description title]" ""]
+        lappend lines {*}[omegm::datasheet::section_description $block $description $device_params $params_key $params_hash]
+        lappend lines {*}[omegm::datasheet::section_electrical $rows $run]
+        lappend lines {*}[omegm::datasheet::section_conditions $rows $decks $report $corners $run $description]
+        lappend lines {*}[omegm::datasheet::section_layout $block $report $layout $gds $gds_hash $link $run]
+        lappend lines {*}[omegm::datasheet::section_record $block $report $identity $folder $root]
+
+        set handle [open $output_partial w]
+        puts $handle [join $lines \n]
+        close $handle
+        file rename -force $picture_partial $picture
+        file rename -force $output_partial $output
+    } message]} {
+        file delete -force $picture_partial $output_partial
+        error $message
+    }
+    return $output
+}

@@ -1,0 +1,21 @@
+* run at tt, 1.2 V, 27 C
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 
+.temp 27
+.param vdd=1.2
+.include cells.spice
+.param av=1 ai=0
+vsupply  vdd   0     {vdd}
+vinput   inp   0     dc 0.6
+ireference vdd ibias dc 2u
+xdut     vdd 0 inp inn out ibias ota
+cload    out   0     5p
+vprobe   inn   out   dc 0 ac {av}
+iprobe   0     inn   dc 0 ac {ai}
+.end

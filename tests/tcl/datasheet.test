@@ -1,0 +1,279 @@
+# ==============================================================================
+# datasheet.test  Tests of the datasheet writer
+# ==============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+package require sha256
+
+# The run under cases/datasheet/run is a copy of one sign-off run of the OTA,
+# with its decks cut to their header and circuit; each other file there is
+# that run's report or values with one edit.
+set cases  [file join $::root tests cases datasheet]
+set omegm  [file join $::root bin omegm]
+set limits [file join $::root signoff ota.limits.toml]
+set work   [makeDirectory datasheet_work]
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+# A GDS of one Activ box whose bounding box has the run's area (56.92 by
+# 62.05 um); GDS files are never committed, so the test draws its own.
+proc draw_gds {path width height} {
+    set script [file join [file dirname $path] draw.py]
+    set handle [open $script w]
+    puts $handle "import klayout.db as db"
+    puts $handle "layout = db.Layout()"
+    puts $handle "layout.dbu = 0.001"
+    puts $handle "cell = layout.create_cell('ota')"
+    puts $handle "cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, $width, $height))"
+    puts $handle "layout.write('$path')"
+    close $handle
+    exec $::env(PYTHON_EXE) $script
+    return $path
+}
+
+set gds       [draw_gds [file join $work ota.gds] 56.92 62.05]
+set small_gds [draw_gds [file join $work small.gds] 50 62.05]
+
+# Copies the base run to a fresh folder, puts each replacement in place and
+# deletes the listed files.
+proc make_run {replacements {deletions {}}} {
+    global cases work
+    set folder [file join $work run_[incr ::datasheet_runs]]
+    file copy [file join $cases run] $folder
+    foreach {source target} $replacements {
+        file copy -force [file join $cases $source] [file join $folder $target]
+    }
+    foreach target $deletions {
+        file delete [file join $folder $target]
+    }
+    return $folder
+}
+
+# Runs omegm datasheet; returns exit status, whether the datasheet and the
+# picture are left, the names left in the output folder and the message.
+proc run_datasheet {folder args} {
+    global omegm cases limits gds work
+    set output [file join $work out_[incr ::datasheet_outputs]]
+    file mkdir $output
+    set options [dict create -params [file join $cases ota.params.tcl] -gds $gds -limits $limits]
+    foreach {key value} $args {
+        dict set options $key $value
+    }
+    set status [catch {exec tclsh $omegm datasheet ota -report $folder \
+                           -o [file join $output ota.md] -picture [file join $output ota_layout.png] \
+                           {*}$options} message]
+    set left [lsort [lmap path [glob -nocomplain -directory $output *] {file tail $path}]]
+    return [dict create status $status left $left message $message \
+                markdown [file join $output ota.md] picture [file join $output ota_layout.png]]
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The cells of a Markdown table row, without the code marks of names
+proc table_cells {line} {
+    set cells [lrange [split $line |] 1 end-1]
+    return [lmap cell $cells {string trim [string map {` ""} $cell]}]
+}
+
+# Rows of the electrical table by row name: worst, least, greatest, corner,
+# supply, temperature and status.
+proc electrical_rows {markdown} {
+    set rows [dict create]
+    set inside 0
+    foreach line [split [read_file $markdown] \n] {
+        if {[string match "## 2 *" $line]} {
+            set inside 1
+        } elseif {[string match "## *" $line]} {
+            set inside 0
+        } elseif {$inside && [string match "| `*" $line]} {
+            lassign [table_cells $line] name about limit worst least greatest unit corner supply temp status
+            regsub { \(.*\)$} $corner "" corner
+            dict set rows $name [list $worst $least $greatest $corner $supply $temp $status]
+        }
+    }
+    return $rows
+}
+
+# The same figures from the run's own table, whose rows follow the limits
+# file in order; its points read "CORNER [temp=T] vdd=V", at 27 C unless told.
+proc run_table_rows {table names} {
+    set rows [dict create]
+    set index 0
+    foreach line [split [read_file $table] \n] {
+        if {![string match "| *" $line] || [string match "| Row *" $line] || [string match "|---*" $line]} {
+            continue
+        }
+        lassign [table_cells $line] about limit worst unit where least greatest status
+        set name [lindex $names $index]
+        incr index
+        set corner [lindex [split [lindex [split $where ,] 0] " "] 0]
+        set supply "n/a"
+        set temp   "n/a"
+        if {$corner in {tt ss ff}} {
+            set temp 27
+            regexp {vdd=([^\s,]+)} $where -> supply
+            regexp {temp=([^\s,]+)} $where -> temp
+        } else {
+            set corner $where
+        }
+        dict set rows $name [list $worst $least $greatest $corner $supply $temp $status]
+    }
+    return $rows
+}
+
+set row_names {gain gbw phase_margin current offset swing gain_temp swing_temp area}
+
+# Width, height and size in bytes of a PNG file
+proc png_size {path} {
+    set handle [open $path rb]
+    set header [read $handle 24]
+    close $handle
+    binary scan $header a8x4a4IuIu signature chunk width height
+    if {$signature ne "\x89PNG\r\n\x1a\n" || $chunk ne "IHDR"} {
+        return [list 0 0 [file size $path]]
+    }
+    return [list $width $height [file size $path]]
+}
+
+# ------------------------------------------------------------------------------
+# Good run
+# ------------------------------------------------------------------------------
+
+set good [run_datasheet [make_run {}]]
+
+test datasheet-good-writes "a good run writes the datasheet and its picture, and nothing else" -body {
+    list [dict get $good status] [dict get $good left]
+} -result {0 {ota.md ota_layout.png}}
+
+test datasheet-good-sections "the datasheet has the five numbered sections in order" -body {
+    set text [read_file [dict get $good markdown]]
+    lmap line [split $text \n] {expr {[string match "## *" $line] ? $line : [continue]}}
+} -result {{## 1 Description} {## 2 Electrical characteristics} {## 3 Conditions} {## 4 Layout} {## 5 Sign-off record}}
+
+test datasheet-good-gain "the gain row holds the run's worst figure, corner and status" -body {
+    dict get [electrical_rows [dict get $good markdown]] gain
+} -result {61.362 61.362 63.002 ss 1.08 27 met}
+
+test datasheet-good-table "every row equals the run's own table in worst, least, greatest, point and status" -body {
+    set ours   [electrical_rows [dict get $good markdown]]
+    set theirs [run_table_rows [file join $cases run spec table.md] $row_names]
+    set differences {}
+    foreach name $row_names {
+        set mine  [dict get $ours $name]
+        set other [dict get $theirs $name]
+        foreach index {0 1 2} {
+            if {[lindex $mine $index] != [lindex $other $index]} {
+                lappend differences "$name figure $index: [lindex $mine $index] against [lindex $other $index]"
+            }
+        }
+        if {[lrange $mine 3 end] ne [lrange $other 3 end]} {
+            lappend differences "$name: [lrange $mine 3 end] against [lrange $other 3 end]"
+        }
+    }
+    set differences
+} -result {}
+
+test datasheet-good-report-figure "the printed worst is the report's figure to five digits" -body {
+    set rows [electrical_rows [dict get $good markdown]]
+    list [expr {abs([lindex [dict get $rows gain] 0] - 61.362234909) <= 5e-4}] \
+         [expr {abs([lindex [dict get $rows offset] 0] - -4.37278674589286) <= 5e-5}] \
+         [expr {abs([lindex [dict get $rows current] 0] - 23.862695715) <= 5e-4}]
+} -result {1 1 1}
+
+test datasheet-good-offset "the offset row gives the mean and 3 sigma of its two values" -body {
+    regexp {the mean is (\S+) mV and 3 sigma is (\S+) mV} [read_file [dict get $good markdown]] -> mean sigma
+    list $mean $sigma
+} -result {-0.4037 3.9691}
+
+test datasheet-good-conditions "the conditions give the run's seeds, samples and load" -body {
+    set text [read_file [dict get $good markdown]]
+    list [regexp {ran 40 mismatch samples at tt and 1.08 V} $text] \
+         [regexp {seeds 1 to 40} $text] \
+         [regexp {loads the output with 5 pF on `OUT`} $text] \
+         [regexp {\| ss \| mos_ss \| res_wcs \| cap_wcs \| 1.08, 1.2, 1.32 \| -40, 27, 85 \|} $text]
+} -result {1 1 1 1}
+
+test datasheet-good-record "the record gives the verdict line, the work tree's commit and the open item" -body {
+    set text [read_file [dict get $good markdown]]
+    list [regexp {`SIGNOFF OPEN`} $text] \
+         [regexp {commit given is that of the work tree when this datasheet was written, [0-9a-f]{40}, with (uncommitted changes \(dirty\)|no uncommitted change \(clean\))} $text] \
+         [regexp {\| `ota:spec:swing` \|} $text]
+} -result {1 1 1}
+
+test datasheet-good-picture "the picture is a PNG 800 px wide and under 200 kB, linked beside the datasheet" -body {
+    lassign [png_size [dict get $good picture]] width height bytes
+    list $width [expr {$height > 0}] [expr {$bytes < 200 * 1024}] \
+         [regexp {!\[Layout of ota\]\(ota_layout.png\)} [read_file [dict get $good markdown]]]
+} -result {800 1 1 1}
+
+test datasheet-good-same-gds "a GDS whose hash the report records is named as the one that the run read" -body {
+    set folder [make_run {}]
+    set path [file join $folder report.json]
+    set text [read_file $path]
+    set hash [sha2::sha256 -hex -filename $gds]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list 974d6f3df3f8780edf3da4b4fe05c59de99ea712215e9fd92eaa8997505750f1 $hash] $text]
+    close $handle
+    set result [run_datasheet $folder]
+    list [dict get $result status] [regexp "It is the GDS that the run read \\(sha256 [string range $hash 0 11]\\)" [read_file [dict get $result markdown]]]
+} -result {0 1}
+
+# ------------------------------------------------------------------------------
+# Worst value in either order
+# ------------------------------------------------------------------------------
+
+foreach {name replacement row expected} {
+    gain-first      {values_gain_first.csv spec/values.csv}      gain    {61.362 61.362 63.002 ss 1.08 27 met}
+    gain-last       {values_gain_last.csv spec/values.csv}       gain    {61.362 61.362 63.002 ss 1.08 27 met}
+    current-first   {values_current_first.csv spec/values.csv}   current {23.863 20.931 23.863 ff 1.32 27 met}
+    current-last    {}                                           current {23.863 20.931 23.863 ff 1.32 27 met}
+    offset-first    {}                                           offset  {-4.3728 -4.3728 3.5654 tt 1.08 27 met}
+    offset-last     {values_offset_swapped.csv spec/values.csv}  offset  {-4.3728 -4.3728 3.5654 tt 1.08 27 met}
+    offset-reported {report_offset_positive.json report.json}    offset  {3.5654 -4.3728 3.5654 tt 1.08 27 met}
+} {
+    test datasheet-worst-$name "the worst of row $row does not depend on the order of values.csv" -body {
+        set result [run_datasheet [make_run $replacement]]
+        list [dict get $result status] [dict get [electrical_rows [dict get $result markdown]] $row]
+    } -result [list 0 $expected]
+}
+
+# ------------------------------------------------------------------------------
+# Bad input: each fails and leaves no file
+# ------------------------------------------------------------------------------
+
+foreach {name replacements deletions options pattern} {
+    missing-report  {}                                         {report.json}     {} {no report.json at }
+    garbled-report  {report_garbled.json report.json}          {}                {} {cannot be parsed as JSON}
+    no-figure       {report_no_figure.json report.json}        {}                {} {gives no figure for row gbw}
+    missing-values  {}                                         {spec/values.csv} {} {no values.csv at }
+    garbled-values  {values_garbled.csv spec/values.csv}       {}                {} {value '2.568x15' of row gbw is not a number}
+    lacks-figure    {values_lacks_figure.csv spec/values.csv}  {}                {} {lacks the figure 61.362234909 of row gain}
+    other-limit     {report_other_limit.json report.json}      {}                {} {states limit 'at least 59' for row gain}
+    missing-decks   {}                                         {spec/offset/tt_vdd_1.08_sample_40/run.sp} {} {holds 39 sample decks of bench offset}
+    other-params    {}                                         {}                {-params other.params.tcl} {is not the params file that the run read}
+    other-layout    {}                                         {}                {-gds small.gds} {which is not the 3531.886 um2}
+} {
+    test datasheet-fails-$name "fails on $name and leaves no datasheet or picture" -body {
+        set arguments {}
+        foreach {key value} $options {
+            set value [expr {$key eq "-params" ? [file join $cases $value] : [file join $work $value]}]
+            lappend arguments $key $value
+        }
+        set result [run_datasheet [make_run $replacements $deletions] {*}$arguments]
+        list [dict get $result status] [dict get $result left] [regexp -- $pattern [dict get $result message]]
+    } -result {1 {} 1}
+}
+
+# ------------------------------------------------------------------------------
+# Cleanup
+# ------------------------------------------------------------------------------
+
+removeDirectory datasheet_work
