@@ -32,6 +32,36 @@ endef
 $(foreach block,$(BLOCKS),$(eval $(call netlist_rule,$(block))))
 
 # ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+SYMBOLS := $(BLOCKS:%=build/symbols/%.sym)
+LEFS    := $(BLOCKS:%=build/lef/%.lef)
+
+.PHONY: symbols lefs views
+
+all: symbols lefs
+
+symbols: $(SYMBOLS)
+
+lefs: $(LEFS)
+
+define symbol_rule
+build/symbols/$(1).sym: designs/$(1)/$(1).params.tcl omegm/params.tcl omegm/symbol.tcl
+	$$(OMEGM) symbol $$< -o $$@
+endef
+
+$(foreach block,$(BLOCKS),$(eval $(call symbol_rule,$(block))))
+
+# The committed copies under views/ are renewed here and nowhere else;
+# sign-off holds each equal to the one just built.
+views: $(NETLISTS) $(SYMBOLS) $(LEFS)
+	mkdir -p views/netlist views/symbols views/lef
+	cp $(NETLISTS) views/netlist/
+	cp $(SYMBOLS) views/symbols/
+	cp $(LEFS) views/lef/
+
+# ------------------------------------------------------------------------------
 # Layouts
 # ------------------------------------------------------------------------------
 
@@ -98,3 +128,48 @@ predict: build/ota/predicted.tsv build/netlist/ota.spice
 offset500: build/netlist/ota.spice build/gds/ota.gds
 	signoff sim signoff/ota.toml offset --samples 500 --at vdd=1.08
 	$(PYTHON_EXE) checker/offset_stats.py build/signoff/ota.sim.offset/spec/offset --figure offset_mv --samples 500
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
+
+.PHONY: crossings
+
+# Each corner of the crossings file carries its own supply and temperature;
+# every corner runs, and a missed row fails the target at the end.
+crossings: build/netlist/ota.spice build/gds/ota.gds
+	@status=0; for corner in $(CROSSINGS); do \
+	    signoff sim designs/ota/crossings.toml loop op swing --corner $$corner --at vdd=1.08 || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheets
+# ------------------------------------------------------------------------------
+
+.PHONY: datasheets
+
+# Each datasheet is written from the block's last sign-off run, so CI makes
+# them after signoff run.
+datasheets:
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@status=0; for block in $(BLOCKS); do \
+	    $(OMEGM) datasheet $$block -report build/signoff/$$block -o doc/$$block.md \
+	        -picture doc/$${block}_layout.png || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Own rule measurements
+# ------------------------------------------------------------------------------
+
+RULES_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: rules
+
+rules: build/gds/ota.gds
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@status=0; \
+	    $(PYTHON_EXE) rules/latchup.py build/gds/ota.gds --layers $(RULES_LAYERS) || status=1; \
+	    $(PYTHON_EXE) rules/wide_metal.py build/gds/ota.gds --layers $(RULES_LAYERS) || status=1; \
+	    exit $$status

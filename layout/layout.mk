@@ -18,6 +18,16 @@ build/gds/ota.gds: designs/ota/ota.params.tcl layout/leaf.tcl designs/ota/layout
 	test -s $@
 
 # ------------------------------------------------------------------------------
+# LEF abstracts
+# ------------------------------------------------------------------------------
+
+# The tiler writes the .mag together with the GDS, so the GDS stands for both.
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	LEF_BLOCK=$* $(LAYOUT_MAGIC) layout/lef.tcl </dev/null
+	test -s $@
+
+# ------------------------------------------------------------------------------
 # Common-centroid check
 # ------------------------------------------------------------------------------
 

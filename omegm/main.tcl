@@ -10,13 +10,15 @@ source [file join $omegm::home params.tcl]
 source [file join $omegm::home netlist.tcl]
 source [file join $omegm::home gmid.tcl]
 source [file join $omegm::home size_ota.tcl]
+source [file join $omegm::home symbol.tcl]
+source [file join $omegm::home datasheet.tcl]
 
 # ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
 proc omegm::usage {} {
-    return "usage: omegm netlist PARAMS \[-o FILE\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]"
+    return "usage: omegm netlist PARAMS \[-o FILE\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]"
 }
 
 proc omegm::main {argv} {
@@ -27,6 +29,8 @@ proc omegm::main {argv} {
             netlist { omegm::netlist_command $rest }
             gmid    { omegm::gmid_command $rest }
             size    { omegm::size_command $rest }
+            symbol  { omegm::symbol_command $rest }
+            datasheet { omegm::datasheet_command $rest }
             default { error [omegm::usage] }
         }
     } message]} {

@@ -7,11 +7,12 @@ namespace eval omegm::size {
     variable number_keys {
         cl_pf ibias_ua vdd_min vdd_nom vcm gain_db gbw_mhz pm_deg current_ua
         offset_3sigma_mv headroom_mv half_gain_db quarter_gbw_mhz
-        l_pair l_tail l_source l_pcas l_ncas l_mirror
+        l_pair l_tail l_source l_pcas
         finger_tail finger_source finger_pcas finger_ncas
         pair_fingers pcas_fingers ncas_fingers l_vcp vsb_grid
     }
-    variable list_keys {pair_current_ua source_fingers pair_finger_um mirror_fingers mirror_finger_um vds_mirror vsd_source}
+    variable list_keys {pair_current_ua source_fingers pair_finger_um mirror_fingers mirror_finger_um vds_mirror vsd_source
+                        l_ncas l_mirror}
     variable word_keys {block corners}
 
     # Mismatch of a pair's difference: VT in mV um and current factor in
@@ -200,9 +201,9 @@ proc omegm::size::figures {targets s corner vdd {scale 1.0} {shrink 1.0}} {
         [dict get $s w10] $if $vsd11 0]
     set pcas [omegm::size::device $corner pmos [expr {[dict get $t l_pcas] * $scale}] \
         [dict get $s w4] $ib $vsd4 $grid]
-    set ncas [omegm::size::device $corner nmos [expr {[dict get $t l_ncas] * $scale}] \
+    set ncas [omegm::size::device $corner nmos [expr {[dict get $s l_ncas] * $scale}] \
         [dict get $s w6] $ib $vds6 $grid]
-    set mirror [omegm::size::device $corner nmos [expr {[dict get $t l_mirror] * $scale}] \
+    set mirror [omegm::size::device $corner nmos [expr {[dict get $s l_mirror] * $scale}] \
         [dict get $s w8] $ib $vds8 0]
 
     # DC gain
@@ -228,7 +229,7 @@ proc omegm::size::figures {targets s corner vdd {scale 1.0} {shrink 1.0}} {
     # input-referred offset, mV
     set pair_sigma [omegm::size::pair_sigma nmos [dict get $pair w] [dict get $t l_pair] $i1 [dict get $pair gm]]
     set source_sigma [omegm::size::pair_sigma pmos [dict get $source w] [dict get $t l_source] $if [dict get $source gm]]
-    set mirror_sigma [omegm::size::pair_sigma nmos [dict get $mirror w] [dict get $t l_mirror] $ib [dict get $mirror gm]]
+    set mirror_sigma [omegm::size::pair_sigma nmos [dict get $mirror w] [dict get $s l_mirror] $ib [dict get $mirror gm]]
     set sigma [expr {sqrt(pow($pair_sigma, 2) \
         + pow($source_sigma * [dict get $source gm] / [dict get $pair gm], 2) \
         + pow($mirror_sigma * [dict get $mirror gm] / [dict get $pair gm], 2))}]
@@ -265,7 +266,7 @@ proc omegm::size::swing {targets s corner vdd} {
         [expr {$vdd - $vsd11 - [dict get $t vcm] + 0.35}] $grid]
     set source [omegm::size::device $corner pmos [dict get $t l_source] [dict get $s w10] \
         [expr {[dict get $s i1] + $ib}] $vsd11 0]
-    set mirror [omegm::size::device $corner nmos [dict get $t l_mirror] [dict get $s w8] $ib $vds8 0]
+    set mirror [omegm::size::device $corner nmos [dict get $s l_mirror] [dict get $s w8] $ib $vds8 0]
     set fold_gds [expr {[dict get $pair gds] + [dict get $source gds]}]
 
     set outputs {}
@@ -275,7 +276,7 @@ proc omegm::size::swing {targets s corner vdd} {
         set vds6 [expr {$out - $vds8}]
         set vsd4 [expr {$vdd - $out - $vsd11}]
         if {$vds6 < 0.05 || $vsd4 < 0.05 || [catch {
-            set ncas [omegm::size::device $corner nmos [dict get $t l_ncas] [dict get $s w6] $ib [format %.2f $vds6] $grid]
+            set ncas [omegm::size::device $corner nmos [dict get $s l_ncas] [dict get $s w6] $ib [format %.2f $vds6] $grid]
             set pcas [omegm::size::device $corner pmos [dict get $t l_pcas] [dict get $s w4] $ib [format %.2f $vsd4] $grid]
         }]} {
             continue
@@ -313,7 +314,9 @@ proc omegm::size::pair_sigma {kind width length current gm} {
 # Sweep
 # ------------------------------------------------------------------------------
 
-proc omegm::size::sizing {t i1 source_fingers pair_finger mirror_fingers {vds8 ""} {vsd11 ""} {mirror_finger ""}} {
+proc omegm::size::sizing {t i1 source_fingers pair_finger mirror_fingers {vds8 ""} {vsd11 ""} {mirror_finger ""} {l_ncas ""} {l_mirror ""}} {
+    if {$l_ncas eq ""} { set l_ncas [lindex [dict get $t l_ncas] 0] }
+    if {$l_mirror eq ""} { set l_mirror [lindex [dict get $t l_mirror] 0] }
     if {$mirror_finger eq ""} { set mirror_finger [lindex [dict get $t mirror_finger_um] 0] }
     if {$vds8 eq ""} { set vds8 [lindex [dict get $t vds_mirror] 0] }
     if {$vsd11 eq ""} { set vsd11 [lindex [dict get $t vsd_source] 0] }
@@ -326,7 +329,7 @@ proc omegm::size::sizing {t i1 source_fingers pair_finger mirror_fingers {vds8 "
         w6  [expr {[dict get $t ncas_fingers] * [dict get $t finger_ncas]}] \
         w8  [expr {$mirror_fingers * $mirror_finger}] mirror_finger $mirror_finger \
         source_fingers $source_fingers pair_finger $pair_finger mirror_fingers $mirror_fingers \
-        vds8 $vds8 vsd11 $vsd11]
+        vds8 $vds8 vsd11 $vsd11 l_ncas $l_ncas l_mirror $l_mirror]
 }
 
 # Worst of each figure over the corners at the lowest supply; errors of a
@@ -399,7 +402,9 @@ proc omegm::size::sweep {t} {
     foreach vds8 [dict get $t vds_mirror] {
     foreach vsd11 [dict get $t vsd_source] {
     foreach mirror_finger [dict get $t mirror_finger_um] {
-        set s [omegm::size::sizing $t $i1 $fingers $finger $mirror $vds8 $vsd11 $mirror_finger]
+    foreach l_ncas [dict get $t l_ncas] {
+    foreach l_mirror [dict get $t l_mirror] {
+        set s [omegm::size::sizing $t $i1 $fingers $finger $mirror $vds8 $vsd11 $mirror_finger $l_ncas $l_mirror]
         if {[dict get $s ib] < 0.5} {
             continue
         }
@@ -424,7 +429,7 @@ proc omegm::size::sweep {t} {
         if {$best eq "" || [omegm::size::better $candidate $best]} {
             set best $candidate
         }
-    }}}}}}}
+    }}}}}}}}}
     if {$best eq ""} {
         set detail [expr {$near eq "" ? "no point could be evaluated" : "the nearest misses [dict get $near missed]"}]
         error "no sizing of the $tried tried meets the targets ($detail)"
@@ -449,13 +454,13 @@ proc omegm::size::bias {t s} {
 
     # VCN
     set mb7_nf [expr {max(1, int(round([dict get $t ncas_fingers] * $ref / $ib)))}]
-    set ncas [omegm::size::device tt nmos [dict get $t l_ncas] [dict get $s w6] $ib \
+    set ncas [omegm::size::device tt nmos [dict get $s l_ncas] [dict get $s w6] $ib \
         [expr {[dict get $t vcm] - $vds8}] $grid]
     set vcn [expr {[dict get $ncas vgs] + $vds8}]
-    set mb7 [omegm::size::device tt nmos [dict get $t l_ncas] \
+    set mb7 [omegm::size::device tt nmos [dict get $s l_ncas] \
         [expr {$mb7_nf * [dict get $t finger_ncas]}] $ref [format %.2f [expr {$vcn / 2.0}]] $grid]
     set mb8_vds [format %.2f [expr {$vcn - [dict get $mb7 vgs]}]]
-    set point [omegm::gmid::lookup_vgs tt sg13_lv_nmos [dict get $t l_mirror] $mb8_vds 0 [format %.2f $vcn]]
+    set point [omegm::gmid::lookup_vgs tt sg13_lv_nmos [dict get $s l_mirror] $mb8_vds 0 [format %.2f $vcn]]
     set mb8_w [expr {max(0.15, round(100.0 * $ref / [dict get $point id_w]) / 100.0)}]
 
     # VCP
@@ -477,8 +482,8 @@ proc omegm::size::params_text {t s source} {
     set lt [dict get $t l_tail]
     set ls [dict get $t l_source]
     set lc [dict get $t l_pcas]
-    set ln [dict get $t l_ncas]
-    set lm [dict get $t l_mirror]
+    set ln [dict get $s l_ncas]
+    set lm [dict get $s l_mirror]
     set ft [dict get $t finger_tail]
     set fs [dict get $t finger_source]
     set nf1 [dict get $t pair_fingers]
@@ -553,7 +558,7 @@ proc omegm::size::predicted_text {t s} {
 
 # Report of the chosen point at every corner, for the designer.
 proc omegm::size::report_text {t s worst} {
-    set lines [list "omegm size: [dict get $s source_fingers] source fingers, pair [format %g [dict get $s w1]] um at [dict get $s i1] uA, branch [dict get $s ib] uA, mirror [dict get $s mirror_fingers] fingers, VDS8 [dict get $s vds8] V, VSD11 [dict get $s vsd11] V"]
+    set lines [list "omegm size: [dict get $s source_fingers] source fingers, pair [format %g [dict get $s w1]] um at [dict get $s i1] uA, branch [dict get $s ib] uA, mirror [dict get $s mirror_fingers] fingers of [dict get $s mirror_finger] um, L [dict get $s l_mirror] um, NMOS cascode L [dict get $s l_ncas] um, VDS8 [dict get $s vds8] V, VSD11 [dict get $s vsd11] V"]
     foreach corner [dict get $t corners] {
         foreach vdd [list [dict get $t vdd_min] [dict get $t vdd_nom]] {
             set f [omegm::size::figures $t $s $corner $vdd]

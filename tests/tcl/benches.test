@@ -105,13 +105,20 @@ test bench-offset "a positive input offset reads positive" -body {
 # ------------------------------------------------------------------------------
 
 # The slope is at least half its peak where |tanh| <= 1/sqrt(2), so the window
-# is (upper + lower) / sqrt(2); 10 uV steps resolve its ends to about 5 mV.
-foreach {name upper lower} {wide_top 0.3 0.15 wide_bottom 0.15 0.3 even 0.2 0.2} {
-    test bench-swing-$name "swing window of an output clipping at +$upper and -$lower V" -body {
-        set figures [run_bench swing clipping_ota "vdd=1.08 upper=$upper lower=$lower"]
+# is (upper + lower) / sqrt(2), whatever the gain. At 30000 one coarse 10 uV
+# step moves the output by 0.3 V, which only the second pass resolves.
+foreach {name gain upper lower} {
+    wide_top        1000 0.3  0.15
+    wide_bottom     1000 0.15 0.3
+    even            1000 0.2  0.2
+    high_wide_top  30000 0.3  0.15
+    high_wide_bottom 30000 0.15 0.3
+} {
+    test bench-swing-$name "swing window at gain $gain of an output clipping at +$upper and -$lower V" -body {
+        set figures [run_bench swing clipping_ota "vdd=1.08 gain=$gain upper=$upper lower=$lower"]
         set expected [expr {($upper + $lower) / sqrt(2.0)}]
         list [dict get $figures status] \
-            [near [dict get $figures swing_vpp] $expected 0.011] \
-            [near [dict get $figures gain_max_db] 60.0 0.1]
+            [near [dict get $figures swing_vpp] $expected 0.002] \
+            [near [dict get $figures gain_max_db] [expr {20 * log10($gain)}] 0.1]
     } -result {0 1 1}
 }

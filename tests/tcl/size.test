@@ -44,8 +44,8 @@ proc run_size {file} {
 
 foreach {name file pattern} {
     missing-file   no_such.targets.tcl        {*no_such.targets.tcl cannot be read*}
-    unknown-key    unknown_key.targets.tcl    {*unknown_key.targets.tcl:23: unknown key 'gain_margin_db'*}
-    bad-number     bad_number.targets.tcl     {*bad_number.targets.tcl:22: 'gain_db' has '6l.5', not a positive number*}
+    unknown-key    unknown_key.targets.tcl    {*unknown_key.targets.tcl:28: unknown key 'gain_margin_db'*}
+    bad-number     bad_number.targets.tcl     {*bad_number.targets.tcl:27: 'gain_db' has '6l.5', not a positive number*}
     missing-key    missing_key.targets.tcl    {*missing_key.targets.tcl: key 'pm_deg' is missing*}
     doubled-key    doubled_key.targets.tcl    {*doubled_key.targets.tcl:12: key 'cl_pf' given twice*}
     garbled        garbled.targets.tcl        {*garbled.targets.tcl:16: garbled line*}
@@ -120,11 +120,11 @@ test size-better "widest swing wins, then the least current, then the larger gai
 
 test size-misses "a figure just past each target is a miss, one on it is not" -body {
     set t [omegm::size::read_targets $targets]
-    set on [dict create gain_db 61.5 gbw_mhz 2.3 pm_deg 65 half_gain_db 61 quarter_gbw_mhz 1.9 \
-        idd_ua 30 offset_3sigma_mv 4.5 headroom_mv 80]
+    set on [dict create gain_db 62.5 gbw_mhz 2.6 pm_deg 65 half_gain_db 61 quarter_gbw_mhz 1.9 \
+        idd_ua 30 offset_3sigma_mv 4.0 headroom_mv 80]
     set result [list [omegm::size::misses $t $on]]
-    foreach {key past} {gain_db 61.49 gbw_mhz 2.299 pm_deg 64.9 half_gain_db 61.01 quarter_gbw_mhz 1.901
-                        idd_ua 30.01 offset_3sigma_mv 4.51 headroom_mv 79.9} {
+    foreach {key past} {gain_db 62.49 gbw_mhz 2.599 pm_deg 64.9 half_gain_db 61.01 quarter_gbw_mhz 1.901
+                        idd_ua 30.01 offset_3sigma_mv 4.01 headroom_mv 79.9} {
         lappend result [omegm::size::misses $t [dict replace $on $key $past]]
     }
     set result
@@ -157,7 +157,7 @@ test size-pair-sigma "pair sigma against a hand calculation" -body {
 # GBW by hand from the pair's gm and the output node's capacitance.
 test size-gbw-hand "GBW equals gm1 over 2 pi times the output capacitance" -body {
     set t [omegm::size::read_targets $targets]
-    set s [omegm::size::sizing $t 4 6 2 4 0.22 0.26 2]
+    set s [omegm::size::sizing $t 4 6 2 4 0.22 0.26 2 4 2]
     set f [omegm::size::figures $t $s tt 1.2]
     set pair [omegm::size::device tt nmos 2 16 4 [expr {1.2 - 0.26 - 0.6 + 0.35}] 0.2]
     set pcas [omegm::size::device tt pmos 2 16 2 [expr {1.2 - 0.6 - 0.26}] 0.2]

@@ -1,6 +1,6 @@
 * clipping_ota  Ideal stand-in of the OTA whose output clips unequally
-* Open-loop gain 1000; the output saturates UPPER above and LOWER below 0.6 V,
-* from .param upper and .param lower.
+* Open-loop gain from .param gain; the output saturates UPPER above and LOWER
+* below 0.6 V, from .param upper and .param lower.
 .subckt ota VDD VSS INP INN OUT IBIAS
-bout OUT VSS v = 0.6 + (v(INP,INN) > 0 ? {upper}*tanh(1000*v(INP,INN)/{upper}) : {lower}*tanh(1000*v(INP,INN)/{lower}))
+bout OUT VSS v = 0.6 + (v(INP,INN) > 0 ? {upper}*tanh({gain}*v(INP,INN)/{upper}) : {lower}*tanh({gain}*v(INP,INN)/{lower}))
 .ends ota

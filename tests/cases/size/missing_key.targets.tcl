@@ -19,10 +19,15 @@ corners          {tt ss ff}
 # Figures held at every corner and vdd_min, before extraction
 # ------------------------------------------------------------------------------
 
-gain_db          61.5
-gbw_mhz          2.3
+# The tables are at 27 C, and at 85 C the gain falls about 2.3 dB, so the
+# gain target leaves the ff, 85 C, 1.08 V crossing above 60 dB. The table
+# figures read GBW about 12 % and the 3-sigma offset about 13 % on the
+# optimistic side of ngspice, so both targets carry that margin.
+
+gain_db          62.5
+gbw_mhz          2.6
 current_ua       30
-offset_3sigma_mv 4.5
+offset_3sigma_mv 4.0
 headroom_mv      80
 
 # The planted faults need a design whose gain depends on length and whose GBW
@@ -38,8 +43,6 @@ l_pair           2
 l_tail           2
 l_source         4
 l_pcas           2
-l_ncas           4
-l_mirror         2
 finger_tail      2
 finger_source    4
 finger_pcas      4
@@ -57,6 +60,8 @@ source_fingers   {4 6 8 10}
 pair_finger_um   {1.5 2 2.5 3}
 mirror_fingers   {2 4 6}
 mirror_finger_um {0.3 0.5 1 2}
+l_ncas           {2 4}
+l_mirror         {2 4}
 
 # Quiescent VDS of the mirror's output device and VSD of the folding
 # sources, V; the bias network is sized to give them.
