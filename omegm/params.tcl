@@ -3,13 +3,26 @@
 # ==============================================================================
 
 namespace eval omegm::params {
-    # kit device names and the keys each one needs
+    # Kit device names, the keys each one needs, and what each terminal is
+    # to the connectivity check: a channel carries DC current, a gate, body
+    # or capacitor plate does not.
     variable kinds {
-        nmos {model sg13_lv_nmos keys {w l nf d g s b}}
-        pmos {model sg13_lv_pmos keys {w l nf d g s b}}
+        nmos {model sg13_lv_nmos keys {w l nf d g s b} terminals {d channel g gate s channel b body}}
+        pmos {model sg13_lv_pmos keys {w l nf d g s b} terminals {d channel g gate s channel b body}}
+        res  {model rppd         keys {w l p n b}      terminals {p channel n channel b body}}
+        cap  {model cap_cmim     keys {w l p n}        terminals {p plate n plate}}
     }
     variable min_length_um 0.13
     variable min_finger_um 0.15
+
+    # Passive bounds in um and um2, after the SG13G2 layout rules (Rppd.a,
+    # Rppd.e, MIM.a, MIM.f, MIM.g) and the kit's PCell limit of 1 mm a side.
+    # A MIM's area is bounded apart from its sides, because a 1.14 um square
+    # has 1.2996 um2 and fails MIM.f.
+    variable passive_bounds {
+        res {w {0.5 1000} l {0.5 1000}}
+        cap {w {1.14 1000} l {1.14 1000} area {1.3 5625}}
+    }
 
     # Names that SPICE, Magic and netgen all read alike. ngspice folds case,
     # so two nets may not differ in case alone.
@@ -178,23 +191,31 @@ proc omegm::params::add_device {resultVar path number words} {
             error "$path:$number: $name has $key '$value', not a positive number in um"
         }
     }
-    set fingers [dict get $pairs nf]
-    if {![regexp $count_pattern $fingers]} {
-        error "$path:$number: $name has nf '$fingers', not a whole number of fingers"
-    }
-    if {[dict get $pairs l] < $min_length_um - 1e-9} {
-        error "$path:$number: $name has l [dict get $pairs l] um, under the kit's minimum of $min_length_um um"
-    }
-    if {double([dict get $pairs w]) / $fingers < $min_finger_um - 1e-9} {
-        error "$path:$number: $name has fingers of [expr {double([dict get $pairs w]) / $fingers}] um, under the kit's minimum of $min_finger_um um"
+    if {$kind in {nmos pmos}} {
+        set fingers [dict get $pairs nf]
+        if {![regexp $count_pattern $fingers]} {
+            error "$path:$number: $name has nf '$fingers', not a whole number of fingers"
+        }
+        if {[dict get $pairs l] < $min_length_um - 1e-9} {
+            error "$path:$number: $name has l [dict get $pairs l] um, under the kit's minimum of $min_length_um um"
+        }
+        if {double([dict get $pairs w]) / $fingers < $min_finger_um - 1e-9} {
+            error "$path:$number: $name has fingers of [expr {double([dict get $pairs w]) / $fingers}] um, under the kit's minimum of $min_finger_um um"
+        }
+    } else {
+        omegm::params::check_passive_size $path $number $name $kind $pairs
     }
 
     # terminals
-    foreach key {d g s b} {
+    foreach key [dict keys [dict get $kinds $kind terminals]] {
         omegm::params::check_net $path $number "$name ($key)" [dict get $pairs $key]
     }
-    if {[dict get $pairs d] eq [dict get $pairs g] && [dict get $pairs g] eq [dict get $pairs s]} {
-        error "$path:$number: $name has drain, gate and source all on '[dict get $pairs d]', so it does nothing"
+    if {$kind in {nmos pmos}} {
+        if {[dict get $pairs d] eq [dict get $pairs g] && [dict get $pairs g] eq [dict get $pairs s]} {
+            error "$path:$number: $name has drain, gate and source all on '[dict get $pairs d]', so it does nothing"
+        }
+    } elseif {[dict get $pairs p] eq [dict get $pairs n]} {
+        error "$path:$number: $name has both terminals on '[dict get $pairs p]', so it does nothing"
     }
 
     dict set pairs kind  $kind
@@ -203,13 +224,43 @@ proc omegm::params::add_device {resultVar path number words} {
     dict set result devices $name $pairs
 }
 
+# Sides, and for a capacitor its area, against the kit's bounds.
+proc omegm::params::check_passive_size {path number name kind pairs} {
+    variable kinds
+    variable passive_bounds
+    set model  [dict get $kinds $kind model]
+    set bounds [dict get $passive_bounds $kind]
+    dict for {key range} $bounds {
+        lassign $range least most
+        if {$key eq "area"} {
+            set value [expr {double([dict get $pairs w]) * [dict get $pairs l]}]
+            set shown "an area of [format %.10g $value] um2"
+            set unit  um2
+        } else {
+            set value [dict get $pairs $key]
+            set shown "$key $value um"
+            set unit  um
+        }
+        if {$value < $least - 1e-9} {
+            error "$path:$number: $name has $shown, under the kit's minimum of $least $unit for $model"
+        }
+        if {$value > $most + 1e-9} {
+            error "$path:$number: $name has $shown, over the kit's maximum of $most $unit for $model"
+        }
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Connectivity
 # ------------------------------------------------------------------------------
 
-# Every port reaches a device, and every inner net reaches a drain or source
-# and at least two terminals, so that no node is left without a DC path.
+# Every port reaches a device, and every inner net reaches at least two
+# terminals, one of them a channel (a drain, a source or a resistor's end),
+# so that no node is left without a DC path. A capacitor plate carries no DC
+# current, so an inner net that reaches only plates, gates and bodies floats
+# and is refused.
 proc omegm::params::check_nets {path params ports_line} {
+    variable kinds
     set ports    [dict get $params ports]
     set spelling {}
     set uses     {}
@@ -217,14 +268,14 @@ proc omegm::params::check_nets {path params ports_line} {
         dict set spelling [string tolower $port] $port
     }
     dict for {name device} [dict get $params devices] {
-        foreach key {d g s b} {
+        dict for {key role} [dict get $kinds [dict get $device kind] terminals] {
             set net [dict get $device $key]
             set key_folded [string tolower $net]
             if {[dict exists $spelling $key_folded] && [dict get $spelling $key_folded] ne $net} {
                 error "$path:[dict get $device line]: net '$net' of $name differs from '[dict get $spelling $key_folded]' in case alone, which SPICE reads as one node"
             }
             dict set spelling $key_folded $net
-            dict lappend uses $net [list $name $key [dict get $device line]]
+            dict lappend uses $net [list $name $key [dict get $device line] $role]
         }
     }
 
@@ -241,9 +292,13 @@ proc omegm::params::check_nets {path params ports_line} {
         if {[llength $terminals] < 2} {
             error "$path:$line: inner net '$net' reaches only $name ($key), so it floats"
         }
-        set channel [lsearch -all -inline -regexp [lmap terminal $terminals {lindex $terminal 1}] {^[ds]$}]
-        if {[llength $channel] == 0} {
-            error "$path:$line: inner net '$net' reaches only gates and bodies, so nothing drives it"
+        set roles [lmap terminal $terminals {lindex $terminal 3}]
+        if {"channel" in $roles} {
+            continue
         }
+        if {"plate" in $roles} {
+            error "$path:$line: inner net '$net' reaches only capacitor plates, gates and bodies, so it has no DC path"
+        }
+        error "$path:$line: inner net '$net' reaches only gates and bodies, so nothing drives it"
     }
 }

@@ -53,6 +53,53 @@ test netlist-inside-bounds "passes the smallest sizes, a whole-number width over
     "XMX     Q\[0\] MID_1 VSS VSS           sg13_lv_nmos w=1u l=0.13u ng=4" \
     ".ends pair_2"]]
 
+# Runs omegm netlist on a case that must pass; returns status, presence and lines
+proc written_lines {file first last} {
+    global cases output
+    lassign [run_netlist [file join $cases $file]] status exists
+    set handle [open $output r]
+    set text [read $handle]
+    close $handle
+    list $status $exists [lrange [split $text \n] $first $last]
+}
+
+test netlist-res-good "writes rppd lines with the body as third node" -body {
+    written_lines res_good.params.tcl 1 4
+} -result [list 0 1 [list \
+    ".subckt divider VDD VSS MID" \
+    "XR1     VDD MID VSS                  rppd w=0.5u l=10u" \
+    "XR2     MID VSS VSS                  rppd w=1.25u l=20.5u" \
+    ".ends divider"]]
+
+test netlist-cap-good "writes cap_cmim lines top plate first, with an inner net on a resistor end and a plate" -body {
+    written_lines cap_good.params.tcl 1 6
+} -result [list 0 1 [list \
+    ".subckt sample VSS IN OUT CLK" \
+    "XMS     IN CLK X VSS                 sg13_lv_nmos w=1u l=0.13u ng=1" \
+    "XRS     X OUT VSS                    rppd w=0.5u l=2u" \
+    "XCH     OUT VSS                      cap_cmim w=10u l=10u" \
+    "XCX     X VSS                        cap_cmim w=7.5u l=12.25u" \
+    ".ends sample"]]
+
+test netlist-res-inside-bounds "passes rppd at the least and greatest width and length" -body {
+    written_lines res_inside_bounds.params.tcl 1 4
+} -result [list 0 1 [list \
+    ".subckt divider VDD VSS MID" \
+    "XR1     VDD MID VSS                  rppd w=0.5u l=0.5u" \
+    "XR2     MID VSS VSS                  rppd w=1000u l=1000u" \
+    ".ends divider"]]
+
+test netlist-cap-inside-bounds "passes cap_cmim just inside every side and area bound, and ports on plates alone" -body {
+    written_lines cap_inside_bounds.params.tcl 1 7
+} -result [list 0 1 [list \
+    ".subckt caps VSS A B" \
+    "XC1     A VSS                        cap_cmim w=1.14u l=1.141u" \
+    "XC2     B VSS                        cap_cmim w=1.141u l=1.14u" \
+    "XC3     A B                          cap_cmim w=75u l=75u" \
+    "XC4     A VSS                        cap_cmim w=1000u l=1.14u" \
+    "XC5     B VSS                        cap_cmim w=1.14u l=1000u" \
+    ".ends caps"]]
+
 # ------------------------------------------------------------------------------
 # Bad input: each fails and leaves no netlist
 # ------------------------------------------------------------------------------
@@ -82,6 +129,30 @@ foreach {name file pattern} {
     bad-block      bad_block.params.tcl      {*bad_block.params.tcl:5: block name '2pair' is not a legal SPICE name*}
     bad-device     bad_device_name.params.tcl {*bad_device_name.params.tcl:8: device name 'M.N' is not a legal SPICE name*}
     case-clash     case_clash.params.tcl     {*case_clash.params.tcl:9: net 'y' of MP differs from 'Y' in case alone*}
+    res-narrow     res_narrow.params.tcl     {*res_narrow.params.tcl:8: R1 has w 0.499 um, under the kit's minimum of 0.5 um for rppd}
+    res-short      res_short.params.tcl      {*res_short.params.tcl:8: R1 has l 0.499 um, under the kit's minimum of 0.5 um for rppd}
+    res-wide       res_wide.params.tcl       {*res_wide.params.tcl:8: R1 has w 1000.001 um, over the kit's maximum of 1000 um for rppd}
+    res-long       res_long.params.tcl       {*res_long.params.tcl:8: R1 has l 1000.001 um, over the kit's maximum of 1000 um for rppd}
+    res-nan-width  res_nonfinite.params.tcl  {*res_nonfinite.params.tcl:8: R1 has w 'nan', not a positive number in um}
+    res-hex-length res_hex.params.tcl        {*res_hex.params.tcl:8: R1 has l '0x10', not a positive number in um}
+    res-missing    res_missing_key.params.tcl {*res_missing_key.params.tcl:8: R1 lacks key 'b'}
+    res-doubled    res_doubled_key.params.tcl {*res_doubled_key.params.tcl:8: R1 gives key 'l' twice ('10' and '20')}
+    res-mos-key    res_unknown_key.params.tcl {*res_unknown_key.params.tcl:8: unknown key 'nf' for res device R1}
+    res-shorted    res_shorted.params.tcl    {*res_shorted.params.tcl:10: R3 has both terminals on 'MID', so it does nothing}
+    res-body-net   res_body_net.params.tcl   {*res_body_net.params.tcl:8: inner net 'NB' reaches only gates and bodies, so nothing drives it}
+    cap-narrow     cap_narrow.params.tcl     {*cap_narrow.params.tcl:9: CH has w 1.139 um, under the kit's minimum of 1.14 um for cap_cmim}
+    cap-short      cap_short.params.tcl      {*cap_short.params.tcl:9: CH has l 1.139 um, under the kit's minimum of 1.14 um for cap_cmim}
+    cap-small-area cap_small_area.params.tcl {*cap_small_area.params.tcl:9: CH has an area of 1.2996 um2, under the kit's minimum of 1.3 um2 for cap_cmim}
+    cap-large-area cap_large_area.params.tcl {*cap_large_area.params.tcl:9: CH has an area of 5625.075 um2, over the kit's maximum of 5625 um2 for cap_cmim}
+    cap-wide       cap_wide.params.tcl       {*cap_wide.params.tcl:9: CH has w 1000.001 um, over the kit's maximum of 1000 um for cap_cmim}
+    cap-long       cap_long.params.tcl       {*cap_long.params.tcl:9: CH has l 1000.001 um, over the kit's maximum of 1000 um for cap_cmim}
+    cap-inf-length cap_nonfinite.params.tcl  {*cap_nonfinite.params.tcl:9: CH has l 'inf', not a positive number in um}
+    cap-negative   cap_negative.params.tcl   {*cap_negative.params.tcl:9: CH has w '-10', not a positive number in um}
+    cap-missing    cap_missing_key.params.tcl {*cap_missing_key.params.tcl:9: CH lacks key 'n'}
+    cap-doubled    cap_doubled_key.params.tcl {*cap_doubled_key.params.tcl:9: CH gives key 'p' twice ('OUT' and 'VSS')}
+    cap-shorted    cap_shorted.params.tcl    {*cap_shorted.params.tcl:10: CS has both terminals on 'VSS', so it does nothing}
+    cap-gate-net   cap_gate_net.params.tcl   {*cap_gate_net.params.tcl:10: inner net 'NG' reaches only capacitor plates, gates and bodies, so it has no DC path}
+    cap-series-net cap_series_net.params.tcl {*cap_series_net.params.tcl:9: inner net 'S' reaches only capacitor plates, gates and bodies, so it has no DC path}
 } {
     test netlist-$name "fails on $file and removes the older netlist" -setup {
         plant_stale
@@ -94,3 +165,38 @@ foreach {name file pattern} {
 test netlist-usage "fails without a params file" -body {
     catch {exec tclsh $omegm netlist} message
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Written passives against hand figures
+# ------------------------------------------------------------------------------
+
+# The kit's rppd widens the drawn width by 6 nm in its subcircuit and by 6 nm
+# more in its model, and adds 35 ohm um / w at each end. cap_cmim has 1.5
+# fF/um2 of area and 40 aF/um of perimeter at cap_typ.
+proc passives_check {} {
+    global cases omegm
+    set folder [makeDirectory passives_check_[pid]]
+    exec tclsh $omegm netlist [file join $cases passives_check.params.tcl] \
+        -o [file join $folder passives_check.spice]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b [file join $cases passives_check.sp] 2>@1} output]
+    cd $here
+    set figures [dict create status $status]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test netlist-passives-sim "written rppd of 0.5/10 um and cap_cmim of 10/10 um within 1 % of hand figures" -body {
+    set figures     [passives_check]
+    set resistance  [expr {260.0 * 10 / (0.5 + 0.012) + 2 * 35.0 / 0.5}]
+    set capacitance [expr {1.5e-15 * 10 * 10 + 40e-18 * 2 * (10 + 10)}]
+    list [dict get $figures status] \
+        [expr {abs([dict get $figures r_ohm] / $resistance - 1) < 0.01}] \
+        [expr {abs([dict get $figures c_f] / $capacitance - 1) < 0.01}]
+} -result {0 1 1}

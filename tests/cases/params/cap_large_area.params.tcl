@@ -1,0 +1,9 @@
+# ==============================================================================
+# cap_large_area.params.tcl  Capacitor area just over the kit's maximum
+# ==============================================================================
+
+block hold
+ports VSS IN OUT CLK
+
+device  MS    nmos  w 1    l 0.13 nf 1  d IN  g CLK s OUT b VSS
+device  CH    cap   w 75   l 75.001 p OUT n VSS

@@ -1,0 +1,9 @@
+# ==============================================================================
+# cap_missing_key.params.tcl  Capacitor without its bottom plate
+# ==============================================================================
+
+block hold
+ports VSS IN OUT CLK
+
+device  MS    nmos  w 1    l 0.13 nf 1  d IN  g CLK s OUT b VSS
+device  CH    cap   w 10   l 10   p OUT

@@ -1,0 +1,9 @@
+# ==============================================================================
+# cap_nonfinite.params.tcl  Capacitor length that is not a finite number
+# ==============================================================================
+
+block hold
+ports VSS IN OUT CLK
+
+device  MS    nmos  w 1    l 0.13 nf 1  d IN  g CLK s OUT b VSS
+device  CH    cap   w 10   l inf  p OUT n VSS

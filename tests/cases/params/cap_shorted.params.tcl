@@ -1,0 +1,10 @@
+# ==============================================================================
+# cap_shorted.params.tcl  Capacitor with both plates on one net
+# ==============================================================================
+
+block hold
+ports VSS IN OUT CLK
+
+device  MS    nmos  w 1    l 0.13 nf 1  d IN  g CLK s OUT b VSS
+device  CH    cap   w 10   l 10   p OUT n VSS
+device  CS    cap   w 10   l 10   p VSS n VSS
