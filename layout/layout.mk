@@ -5,17 +5,51 @@
 LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_MAGIC   := magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC)
 
+# leaf cells by kind, each with the common painting
+LEAF_COMMON    := layout/leaf.tcl
+LEAF_MOS       := $(LEAF_COMMON) layout/leaf_mos.tcl
+LEAF_TAP       := $(LEAF_COMMON) layout/leaf_tap.tcl
+LEAF_PASSIVE   := $(LEAF_COMMON) layout/leaf_passive.tcl
+
 # ------------------------------------------------------------------------------
 # Folded-cascode OTA
 # ------------------------------------------------------------------------------
 
 # Magic reads commands from standard input once the script ends, so it gets
 # none; the script deletes its old outputs first, so test -s catches a run
-# that wrote nothing.
-build/gds/ota.gds: designs/ota/ota.params.tcl layout/leaf.tcl designs/ota/layout/ota.tcl omegm/params.tcl
+# that wrote nothing. A GDS that the repair fails on is deleted, so that the
+# next make does not take it for a finished one.
+build/gds/ota.gds: designs/ota/ota.params.tcl designs/ota/layout/ota.tcl omegm/params.tcl $(LEAF_MOS) $(LEAF_TAP) \
+                   layout/fix_gds.py
 	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(LAYOUT_MAGIC) designs/ota/layout/ota.tcl </dev/null
 	test -s $@
+	$(PYTHON_EXE) layout/fix_gds.py $@ || { rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Passive leaf cells' test block
+# ------------------------------------------------------------------------------
+
+PASSIVES_CASE := tests/cases/passives
+
+build/netlist/passives.spice: $(PASSIVES_CASE)/passives.params.tcl omegm/params.tcl omegm/netlist.tcl
+	$(OMEGM) netlist $< -o $@
+
+build/gds/passives.gds: $(PASSIVES_CASE)/passives.params.tcl $(PASSIVES_CASE)/passives.tcl omegm/params.tcl \
+                        $(LEAF_PASSIVE) $(LEAF_TAP) layout/fix_gds.py
+	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(LAYOUT_MAGIC) $(PASSIVES_CASE)/passives.tcl </dev/null
+	test -s $@
+	$(PYTHON_EXE) layout/fix_gds.py $@ || { rm -f $@; exit 1; }
+
+# An analog configuration without a bench cannot pass spec, so the block is
+# judged by drc and lvs alone.
+.PHONY: passives
+
+passives: build/gds/passives.gds build/netlist/passives.spice
+	signoff run $(PASSIVES_CASE)/passives.toml --only drc,lvs
 
 # ------------------------------------------------------------------------------
 # LEF abstracts

@@ -41,6 +41,8 @@ namespace eval ota {
 
 source [file join $ota::root omegm params.tcl]
 source [file join $ota::root layout leaf.tcl]
+source [file join $ota::root layout leaf_mos.tcl]
+source [file join $ota::root layout leaf_tap.tcl]
 
 # ------------------------------------------------------------------------------
 # Fingers of each row
