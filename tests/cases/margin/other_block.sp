@@ -1,0 +1,13 @@
+* other_block  bench of another cell
+
+vsupply  vdd   0     {vdd}
+vinput   inp   0     dc 0.6
+ibias    vdd   bias  dc 2u
+xdut     vdd 0 inp out bias ota
+
+.control
+set num_threads=1
+op
+.endc
+
+.end

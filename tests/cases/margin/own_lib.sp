@@ -1,0 +1,14 @@
+* own_lib  bench that loads its own corner
+
+.lib cornerMOSlv.lib mos_ff
+vsupply  vdd   0     {vdd}
+vinput   inp   0     dc 0.6
+ibias    vdd   bias  dc 2u
+xdut     vdd 0 inp out bias twin
+
+.control
+set num_threads=1
+op
+.endc
+
+.end
