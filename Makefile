@@ -14,7 +14,7 @@ LAYOUTS  := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts test signoff clean
 
-all: netlists layouts gmid build/ota/ota.params.tcl
+all: netlists layouts gmid build/ota/ota.params.tcl build/netlist/opamp.spice build/opamp/opamp.params.tcl
 
 netlists: $(NETLISTS)
 
@@ -88,16 +88,27 @@ $(GMID_TABLES) &: omegm/gmid.tcl
 
 # The build sizes into build/, and sign-off holds the committed params equal
 # to that output; make size is the designer's step that renews them.
-SIZE_TABLES := $(foreach corner,tt ss ff,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/gmid/$(corner)/$(device).tsv))
-SIZE_INPUTS := designs/ota/targets.tcl omegm/size_ota.tcl omegm/gmid.tcl $(SIZE_TABLES)
+SIZE_TABLES  := $(foreach corner,tt ss ff,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/gmid/$(corner)/$(device).tsv))
+NARROW       := $(SIZE_TABLES:build/gmid/%=build/gmid_w0.3/%)
+SIZE_INPUTS  := designs/ota/targets.tcl omegm/size_ota.tcl omegm/gmid.tcl $(SIZE_TABLES)
+OPAMP_INPUTS := designs/opamp/targets.tcl omegm/size_opamp.tcl $(SIZE_INPUTS) $(NARROW)
 
 .PHONY: size
+
+# Narrow fingers (the amplifier's mirror and bias devices) read tables drawn
+# at a 0.3 um finger.
+$(NARROW) &: omegm/gmid.tcl
+	$(OMEGM) gmid -corner tt -corner ss -corner ff -width 0.3 -o build/gmid_w0.3 -jobs $(GMID_JOBS)
 
 build/ota/ota.params.tcl build/ota/predicted.tsv &: $(SIZE_INPUTS)
 	$(OMEGM) size designs/ota/targets.tcl -o build/ota/ota.params.tcl -p build/ota/predicted.tsv
 
-size: $(SIZE_INPUTS)
+build/opamp/opamp.params.tcl build/opamp/predicted.tsv &: $(OPAMP_INPUTS)
+	$(OMEGM) size designs/opamp/targets.tcl -o build/opamp/opamp.params.tcl -p build/opamp/predicted.tsv
+
+size: $(OPAMP_INPUTS)
 	$(OMEGM) size designs/ota/targets.tcl -o designs/ota/ota.params.tcl -p build/ota/predicted.tsv
+	$(OMEGM) size designs/opamp/targets.tcl -o designs/opamp/opamp.params.tcl -p build/opamp/predicted.tsv
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -120,9 +131,11 @@ clean:
 
 .PHONY: predict offset500
 
-predict: build/ota/predicted.tsv build/netlist/ota.spice
-	$(PYTHON_EXE) checker/predict.py --predicted build/ota/predicted.tsv --netlist build/netlist/ota.spice \
-	    --bench-dir designs/ota/benches --work build/checker/predict
+predict: build/ota/predicted.tsv build/netlist/ota.spice build/opamp/predicted.tsv build/netlist/opamp.spice
+	@status=0; for block in ota opamp; do \
+	    $(PYTHON_EXE) checker/predict.py --predicted build/$$block/predicted.tsv --netlist build/netlist/$$block.spice \
+	        --bench-dir designs/$$block/benches --work build/checker/predict/$$block --cell $$block || status=1; \
+	done; exit $$status
 
 # signoff sim leaves one run folder for each sample, and the statistics are read from those logs.
 offset500: build/netlist/ota.spice build/gds/ota.gds
@@ -173,3 +186,19 @@ rules: build/gds/ota.gds
 	    $(PYTHON_EXE) rules/latchup.py build/gds/ota.gds --layers $(RULES_LAYERS) || status=1; \
 	    $(PYTHON_EXE) rules/wide_metal.py build/gds/ota.gds --layers $(RULES_LAYERS) || status=1; \
 	    exit $$status
+
+# ------------------------------------------------------------------------------
+# Headroom margin
+# ------------------------------------------------------------------------------
+
+# The amplifier has no layout yet, so it is not in BLOCKS and gets its
+# netlist rule here. MB8 of the cascode bias runs in triode by design, as
+# the drop that sets VDS of the mirror.
+$(eval $(call netlist_rule,opamp))
+
+.PHONY: margin
+
+margin: build/netlist/opamp.spice
+	$(PYTHON_EXE) checker/margin.py --params designs/opamp/opamp.params.tcl --netlist build/netlist/opamp.spice \
+	    --bench designs/opamp/benches/op.sp --work build/checker/margin/opamp --pending signoff/pending \
+	    --exempt "MB8=triode by design: its drop sets VDS of the mirror M7 and M8"

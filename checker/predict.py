@@ -121,7 +121,7 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
-def read_pair(path):
+def read_pair(path, cell="ota"):
     if not os.path.isfile(path):
         raise CheckError(f"netlist {path} not found")
     with open(path, encoding="utf-8", errors="replace") as handle:
@@ -137,16 +137,16 @@ def read_pair(path):
         if not words or words[0].startswith("*"):
             continue
         if ports is None:
-            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "ota":
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
                 ports = [word.upper() for word in words[2:] if "=" not in word]
             continue
         if words[0].lower() == ".ends":
             break
         body.append(words)
     if ports is None:
-        raise CheckError(f"netlist {path} has no subcircuit ota")
+        raise CheckError(f"netlist {path} has no subcircuit {cell}")
     if "INP" not in ports or "INN" not in ports:
-        raise CheckError(f"subcircuit ota of {path} has no port INP or INN")
+        raise CheckError(f"subcircuit {cell} of {path} has no port INP or INN")
 
     pair = {}
     for words in body:
@@ -168,7 +168,7 @@ def read_pair(path):
                       "w_um": spice_number(settings["w"]) * 1e6, "l_um": spice_number(settings["l"]) * 1e6,
                       "nf": int(ng)}
     if set(pair) != {"INP", "INN"}:
-        raise CheckError(f"{path}: no device of ota has its gate on {' and '.join(sorted({'INP', 'INN'} - set(pair)))}")
+        raise CheckError(f"{path}: no device of {cell} has its gate on {' and '.join(sorted({'INP', 'INN'} - set(pair)))}")
     first, second = pair["INP"], pair["INN"]
     for key in ("model", "w_um", "l_um", "nf"):
         if first[key] != second[key]:
@@ -244,8 +244,8 @@ def bench_deck(bench, netlist, extra=""):
         lines = handle.read().splitlines()
     if not lines:
         raise CheckError(f"bench {bench} is empty")
-    head = [lines[0], ".lib cornerMOSlv.lib mos_tt", f".include {os.path.abspath(netlist)}", f".param vdd={VDD}",
-            f".temp {TEMP}"]
+    head = [lines[0], ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+            f".include {os.path.abspath(netlist)}", f".param vdd={VDD}", f".temp {TEMP}"]
     body = lines[1:]
     if extra:
         ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
@@ -393,7 +393,7 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-def check(prediction_path, netlist, bench_dir, work):
+def check(prediction_path, netlist, bench_dir, work, cell="ota"):
     errors = []
     try:
         prediction = read_prediction(prediction_path)
@@ -401,7 +401,7 @@ def check(prediction_path, netlist, bench_dir, work):
         print(f"error: {error}")
         return False
     try:
-        pair = read_pair(netlist)
+        pair = read_pair(netlist, cell)
     except CheckError as error:
         errors.append(str(error))
         pair = None
@@ -433,15 +433,16 @@ def check(prediction_path, netlist, bench_dir, work):
 
 
 def main(argv=None):
-    parser = Parser(description="Checks omegm's OTA prediction against ngspice at tt, 27 C and 1.2 V.")
+    parser = Parser(description="Checks omegm's prediction of an amplifier against ngspice at tt, 27 C and 1.2 V.")
     parser.add_argument("--predicted", required=True, help="prediction file written by omegm size")
-    parser.add_argument("--netlist", required=True, help="schematic netlist holding subcircuit ota")
+    parser.add_argument("--netlist", required=True, help="schematic netlist holding the amplifier's subcircuit")
+    parser.add_argument("--cell", default="ota", help="the amplifier's subcircuit name (default ota)")
     parser.add_argument("--bench-dir", required=True, help="folder of the loop and op benches")
     parser.add_argument("--work", required=True, help="run folder of this check")
     options = parser.parse_args(argv)
 
     try:
-        passed = check(options.predicted, options.netlist, options.bench_dir, options.work)
+        passed = check(options.predicted, options.netlist, options.bench_dir, options.work, options.cell)
     except Exception as error:
         print(f"error: {type(error).__name__}: {error}")
         passed = False

@@ -105,12 +105,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - An ``opamp`` whose output pole lies at 2.2 times GBW keeps only 66 to 68 degrees before the first stage's own poles, and a folding pole at 10 times GBW leaves 55 degrees with Cc at bcs.
      - serious
      - The first stage is sized for ``opamp`` itself; phase-margin target of 63 degrees (65 degrees after R4-1) at every point before extraction, a nulling zero no lower than 0.75 GBW and a step bench.
-     - ``phase_margin`` row of ``opamp`` and its fault ``half_cc`` (not built yet)
+     - ``phase_margin`` row of ``opamp`` on the schematic at nine points (at least 68.9 degrees) and its fault ``half_cc``, caught in every CI run; after extraction not built yet
    * - R3-3
      - With 2 mV 3-sigma offset in each amplifier the decay cell's 3-sigma error at ``Y`` reaches 8.9 mV at t1c1, and 10.8 mV with the systematic parts.
      - serious
      - ``U`` switched off by ``UEN`` in every case (noise gain 3 at t1c1) and 1.5 mV 3-sigma offset for each amplifier, about 7 mV at ``Y`` in all.
-     - ``final_error_mc`` row of the decay cell (not built yet); listed in ``signoff/pending``
+     - ``offset`` row of ``opamp`` on the schematic (about 1.8 mV at 3 sigma over 40 samples, over the 1.5 mV budget); ``final_error_mc`` row of the decay cell (not built yet); listed in ``signoff/pending``
    * - R3-4
      - The CI budget summed to 64 minutes against the limit of 60.
      - serious
@@ -125,12 +125,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Sized to 63 degrees before layout, ``opamp`` loses about 0.6 degrees for each 10 fF on its folding node; about 50 fF of wiring there and 20 fF on each high-impedance node would leave about 58.5 degrees at ff and 1.08 V.
      - serious
      - Sizing benches carry 50 fF on each folding node and 20 fF on each high-impedance node, the target before extraction is 65 degrees, the folding nodes are kept short, and the design is closed on the extracted loop bench.
-     - ``phase_margin`` row of ``opamp`` after extraction at nine points (not built yet)
+     - the sizer and the schematic sign-off of ``opamp`` carry the wiring estimate (at least 65.9 degrees with it in the sizing runs); ``phase_margin`` row after extraction not built yet
    * - R4-2
      - The amplifier study's point breaks the 80 mV VDS-minus-VDSAT margin at 1.2 V (folding sources 50 mV, mirror cascode 23 mV at ff, mirror -36 to 3 mV), because shared gate-source voltages fix the sums of the two stacks.
      - serious
      - The margin is held at the quiescent point for every stacked device, the mirror included; the cost (about 4 degrees at ff, bought back with about 9 % more Cc or 5 uA) is accepted.
-     - operating-point check of the sizer's prediction against ngspice at 1.2 V (not built yet)
+     - binding row ``headroom`` of ``signoff/opamp.toml`` and ``make margin`` (``checker/margin.py``) at tt, ss and ff; missed (30.5 mV least) and listed in ``signoff/pending``
    * - R4-3
      - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
      - serious
@@ -140,7 +140,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The nulling zero was placed at tt only, but Rz Cc spreads from 0.81 to 1.21, so the zero lay at 0.67 GBW at ss and 1.08 V, where the 0.1 % settling took 265 ns against 203 ns at tt.
      - minor
      - The zero lies at 0.75 GBW or above at every corner.
-     - ``step`` bench and the stretch row ``settling`` of ``opamp`` at nine points (not built yet)
+     - ``step`` bench and the stretch row ``settling`` of ``opamp`` at nine points on the schematic (203 to 337 ns); the zero rule is held by the sizer at every corner and supply
    * - R4-5
      - The decay cell's section of the plan still quoted 5.5 MHz amplifiers and the older macromodel figures.
      - minor

@@ -20,6 +20,9 @@ METALS  = [(8, 0), (10, 0), (30, 0)]
 VIAS    = [(19, 0), (29, 0)]
 TEXTS   = [(8, 25), (10, 25), (30, 25)]
 
+# Keys of the passive kinds
+PASSIVES = {"res": ("w", "l", "p", "n", "b"), "cap": ("w", "l", "p", "n")}
+
 
 class InputError(Exception):
     pass
@@ -29,8 +32,11 @@ class InputError(Exception):
 # Params and groups
 # ------------------------------------------------------------------------------
 
+# Resistors and capacitors are never matched, so only their names and kinds
+# are kept, for the message of a group that names one.
 def read_params(path):
     devices = {}
+    passives = {}
     block = None
     for number, line in enumerate(read_lines(path), 1):
         words = line.split()
@@ -44,6 +50,12 @@ def read_params(path):
         elif words[0] == "device" and len(words) >= 3 and len(words) % 2 == 1:
             device = dict(zip(words[3::2], words[4::2]))
             device["kind"] = words[2]
+            if device["kind"] in PASSIVES:
+                if not all(key in device for key in PASSIVES[device["kind"]]):
+                    raise InputError(f"{where}: {device['kind']} line lacks one of "
+                                     f"{', '.join(PASSIVES[device['kind']])}: {line.strip()}")
+                passives[words[1]] = device["kind"]
+                continue
             if not all(key in device for key in ("nf", "g", "s", "d")) or not device["nf"].isdigit():
                 raise InputError(f"{where}: device line lacks nf, g, s or d: {line.strip()}")
             device["nf"] = int(device["nf"])
@@ -51,11 +63,11 @@ def read_params(path):
         else:
             raise InputError(f"{where}: garbled line: {line.strip()}")
     if block is None or not devices:
-        raise InputError(f"{path}: no block line or no device lines")
-    return block, devices
+        raise InputError(f"{path}: no block line or no MOS device lines")
+    return block, devices, passives
 
 
-def read_groups(path, block, devices):
+def read_groups(path, block, devices, passives):
     groups = []
     named = None
     for number, line in enumerate(read_lines(path), 1):
@@ -66,6 +78,9 @@ def read_groups(path, block, devices):
             named = words[1]
         elif words[0] == "pair" and len(words) == 3 and words[1] != words[2]:
             for name in words[1:]:
+                if name in passives:
+                    raise InputError(f"{path}:{number}: device {name} is a {passives[name]}, not a MOS device, "
+                                     f"so it cannot be in a matched group")
                 if name not in devices:
                     raise InputError(f"{path}:{number}: device {name} is not in the params file")
             groups.append(tuple(words[1:]))
@@ -228,8 +243,8 @@ def main(arguments):
         return 2
     gds, groups_path, params_path = arguments
     try:
-        block, devices = read_params(params_path)
-        groups = read_groups(groups_path, block, devices)
+        block, devices, passives = read_params(params_path)
+        groups = read_groups(groups_path, block, devices, passives)
         fingers, dbu = read_fingers(gds)
         print(f"{block}: {len(groups)} matched groups, {len(fingers)} fingers in {gds}, centroids in um")
         misses = [group for group in groups if not check_group(group, fingers, devices, dbu)]

@@ -35,6 +35,10 @@ namespace eval omegm::datasheet {
         n/a  "nothing to judge"
     }
     variable spice_scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+
+    # Typical sheet values of the kit's passives, for the nominal values
+    variable rppd_ohm_per_square 260
+    variable cmim_ff_per_um2     1.5
 }
 
 # ------------------------------------------------------------------------------
@@ -63,7 +67,7 @@ namespace eval omegm::datasheet {
 proc omegm::datasheet::topology_ota {params} {
     set pair {}
     dict for {name device} [dict get $params devices] {
-        if {[dict get $device g] in {INP INN}} {
+        if {[dict get $device kind] in {nmos pmos} && [dict get $device g] in {INP INN}} {
             lappend pair $name
         }
     }
@@ -177,6 +181,15 @@ proc omegm::datasheet::capacitance {farad} {
         }
     }
     return "[omegm::datasheet::figure [expr {$farad / 1e-15}]] fF"
+}
+
+proc omegm::datasheet::resistance {ohm} {
+    foreach {unit scale} {Mohm 1e6 kohm 1e3} {
+        if {abs($ohm) >= $scale} {
+            return "[omegm::datasheet::figure [expr {$ohm / $scale}]] $unit"
+        }
+    }
+    return "[omegm::datasheet::figure $ohm] ohm"
 }
 
 # Path of target as seen from the folder of the file that links to it
@@ -734,24 +747,61 @@ proc omegm::datasheet::section_description {block description params params_path
 
     set devices [dict get $params devices]
     set counts [dict create]
+    set mos_rows {}
+    set passive_rows {}
     dict for {name device} $devices {
         dict incr counts [dict get $device model]
+        if {[dict get $device kind] in {nmos pmos}} {
+            lappend mos_rows [list $name [dict get $device model] [dict get $device w] [dict get $device l] \
+                                  [dict get $device nf] [dict get $device d] [dict get $device g] \
+                                  [dict get $device s] [dict get $device b]]
+        } else {
+            lappend passive_rows [omegm::datasheet::passive_row $name $device]
+        }
     }
     set parts {}
     dict for {model count} $counts {
         lappend parts "$count $model"
     }
-    lappend lines "The block contains [dict size $devices] devices ([omegm::datasheet::spoken_list $parts]),\
-        sized as in the params file that the run read (`$params_path`, sha256 [string range $params_hash 0 11]).\
-        Their sizes and connections are given in the following table, W being the total width of all fingers." ""
-    set rows {}
-    dict for {name device} $devices {
-        lappend rows [list $name [dict get $device model] [dict get $device w] [dict get $device l] \
-                          [dict get $device nf] [dict get $device d] [dict get $device g] \
-                          [dict get $device s] [dict get $device b]]
+    set text "The block contains [dict size $devices] devices ([omegm::datasheet::spoken_list $parts]),\
+        sized as in the params file that the run read (`$params_path`, sha256 [string range $params_hash 0 11])."
+    if {[llength $mos_rows] > 0} {
+        set whose [expr {[llength $passive_rows] > 0 ? "The MOS devices'" : "Their"}]
+        append text " $whose sizes and connections are given in the following table, W being the total width of\
+            all fingers."
     }
-    lappend lines [omegm::datasheet::table {Device Model {W (um)} {L (um)} Fingers Drain Gate Source Bulk} $rows] ""
+    lappend lines $text ""
+    if {[llength $mos_rows] > 0} {
+        lappend lines [omegm::datasheet::table {Device Model {W (um)} {L (um)} Fingers Drain Gate Source Bulk} \
+                           $mos_rows] ""
+    }
+
+    if {[llength $passive_rows] > 0} {
+        lappend lines "The resistors and capacitors are given in the following table. Each nominal value is worked\
+            out from the kit's typical figures, $omegm::datasheet::rppd_ohm_per_square ohm per square of rppd over\
+            L / W squares and $omegm::datasheet::cmim_ff_per_um2 fF/um2 of cap_cmim over an area of W L, and leaves\
+            out end resistance and fringe capacitance." ""
+        lappend lines [omegm::datasheet::table {Device Kind Model {W (um)} {L (um)} Terminals {Nominal value}} \
+                           $passive_rows] ""
+    }
     return $lines
+}
+
+proc omegm::datasheet::passive_row {name device} {
+    variable rppd_ohm_per_square
+    variable cmim_ff_per_um2
+    set kind   [dict get $device kind]
+    set width  [dict get $device w]
+    set length [dict get $device l]
+    if {$kind eq "res"} {
+        set nominal [omegm::datasheet::resistance [expr {$rppd_ohm_per_square * double($length) / $width}]]
+    } else {
+        set nominal [omegm::datasheet::capacitance [expr {$cmim_ff_per_um2 * 1e-15 * $width * $length}]]
+    }
+    set terminals [lmap key [dict keys [dict get $omegm::params::kinds $kind terminals]] {
+        string cat $key " " [dict get $device $key]
+    }]
+    return [list $name $kind [dict get $device model] $width $length [join $terminals {, }] $nominal]
 }
 
 proc omegm::datasheet::section_electrical {rows run} {

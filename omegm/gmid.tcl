@@ -430,9 +430,10 @@ proc omegm::gmid_command {arguments} {
     set devices {}
     set output  $omegm::gmid::output
     set jobs    $omegm::gmid::jobs
+    set width   $omegm::gmid::width_um
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        if {$word ni {-corner -device -o -jobs} || [llength $arguments] == 0} {
+        if {$word ni {-corner -device -o -jobs -width} || [llength $arguments] == 0} {
             error [omegm::usage]
         }
         set arguments [lassign $arguments value]
@@ -441,8 +442,16 @@ proc omegm::gmid_command {arguments} {
             -device { lappend devices $value }
             -o      { set output $value }
             -jobs   { set jobs $value }
+            -width  { set width $value }
         }
     }
+
+    # Narrow fingers need tables of their own, because the narrow-width
+    # effect moves VTH and VDSAT away from the wide reference's.
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $width] || $width < 0.15 || $width > 10} {
+        error "-width takes a finger width of 0.15 to 10 um, not '$width'"
+    }
+    set omegm::gmid::width_um $width
     if {[llength $corners] == 0} { set corners $omegm::gmid::corners }
     if {[llength $devices] == 0} { set devices $omegm::gmid::devices }
 

@@ -10,6 +10,7 @@ source [file join $omegm::home params.tcl]
 source [file join $omegm::home netlist.tcl]
 source [file join $omegm::home gmid.tcl]
 source [file join $omegm::home size_ota.tcl]
+source [file join $omegm::home size_opamp.tcl]
 source [file join $omegm::home symbol.tcl]
 source [file join $omegm::home datasheet.tcl]
 
@@ -18,7 +19,7 @@ source [file join $omegm::home datasheet.tcl]
 # ------------------------------------------------------------------------------
 
 proc omegm::usage {} {
-    return "usage: omegm netlist PARAMS \[-o FILE\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]"
+    return "usage: omegm netlist PARAMS \[-o FILE\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]"
 }
 
 proc omegm::main {argv} {

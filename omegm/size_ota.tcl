@@ -95,6 +95,22 @@ proc omegm::size::read_targets {path} {
     return $targets
 }
 
+# The block a targets file names, read before its own reader checks it.
+proc omegm::size::block_of {path} {
+    if {![file readable $path] || ![file isfile $path]} {
+        error "targets file $path cannot be read"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp {^\s*block\s+(\S+)\s*$} $line -> block]} {
+            return $block
+        }
+    }
+    return ""
+}
+
 proc omegm::size::check_number {path number key value} {
     if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
         error "$path:$number: '$key' has '$value', not a positive number"
@@ -107,10 +123,13 @@ proc omegm::size::check_number {path number key value} {
 
 # Rows of one gate sweep at the table's VGS steps, used to invert current
 # per width into a point; cached, since the sweep repeats the same biases.
-proc omegm::size::curve {corner kind length drain bulk} {
+proc omegm::size::curve {corner kind length drain bulk {directory ""}} {
     variable curves
     variable kit
-    set key [list $corner $kind $length $drain $bulk]
+    if {$directory eq ""} {
+        set directory $omegm::gmid::output
+    }
+    set key [list $corner $kind $length $drain $bulk $directory]
     if {[info exists curves($key)]} {
         return $curves($key)
     }
@@ -118,7 +137,7 @@ proc omegm::size::curve {corner kind length drain bulk} {
     set rows {}
     for {set step 5} {$step <= 132} {incr step} {
         set gate [expr {$step * 0.01}]
-        set point [omegm::gmid::lookup_vgs $corner $device $length $drain $bulk $gate]
+        set point [omegm::gmid::lookup_vgs $corner $device $length $drain $bulk $gate $directory]
         if {[llength $rows] == 0 || [dict get $point id_w] > [dict get [lindex $rows end] id_w]} {
             lappend rows $point
         }
@@ -128,9 +147,15 @@ proc omegm::size::curve {corner kind length drain bulk} {
 }
 
 # Operating point of a device of total width WIDTH carrying CURRENT (uA):
-# gm and gds in uS, capacitances in fF, voltages in V.
-proc omegm::size::device {corner kind length width current drain bulk} {
-    set rows    [omegm::size::curve $corner $kind $length $drain $bulk]
+# gm and gds in uS, capacitances in fF, voltages in V. Fingers under 1 um
+# read the tables drawn at a 0.3 um finger, beside the wide ones, because
+# the narrow-width effect raises VTH and VDSAT there.
+proc omegm::size::device {corner kind length width current drain bulk {finger 5}} {
+    set directory ""
+    if {$finger < 1.0} {
+        set directory "[string trimright $omegm::gmid::output /]_w0.3"
+    }
+    set rows    [omegm::size::curve $corner $kind $length $drain $bulk $directory]
     set density [expr {double($current) / $width}]
     set low     [dict get [lindex $rows 0] id_w]
     set high    [dict get [lindex $rows end] id_w]
@@ -606,14 +631,29 @@ proc omegm::size_command {arguments} {
 
     # Both files are written whole or not at all; a failed run leaves any
     # older ones as they were, older than their inputs, so make runs it again.
-    set t [omegm::size::read_targets $source]
-    if {[catch {omegm::size::sweep $t} best]} {
-        error "$source: $best"
+    set block [omegm::size::block_of $source]
+    if {$block ni {ota opamp}} {
+        error "$source: omegm size sizes the blocks ota and opamp, not '$block'"
     }
-    set s [dict get $best sizing]
+    if {$block eq "opamp"} {
+        set t [omegm::opamp::read_targets $source]
+        if {[catch {omegm::opamp::sweep $t} best]} {
+            error "$source: $best"
+        }
+        set s [dict get $best sizing]
+        set texts [list [omegm::opamp::params_text $t $s $source] [omegm::opamp::predicted_text $t $s]]
+        set report [omegm::opamp::report_text $t $s]
+    } else {
+        set t [omegm::size::read_targets $source]
+        if {[catch {omegm::size::sweep $t} best]} {
+            error "$source: $best"
+        }
+        set s [dict get $best sizing]
+        set texts [list [omegm::size::params_text $t $s $source] [omegm::size::predicted_text $t $s]]
+        set report [omegm::size::report_text $t $s [dict get $best worst]]
+    }
     if {[catch {
-        foreach {path text} [list $output [omegm::size::params_text $t $s $source] \
-                                  $predicted [omegm::size::predicted_text $t $s]] {
+        foreach {path text} [list $output [lindex $texts 0] $predicted [lindex $texts 1]] {
             file mkdir [file dirname $path]
             set handle [open $path.partial w]
             puts -nonewline $handle $text
@@ -625,6 +665,6 @@ proc omegm::size_command {arguments} {
     }
     file rename -force $output.partial $output
     file rename -force $predicted.partial $predicted
-    puts [omegm::size::report_text $t $s [dict get $best worst]]
+    puts $report
     return $output
 }

@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# make_patches.tcl  Writes the OTA's planted-fault patches
+# make_patches.tcl  Writes the planted-fault patches of the params files
 # ==============================================================================
 
-set root   [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set params designs/ota/ota.params.tcl
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 # ------------------------------------------------------------------------------
-# Faults: name, failing row, description, line edit
+# Line edits
 # ------------------------------------------------------------------------------
 
 proc quarter_pair {line} {
@@ -24,24 +23,39 @@ proc half_length {line} {
     return $line
 }
 
+# Cc is a cap_cmim plate, so half its length is half its capacitance.
+proc half_cc {line} {
+    if {[regexp {^device\s+CC\s+cap\s} $line] && [regexp { l ([0-9.]+) } $line -> length]} {
+        regsub { l [0-9.]+ } $line " l [format %g [expr {$length / 2.0}]] " line
+    }
+    return $line
+}
+
+# ------------------------------------------------------------------------------
+# Faults: name, failing row, params file, description, line edit
+# ------------------------------------------------------------------------------
+
 set faults {
-    pair_quarter_width spec:gbw  "the input pair M1 and M2 drawn at a quarter of their width" quarter_pair
-    half_length        spec:gain "every transistor of the OTA drawn at half its length"        half_length
+    pair_quarter_width spec:gbw          designs/ota/ota.params.tcl
+        "the input pair M1 and M2 drawn at a quarter of their width" quarter_pair
+    half_length        spec:gain         designs/ota/ota.params.tcl
+        "every transistor of the OTA drawn at half its length" half_length
+    half_cc            spec:phase_margin designs/opamp/opamp.params.tcl
+        "the Miller capacitor Cc of the two-stage amplifier drawn at half its length, so half its value" half_cc
 }
 
 # ------------------------------------------------------------------------------
 # Patches
 # ------------------------------------------------------------------------------
 
-set handle [open [file join $root $params] r]
-set original [split [read $handle] \n]
-close $handle
-
 set work [file join $root build faults]
-file mkdir [file join $work a designs ota] [file join $work b designs ota]
-file copy -force [file join $root $params] [file join $work a $params]
+foreach {name row params description edit} $faults {
+    set handle [open [file join $root $params] r]
+    set original [split [read $handle] \n]
+    close $handle
 
-foreach {name row description edit} $faults {
+    file mkdir [file dirname [file join $work a $params]] [file dirname [file join $work b $params]]
+    file copy -force [file join $root $params] [file join $work a $params]
     set handle [open [file join $work b $params] w]
     puts -nonewline $handle [join [lmap line $original {$edit $line}] \n]
     close $handle

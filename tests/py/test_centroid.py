@@ -118,6 +118,23 @@ def test_sides_alike(cases):
 
 
 # ------------------------------------------------------------------------------
+# Passives in the params file
+# ------------------------------------------------------------------------------
+
+def test_passives_beside_pair(cases):
+    code, out, err = run(os.path.join(cases, "abba.gds"), params="passives.params.tcl")
+    assert code == 0 and err == "", out + err
+    group = [line for line in out.splitlines() if line.startswith("M1 M2:")]
+    assert len(group) == 1 and group[0].endswith("common centroid"), out
+    assert "pair: centroid check passed" in out
+
+
+def test_group_naming_capacitor(cases):
+    code, out, err = run(os.path.join(cases, "abba.gds"), groups="capacitor.groups", params="passives.params.tcl")
+    assert code == 2 and "device CC is a cap, not a MOS device" in err, out + err
+
+
+# ------------------------------------------------------------------------------
 # Built OTA
 # ------------------------------------------------------------------------------
 

@@ -8,7 +8,9 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set ::root [file dirname [file dirname $here]]
 
-configure -verbose {error}
+# Scratch folders under build/, so that a run leaves nothing in the tree
+file mkdir [file join $::root build tests tcltmp]
+configure -verbose {error} -tmpdir [file join $::root build tests tcltmp]
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
 }

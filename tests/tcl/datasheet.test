@@ -227,6 +227,64 @@ test datasheet-good-same-gds "a GDS whose hash the report records is named as th
 } -result {0 1}
 
 # ------------------------------------------------------------------------------
+# Resistor and capacitor
+# ------------------------------------------------------------------------------
+
+# The tables of section 1, each a list of rows of cells, header first
+proc description_tables {markdown} {
+    set tables {}
+    set table {}
+    set inside 0
+    foreach line [split [read_file $markdown] \n] {
+        if {[string match "## 1 *" $line]} {
+            set inside 1
+        } elseif {[string match "## *" $line]} {
+            set inside 0
+        }
+        if {$inside && [string match "|*" $line]} {
+            if {![string match "|---*" $line]} {
+                lappend table [table_cells $line]
+            }
+        } elseif {[llength $table] > 0} {
+            lappend tables $table
+            set table {}
+        }
+    }
+    return $tables
+}
+
+# The run's report is given the hash of the params file with RZ and CC, so
+# that the file is taken as the one that the run read. The nominal values
+# are worked out by hand: RZ has 31 / 0.5 = 62 squares of 260 ohm, 16120 ohm,
+# and CC has 20 by 30 um of 1.5 fF/um2, 900 fF.
+test datasheet-passives "a resistor and a capacitor stand in a table of their own at their nominal values" -body {
+    set params [file join $cases passives.params.tcl]
+    set folder [make_run {}]
+    set path [file join $folder report.json]
+    set text [read_file $path]
+    set hash [sha2::sha256 -hex -filename $params]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list 6868fd5bd30842b635ed4f0feb0cd6a3607ad614b4849aaa784c6ecbadab5dbd $hash] $text]
+    close $handle
+    set result [run_datasheet $folder -params $params]
+
+    lassign [description_tables [dict get $result markdown]] ports mos passives
+    set names [lmap row [lrange $mos 1 end] {lindex $row 0}]
+    list [dict get $result status] \
+         [regexp {contains 21 devices \(12 sg13_lv_nmos, 7 sg13_lv_pmos, 1 rppd and 1 cap_cmim\)} \
+              [read_file [dict get $result markdown]]] \
+         [lindex $mos 0] [llength $names] [expr {"RZ" in $names || "CC" in $names}] $passives
+} -result [list 0 1 {Device Model {W (um)} {L (um)} Fingers Drain Gate Source Bulk} 19 0 \
+               [list {Device Kind Model {W (um)} {L (um)} Terminals {Nominal value}} \
+                     {RZ res rppd 0.5 31 {p OUT, n CZ, b VSS} {16.12 kohm}} \
+                     {CC cap cap_cmim 20 30 {p CZ, n VSS} {900 fF}}]]
+
+test datasheet-passives-none "a block without passives has no table of them" -body {
+    set tables [description_tables [dict get $good markdown]]
+    list [llength $tables] [lindex $tables 1 0 0] [llength [lindex $tables 1]]
+} -result {2 Device 20}
+
+# ------------------------------------------------------------------------------
 # Worst value in either order
 # ------------------------------------------------------------------------------
 

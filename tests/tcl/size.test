@@ -49,7 +49,7 @@ foreach {name file pattern} {
     missing-key    missing_key.targets.tcl    {*missing_key.targets.tcl: key 'pm_deg' is missing*}
     doubled-key    doubled_key.targets.tcl    {*doubled_key.targets.tcl:12: key 'cl_pf' given twice*}
     garbled        garbled.targets.tcl        {*garbled.targets.tcl:16: garbled line*}
-    other-block    other_block.targets.tcl    {*sizes block ota, not 'opamp'*}
+    other-block    other_block.targets.tcl    {*sizes the blocks ota and opamp, not 'decay'*}
     unknown-corner unknown_corner.targets.tcl {*corner 'nokit' has no device table*}
 } {
     test size-$name "fails on $file and writes no file" -body {

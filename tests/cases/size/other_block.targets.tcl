@@ -1,8 +1,8 @@
 # ==============================================================================
-# other_block.targets.tcl  Targets of a block the OTA sizer does not size
+# other_block.targets.tcl  Targets of a block that no sizer sizes
 # ==============================================================================
 
-block            opamp
+block            decay
 
 # ------------------------------------------------------------------------------
 # Load, bias and supplies

@@ -1,0 +1,45 @@
+* rload  Two-stage amplifier loop gain with 100 kohm from the output to 0.6 V
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+
+.param av=1 ai=0
+vsupply  vdd   0     {vdd}
+vinput   inp   0     dc 0.6
+ireference vdd ibias dc 2u
+xdut     vdd 0 inp inn out ibias opamp
+cload    out   0     5p
+rload    out   mid   100k
+vmid     mid   0     dc 0.6
+
+* Tian probe: the loop is broken between OUT and INN. The two runs combine as
+* T = (Tv Ti - 1) / (Tv + Ti + 2) with Ti = i / (1 - i), written without the
+* division by 1 - i, which is zero where INN draws no current at all.
+vprobe   inn   out   dc 0 ac {av}
+iprobe   0     inn   dc 0 ac {ai}
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+ac dec 40 0.1 1g
+let voltage_gain = -v(out)/v(inn)
+
+alterparam av=0
+alterparam ai=1
+reset
+ac dec 40 0.1 1g
+let return_share = i(vprobe)
+let tv = ac1.voltage_gain
+let t = (tv*return_share + return_share - 1)/(tv*(1 - return_share) + 2 - return_share)
+
+let loop_db = vdb(t)
+let loop_deg = cph(t)*180/pi
+let gain_db = loop_db[0]
+print gain_db
+.endc
+
+.end
