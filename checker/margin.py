@@ -85,6 +85,12 @@ def read_params(path):
                 raise CheckError(f"{where}: device {device['name']} given twice")
             folded[device["name"].lower()] = device
             devices.append(device)
+        elif keyword == "instance":
+            # The probes reach one level of devices only, so a placed block's
+            # devices would go unchecked; such a block is refused, not passed.
+            placed = f"{words[1]} of {words[2]}" if len(words) > 2 else " ".join(words[1:])
+            raise CheckError(f"{where}: instance {placed}: the margin check probes the block's own devices "
+                             f"only and cannot hold the devices inside a placed block")
         else:
             raise CheckError(f"{where}: garbled line: {line.strip()!r}")
 

@@ -32,11 +32,12 @@ class InputError(Exception):
 # Params and groups
 # ------------------------------------------------------------------------------
 
-# Resistors and capacitors are never matched, so only their names and kinds
-# are kept, for the message of a group that names one.
+# Resistors, capacitors and placed blocks are never matched here, so only
+# their names and what they are are kept, for the message of a group that
+# names one. A placed block's own groups are checked on its own layout.
 def read_params(path):
     devices = {}
-    passives = {}
+    others = {}
     block = None
     for number, line in enumerate(read_lines(path), 1):
         words = line.split()
@@ -54,20 +55,22 @@ def read_params(path):
                 if not all(key in device for key in PASSIVES[device["kind"]]):
                     raise InputError(f"{where}: {device['kind']} line lacks one of "
                                      f"{', '.join(PASSIVES[device['kind']])}: {line.strip()}")
-                passives[words[1]] = device["kind"]
+                others[words[1]] = f"a {device['kind']}"
                 continue
             if not all(key in device for key in ("nf", "g", "s", "d")) or not device["nf"].isdigit():
                 raise InputError(f"{where}: device line lacks nf, g, s or d: {line.strip()}")
             device["nf"] = int(device["nf"])
             devices[words[1]] = device
+        elif words[0] == "instance" and len(words) >= 3 and all("=" in word for word in words[3:]):
+            others[words[1]] = f"an instance of {words[2]}"
         else:
             raise InputError(f"{where}: garbled line: {line.strip()}")
     if block is None or not devices:
         raise InputError(f"{path}: no block line or no MOS device lines")
-    return block, devices, passives
+    return block, devices, others
 
 
-def read_groups(path, block, devices, passives):
+def read_groups(path, block, devices, others):
     groups = []
     named = None
     for number, line in enumerate(read_lines(path), 1):
@@ -78,8 +81,8 @@ def read_groups(path, block, devices, passives):
             named = words[1]
         elif words[0] == "pair" and len(words) == 3 and words[1] != words[2]:
             for name in words[1:]:
-                if name in passives:
-                    raise InputError(f"{path}:{number}: device {name} is a {passives[name]}, not a MOS device, "
+                if name in others:
+                    raise InputError(f"{path}:{number}: device {name} is {others[name]}, not a MOS device, "
                                      f"so it cannot be in a matched group")
                 if name not in devices:
                     raise InputError(f"{path}:{number}: device {name} is not in the params file")
@@ -243,8 +246,8 @@ def main(arguments):
         return 2
     gds, groups_path, params_path = arguments
     try:
-        block, devices, passives = read_params(params_path)
-        groups = read_groups(groups_path, block, devices, passives)
+        block, devices, others = read_params(params_path)
+        groups = read_groups(groups_path, block, devices, others)
         fingers, dbu = read_fingers(gds)
         print(f"{block}: {len(groups)} matched groups, {len(fingers)} fingers in {gds}, centroids in um")
         misses = [group for group in groups if not check_group(group, fingers, devices, dbu)]

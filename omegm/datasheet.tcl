@@ -1233,7 +1233,13 @@ proc omegm::datasheet_command {arguments} {
         omegm::datasheet::row_figures $report $values $spec $corners
     }]
 
+    # The description's tables list devices alone, so a placed block would go
+    # unlisted; a params file with instance lines is refused.
     set device_params [omegm::params::read $params]
+    dict for {name instance} [dict get $device_params instances] {
+        error "$params:[dict get $instance line]: instance $name places block [dict get $instance block],\
+            and the datasheet describes a block of devices only"
+    }
     if {[dict get $device_params block] ne $block} {
         error "$params is the params file of '[dict get $device_params block]', not of '$block'"
     }

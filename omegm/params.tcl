@@ -32,14 +32,37 @@ namespace eval omegm::params {
     # a plain decimal: no sign, hex, inf or nan
     variable size_pattern {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable count_pattern {^[1-9][0-9]*$}
+
+    # A placed block's params file is DESIGNS/BLOCK/BLOCK.params.tcl, with the
+    # project's designs folder unless the caller names another.
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable designs [file join $root designs]
+
+    # A port of a placed block counts in the parent as the strongest terminal
+    # that it reaches inside the block, in this order.
+    variable role_order {channel plate gate body}
 }
 
 # ------------------------------------------------------------------------------
 # Parsing
 # ------------------------------------------------------------------------------
 
-# Returns a dict: block, ports, devices (ordered list of name/dict pairs).
-proc omegm::params::read {path} {
+# Returns a dict: block, ports, devices (ordered list of name/dict pairs),
+# instances (ordered, each with its block, port map and line), blocks (the
+# params of each placed block by name) and roles (each port's role in a
+# parent). Placed blocks are looked up in DESIGNS, by default the project's.
+proc omegm::params::read {path {designs ""}} {
+    if {$designs eq ""} {
+        set designs $omegm::params::designs
+    }
+    set done {}
+    return [omegm::params::read_block $path $designs {} done]
+}
+
+# CHAIN holds the blocks being read above this one, DONE the blocks already
+# read in full.
+proc omegm::params::read_block {path designs chain doneVar} {
+    upvar 1 $doneVar done
     if {![file readable $path] || ![file isfile $path]} {
         error "params file $path cannot be read"
     }
@@ -47,7 +70,7 @@ proc omegm::params::read {path} {
     set text [::read $handle]
     close $handle
 
-    set result [dict create block "" ports {} devices {}]
+    set result [dict create block "" ports {} devices {} instances {} blocks {} roles {}]
     set seen   {}
     set number 0
     foreach line [split $text \n] {
@@ -77,6 +100,9 @@ proc omegm::params::read {path} {
             device {
                 omegm::params::add_device result $path $number $words
             }
+            instance {
+                omegm::params::add_instance result $path $number $words
+            }
             default {
                 error "$path:$number: garbled line: $line"
             }
@@ -90,10 +116,14 @@ proc omegm::params::read {path} {
     if {[llength [dict get $result ports]] == 0} {
         error "$path: no ports line"
     }
-    if {[llength [dict get $result devices]] == 0} {
-        error "$path: no device lines"
+    if {[dict size [dict get $result devices]] == 0 && [dict size [dict get $result instances]] == 0} {
+        error "$path: no device or instance lines"
     }
-    omegm::params::check_nets $path $result [dict get $seen ports]
+    lappend chain [dict get $result block]
+    foreach name [dict keys [dict get $result instances]] {
+        omegm::params::place result $path $designs $chain done $name
+    }
+    dict set result roles [omegm::params::check_nets $path $result [dict get $seen ports]]
     return $result
 }
 
@@ -161,11 +191,7 @@ proc omegm::params::add_device {resultVar path number words} {
     if {[llength $pairs] % 2 != 0} {
         error "$path:$number: odd key-value list for $name"
     }
-    foreach other [dict keys [dict get $result devices]] {
-        if {[string equal -nocase $other $name]} {
-            error "$path:$number: device $name given twice (line [dict get $result devices $other line])"
-        }
-    }
+    omegm::params::check_unique $result $path $number device $name
 
     set keys  [dict get $kinds $kind keys]
     set given {}
@@ -250,38 +276,165 @@ proc omegm::params::check_passive_size {path number name kind pairs} {
     }
 }
 
+# Devices and instances share the netlist's X names, which SPICE reads
+# without regard to case.
+proc omegm::params::check_unique {result path number what name} {
+    foreach group {devices instances} other_what {device instance} {
+        foreach other [dict keys [dict get $result $group]] {
+            if {![string equal -nocase $other $name]} {
+                continue
+            }
+            set line [dict get $result $group $other line]
+            if {$other_what eq $what} {
+                error "$path:$number: $what $name given twice (line $line)"
+            }
+            error "$path:$number: $what $name takes the name of $other_what $other (line $line)"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Instances
+# ------------------------------------------------------------------------------
+
+# instance NAME BLOCK PORT=NET ...; the block is looked up once the whole
+# file is read.
+proc omegm::params::add_instance {resultVar path number words} {
+    upvar 1 $resultVar result
+    lassign $words name block
+    if {$name eq "" || $block eq ""} {
+        error "$path:$number: an instance line takes a name, a block and PORT=NET pairs"
+    }
+    omegm::params::check_name $path $number "instance name" $name
+    omegm::params::check_unique $result $path $number instance $name
+    omegm::params::check_name $path $number "block name" $block
+
+    set map {}
+    foreach pair [lrange $words 2 end] {
+        if {![regexp {^([^=]+)=([^=]+)$} $pair -> port net]} {
+            error "$path:$number: '$pair' of instance $name is not PORT=NET"
+        }
+        if {[dict exists $map $port]} {
+            error "$path:$number: instance $name maps port '$port' twice (to '[dict get $map $port]' and '$net')"
+        }
+        omegm::params::check_net $path $number "$name ($port)" $net
+        dict set map $port $net
+    }
+    dict set result instances $name [dict create block $block map $map line $number]
+}
+
+# Reads the placed block, unless read already, and holds the port map
+# against its ports.
+proc omegm::params::place {resultVar path designs chain doneVar name} {
+    upvar 1 $resultVar result $doneVar done
+    variable root
+    set instance [dict get $result instances $name]
+    set block    [dict get $instance block]
+    set where    "$path:[dict get $instance line]: instance $name"
+
+    # self and cycles
+    set folded [lmap entry $chain {string tolower $entry}]
+    set at     [lsearch -exact $folded [string tolower $block]]
+    if {$at == [llength $chain] - 1} {
+        error "$where places '$block', the block itself"
+    }
+    if {$at >= 0} {
+        error "$where places '$block', which closes the cycle [join [concat [lrange $chain $at end] [list $block]] { -> }]"
+    }
+
+    # the block's own params, checked by this reader
+    if {![dict exists $done $block]} {
+        set file [file join $designs $block $block.params.tcl]
+        if {![file isfile $file]} {
+            error "$where places unknown block '$block' (no params file $file)"
+        }
+        if {[catch {omegm::params::read_block $file $designs $chain done} child]} {
+            error "$where of '$block': $child"
+        }
+        if {[dict get $child block] ne $block} {
+            error "$where places '$block', but $file is the params file of '[dict get $child block]'"
+        }
+        set shown $file
+        if {[string first $root/ $file] == 0} {
+            set shown [string range $file [string length $root/] end]
+        }
+        dict set child source $shown
+        dict set done $block $child
+    }
+    set child [dict get $done $block]
+
+    # port map
+    set ports [dict get $child ports]
+    set map   [dict get $instance map]
+    foreach port [dict keys $map] {
+        if {$port ni $ports} {
+            error "$where maps port '$port', which $block does not have (ports: $ports)"
+        }
+    }
+    set missing [lmap port $ports {expr {[dict exists $map $port] ? [continue] : $port}}]
+    if {[llength $missing] > 0} {
+        error "$where leaves [join $missing {, }] of $block unmapped"
+    }
+    dict set result blocks $block $child
+}
+
 # ------------------------------------------------------------------------------
 # Connectivity
 # ------------------------------------------------------------------------------
 
-# Every port reaches a device, and every inner net reaches at least two
-# terminals, one of them a channel (a drain, a source or a resistor's end),
-# so that no node is left without a DC path. A capacitor plate carries no DC
-# current, so an inner net that reaches only plates, gates and bodies floats
-# and is refused.
+# Every port reaches a device or an instance, and every inner net reaches at
+# least two terminals, one of them a channel (a drain, a source or a
+# resistor's end), so that no node is left without a DC path. A capacitor
+# plate carries no DC current, so an inner net that reaches only plates,
+# gates and bodies floats and is refused. A port of a placed block counts as
+# the strongest terminal that it reaches inside that block, so two amplifier
+# inputs alone do not make a DC path. Returns each port's own role.
 proc omegm::params::check_nets {path params ports_line} {
     variable kinds
+    variable role_order
     set ports    [dict get $params ports]
     set spelling {}
     set uses     {}
     foreach port $ports {
         dict set spelling [string tolower $port] $port
     }
+
+    # terminals of devices and instances: owner, terminal, net, line, role
+    set terminals {}
     dict for {name device} [dict get $params devices] {
         dict for {key role} [dict get $kinds [dict get $device kind] terminals] {
-            set net [dict get $device $key]
-            set key_folded [string tolower $net]
-            if {[dict exists $spelling $key_folded] && [dict get $spelling $key_folded] ne $net} {
-                error "$path:[dict get $device line]: net '$net' of $name differs from '[dict get $spelling $key_folded]' in case alone, which SPICE reads as one node"
-            }
-            dict set spelling $key_folded $net
-            dict lappend uses $net [list $name $key [dict get $device line] $role]
+            lappend terminals [list $name $key [dict get $device $key] [dict get $device line] $role]
+        }
+    }
+    dict for {name instance} [dict get $params instances] {
+        set child [dict get $params blocks [dict get $instance block]]
+        foreach port [dict get $child ports] {
+            lappend terminals [list $name $port [dict get $instance map $port] [dict get $instance line] \
+                                   [dict get $child roles $port]]
         }
     }
 
+    foreach terminal $terminals {
+        lassign $terminal name key net line role
+        set key_folded [string tolower $net]
+        if {[dict exists $spelling $key_folded] && [dict get $spelling $key_folded] ne $net} {
+            error "$path:$line: net '$net' of $name differs from '[dict get $spelling $key_folded]' in case alone, which SPICE reads as one node"
+        }
+        dict set spelling $key_folded $net
+        dict lappend uses $net [list $name $key $line $role]
+    }
+
+    set roles {}
     foreach port $ports {
         if {![dict exists $uses $port]} {
-            error "$path:$ports_line: port '$port' reaches no device"
+            error "$path:$ports_line: port '$port' reaches no device or instance"
+        }
+        set reached [lmap terminal [dict get $uses $port] {lindex $terminal 3}]
+        foreach role $role_order {
+            if {$role in $reached} {
+                dict set roles $port $role
+                break
+            }
         }
     }
     dict for {net terminals} $uses {
@@ -292,13 +445,14 @@ proc omegm::params::check_nets {path params ports_line} {
         if {[llength $terminals] < 2} {
             error "$path:$line: inner net '$net' reaches only $name ($key), so it floats"
         }
-        set roles [lmap terminal $terminals {lindex $terminal 3}]
-        if {"channel" in $roles} {
+        set reached [lmap terminal $terminals {lindex $terminal 3}]
+        if {"channel" in $reached} {
             continue
         }
-        if {"plate" in $roles} {
+        if {"plate" in $reached} {
             error "$path:$line: inner net '$net' reaches only capacitor plates, gates and bodies, so it has no DC path"
         }
         error "$path:$line: inner net '$net' reaches only gates and bodies, so nothing drives it"
     }
+    return $roles
 }

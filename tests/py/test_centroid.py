@@ -135,14 +135,33 @@ def test_group_naming_capacitor(cases):
 
 
 # ------------------------------------------------------------------------------
-# Built OTA
+# Placed blocks in the params file
+# ------------------------------------------------------------------------------
+
+def test_instance_beside_pair(cases):
+    code, out, err = run(os.path.join(cases, "abba.gds"), params="instance.params.tcl")
+    assert code == 0 and err == "", out + err
+    assert "pair: centroid check passed" in out
+
+
+def test_group_naming_instance(cases):
+    code, out, err = run(os.path.join(cases, "abba.gds"), groups="instance.groups", params="instance.params.tcl")
+    assert code == 2 and "device XB is an instance of buf, not a MOS device" in err, out + err
+
+
+# ------------------------------------------------------------------------------
+# Built blocks
 # ------------------------------------------------------------------------------
 
 # make builds the GDS when it is missing or stale, and fails when it cannot.
-def test_ota():
+def test_blocks():
     result = subprocess.run(["make", "-s", "centroid"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    with open(os.path.join(ROOT, "build", "layout", "ota.groups")) as handle:
-        pairs = [line for line in handle if line.startswith("pair ")]
-    lines = [line for line in result.stdout.splitlines() if "common centroid" in line]
-    assert len(pairs) >= 1 and len(lines) == len(pairs), result.stdout
+    for block in ("ota", "opamp"):
+        with open(os.path.join(ROOT, "build", "layout", f"{block}.groups")) as handle:
+            pairs = [line for line in handle if line.startswith("pair ")]
+        assert len(pairs) >= 1, f"{block}.groups names no pair"
+        assert f"{block}: centroid check passed" in result.stdout, result.stdout
+        assert f"{block}: {len(pairs)} matched groups" in result.stdout, result.stdout
+    groups = [line for line in result.stdout.splitlines() if " fingers x " in line]
+    assert groups and all(line.endswith("common centroid") for line in groups), result.stdout

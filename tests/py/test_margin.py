@@ -261,6 +261,7 @@ def test_ota_params_read():
     ("bad_size.params.tcl",         "not a positive number"),
     ("passives_only.params.tcl",    "no MOS device lines"),
     ("duplicate_device.params.tcl", "device ma given twice"),
+    ("instance.params.tcl",         "instance XI1 of opamp: the margin check probes the block's own devices only"),
 ])
 def test_bad_params_file_fails(params_file, message, tmp_path):
     with pytest.raises(margin.CheckError, match=re.escape(message)):

@@ -317,6 +317,7 @@ foreach {name replacements deletions options pattern} {
     other-limit     {report_other_limit.json report.json}      {}                {} {states limit 'at least 59' for row gain}
     missing-decks   {}                                         {spec/offset/tt_vdd_1.08_sample_40/run.sp} {} {holds 39 sample decks of bench offset}
     other-params    {}                                         {}                {-params other.params.tcl} {is not the params file that the run read}
+    instance-params {}                                         {}                {-params instance.params.tcl} {instance.params.tcl:8: instance XI1 places block opamp, and the datasheet describes a block of devices only}
     other-layout    {}                                         {}                {-gds small.gds} {which is not the 3531.886 um2}
 } {
     test datasheet-fails-$name "fails on $name and leaves no datasheet or picture" -body {

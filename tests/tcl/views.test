@@ -92,6 +92,15 @@ test views-symbol-outputs "-outputs puts the named port on the right; without it
         [views::side [dict get [views::pins $named] Y]] [views::side [dict get [views::pins $plain] Y]]
 } -result {0 0 {@name @@VDD @@VSS @@A @@Y pair} right left}
 
+# Instance lines draw nothing: the symbol shows the parent's own ports.
+test views-symbol-instances "a block placing two amplifiers gets a symbol of its own ports alone" -body {
+    set target [file join $views::out followers.sym]
+    lassign [views::symbol [file join $views::cases params followers.params.tcl] $target] status exists
+    set sides [dict map {name pin} [views::pins $target] {views::side $pin}]
+    list $status $exists [views::format_line $target] [lsort [dict keys $sides]] \
+        [dict get $sides VDD] [dict get $sides VSS]
+} -result {0 1 {@name @@VDD @@VSS @@IN1 @@IN2 @@OUT1 @@OUT2 @@IB1 @@IB2 followers} {IB1 IB2 IN1 IN2 OUT1 OUT2 VDD VSS} top bottom}
+
 # Each fails and removes an older symbol
 foreach {name file options pattern} {
     missing      no_such_file.params.tcl  {}           {*cannot be read*}
