@@ -7,14 +7,14 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 OMEGM   := tclsh bin/omegm
-BLOCKS  := ota
+BLOCKS  := ota opamp
 
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 LAYOUTS  := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts test signoff clean
 
-all: netlists layouts gmid build/ota/ota.params.tcl build/netlist/opamp.spice build/opamp/opamp.params.tcl
+all: netlists layouts gmid build/ota/ota.params.tcl build/opamp/opamp.params.tcl
 
 netlists: $(NETLISTS)
 
@@ -150,11 +150,12 @@ CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
 
 .PHONY: crossings
 
-# Each corner of the crossings file carries its own supply and temperature;
+# Each corner of the crossings files carries its own supply and temperature;
 # every corner runs, and a missed row fails the target at the end.
-crossings: build/netlist/ota.spice build/gds/ota.gds
+crossings: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice
 	@status=0; for corner in $(CROSSINGS); do \
 	    signoff sim designs/ota/crossings.toml loop op swing --corner $$corner --at vdd=1.08 || status=1; \
+	    signoff sim designs/opamp/crossings.toml loop op swing rload --corner $$corner --at vdd=1.08 || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
@@ -165,9 +166,12 @@ crossings: build/netlist/ota.spice build/gds/ota.gds
 
 # Each datasheet is written from the block's last sign-off run, so CI makes
 # them after signoff run.
+# The datasheet writer describes the OTA only so far.
+DATASHEET_BLOCKS := ota
+
 datasheets:
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
-	@status=0; for block in $(BLOCKS); do \
+	@status=0; for block in $(DATASHEET_BLOCKS); do \
 	    $(OMEGM) datasheet $$block -report build/signoff/$$block -o doc/$$block.md \
 	        -picture doc/$${block}_layout.png || status=1; \
 	done; exit $$status
@@ -178,23 +182,23 @@ datasheets:
 
 RULES_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+RULES_BLOCKS := ota opamp
+
 .PHONY: rules
 
-rules: build/gds/ota.gds
+rules: $(RULES_BLOCKS:%=build/gds/%.gds)
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
-	@status=0; \
-	    $(PYTHON_EXE) rules/latchup.py build/gds/ota.gds --layers $(RULES_LAYERS) || status=1; \
-	    $(PYTHON_EXE) rules/wide_metal.py build/gds/ota.gds --layers $(RULES_LAYERS) || status=1; \
-	    exit $$status
+	@status=0; for block in $(RULES_BLOCKS); do \
+	    $(PYTHON_EXE) rules/latchup.py build/gds/$$block.gds --layers $(RULES_LAYERS) || status=1; \
+	    $(PYTHON_EXE) rules/wide_metal.py build/gds/$$block.gds --layers $(RULES_LAYERS) || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Headroom margin
 # ------------------------------------------------------------------------------
 
-# The amplifier has no layout yet, so it is not in BLOCKS and gets its
-# netlist rule here. MB8 of the cascode bias runs in triode by design, as
-# the drop that sets VDS of the mirror.
-$(eval $(call netlist_rule,opamp))
+# MB8 of the cascode bias runs in triode by design, as the drop that sets
+# VDS of the mirror.
 
 .PHONY: margin
 
@@ -202,3 +206,13 @@ margin: build/netlist/opamp.spice
 	$(PYTHON_EXE) checker/margin.py --params designs/opamp/opamp.params.tcl --netlist build/netlist/opamp.spice \
 	    --bench designs/opamp/benches/op.sp --work build/checker/margin/opamp --pending signoff/pending \
 	    --exempt "MB8=triode by design: its drop sets VDS of the mirror M7 and M8"
+
+# ------------------------------------------------------------------------------
+# Decay reference
+# ------------------------------------------------------------------------------
+
+.PHONY: reference
+
+# The file is committed beside its generator and renewed only here.
+reference:
+	$(PYTHON_EXE) checker/decay_reference.py --output designs/decay/benches/reference.inc

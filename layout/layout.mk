@@ -11,21 +11,35 @@ LEAF_MOS       := $(LEAF_COMMON) layout/leaf_mos.tcl
 LEAF_TAP       := $(LEAF_COMMON) layout/leaf_tap.tcl
 LEAF_PASSIVE   := $(LEAF_COMMON) layout/leaf_passive.tcl
 
+# the shared tiler of the amplifier blocks
+TILER          := layout/tiler.tcl omegm/params.tcl $(LEAF_MOS) $(LEAF_TAP) layout/fix_gds.py
+
 # ------------------------------------------------------------------------------
-# Folded-cascode OTA
+# Amplifier blocks
 # ------------------------------------------------------------------------------
 
-# Magic reads commands from standard input once the script ends, so it gets
-# none; the script deletes its old outputs first, so test -s catches a run
-# that wrote nothing. A GDS that the repair fails on is deleted, so that the
-# next make does not take it for a finished one.
-build/gds/ota.gds: designs/ota/ota.params.tcl designs/ota/layout/ota.tcl omegm/params.tcl $(LEAF_MOS) $(LEAF_TAP) \
-                   layout/fix_gds.py
-	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
-	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
-	$(LAYOUT_MAGIC) designs/ota/layout/ota.tcl </dev/null
-	test -s $@
-	$(PYTHON_EXE) layout/fix_gds.py $@ || { rm -f $@; exit 1; }
+# Each block's floor plan, designs/BLOCK/layout/BLOCK.tcl, runs the tiler,
+# which writes the GDS, the .mag and the matched groups together. Magic
+# reads commands from standard input once the script ends, so it gets none;
+# the tiler deletes its old outputs first, so test -s catches a run that
+# wrote nothing. A GDS that the repair fails on is deleted, so that the next
+# make does not take it for a finished one.
+define tiler_rule
+build/gds/$(1).gds build/layout/$(1).groups &: designs/$(1)/$(1).params.tcl designs/$(1)/layout/$(1).tcl \
+                                               $$(TILER) $(2)
+	@test -r $$(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $$(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	@test -n "$$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$$(LAYOUT_MAGIC) designs/$(1)/layout/$(1).tcl </dev/null
+	test -s build/gds/$(1).gds
+	test -s build/layout/$(1).groups
+	$$(PYTHON_EXE) layout/fix_gds.py build/gds/$(1).gds || { rm -f build/gds/$(1).gds; exit 1; }
+endef
+
+# folded-cascode OTA
+$(eval $(call tiler_rule,ota,))
+
+# two-stage amplifier, with its compensation network beside the rows
+$(eval $(call tiler_rule,opamp,$(LEAF_PASSIVE)))
 
 # ------------------------------------------------------------------------------
 # Passive leaf cells' test block
@@ -67,11 +81,11 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 # Blocks with matched groups; each tiler writes build/layout/BLOCK.groups
 # beside its GDS.
-CENTROID_BLOCKS := ota
+CENTROID_BLOCKS := ota opamp
 
 .PHONY: centroid
 
-centroid: $(CENTROID_BLOCKS:%=build/gds/%.gds)
+centroid: $(CENTROID_BLOCKS:%=build/gds/%.gds) $(CENTROID_BLOCKS:%=build/layout/%.groups)
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	@status=0; for block in $(CENTROID_BLOCKS); do \
 	    $(PYTHON_EXE) layout/centroid.py build/gds/$$block.gds build/layout/$$block.groups \

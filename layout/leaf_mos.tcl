@@ -21,6 +21,7 @@ namespace eval leaf {
     variable signal_track      0.28
     variable supply_track      0.50
     variable track_space       0.25
+    variable apart_space       0.60
     variable gate_track_gap    0.55
     variable sd_track_gap      0.30
     variable min_track_length  0.60
@@ -155,8 +156,9 @@ proc leaf::track_width {net} {
     return [expr {$net in $supply_nets ? $supply_track : $signal_track}]
 }
 
-# supplies outermost
-proc leaf::track_order {nets} {
+# Supplies outermost. Two nets kept apart go first and last, so that every
+# other track, a supply too, lies between them.
+proc leaf::track_order {nets {apart {}}} {
     variable supply_nets
     set signals  {}
     set supplies {}
@@ -167,20 +169,37 @@ proc leaf::track_order {nets} {
             lappend signals $net
         }
     }
+    lassign $apart first last
+    if {[llength $apart] == 2 && $first in $signals && $last in $signals && $first ne $last} {
+        set others {}
+        foreach net $signals {
+            if {$net ni $apart} {
+                lappend others $net
+            }
+        }
+        return [concat [list $first] $others $supplies [list $last]]
+    }
     return [concat $signals $supplies]
 }
 
-# tracks stacked upward
-proc leaf::stack_tracks {nets y} {
+# Tracks stacked upward; the tracks of the nets in wide keep apart_space
+# from their neighbours, which cuts their coupling to about a half.
+proc leaf::stack_tracks {nets y {wide {}}} {
     variable track_space
+    variable apart_space
     set centres {}
     set edge    $y
-    foreach net $nets {
+    foreach net $nets next [lrange $nets 1 end] {
         set width [leaf::track_width $net]
+        set space [expr {$net in $wide || $next in $wide ? $apart_space : $track_space}]
         dict set centres $net [leaf::snap [expr {$edge + $width / 2.0}]]
-        set edge [leaf::snap [expr {$edge + $width + $track_space}]]
+        if {$next eq ""} {
+            set edge [leaf::snap [expr {$edge + $width}]]
+        } else {
+            set edge [leaf::snap [expr {$edge + $width + $space}]]
+        }
     }
-    return [list $centres [expr {$edge - $track_space}]]
+    return [list $centres $edge]
 }
 
 # Spacing of an island's contacts. A finger too narrow to hold a contact gets
@@ -218,9 +237,10 @@ proc leaf::row_width {fingers} {
     return [leaf::snap [expr {$width - $island_gap}]]
 }
 
-# Fingers are dicts with g s d w l dummy; tiles them from x at row bottom y.
+# Fingers are dicts with g s d w l dummy; tiles them from x at row bottom y,
+# with the source and drain tracks of the two nets of apart kept apart.
 # Returns x1 x2 y1 y2 and tracks: a list of {net y width x_low x_high}.
-proc leaf::finger_row {kind x y fingers} {
+proc leaf::finger_row {kind x y fingers {apart {}}} {
     variable contact
     variable diff_over_contact
     variable island_gap
@@ -252,7 +272,7 @@ proc leaf::finger_row {kind x y fingers} {
     lassign [leaf::stack_tracks [lreverse [leaf::track_order $gate_nets]] $y] gate_y gate_top
     set diff_y    [leaf::snap [expr {$gate_top + $gate_track_gap}]]
     set sd_bottom [leaf::snap [expr {$diff_y + $widest + $sd_track_gap}]]
-    lassign [leaf::stack_tracks [leaf::track_order $sd_nets] $sd_bottom] sd_y row_top
+    lassign [leaf::stack_tracks [leaf::track_order $sd_nets $apart] $sd_bottom $apart] sd_y row_top
 
     # islands of shared diffusion
     set gate_taps {}
