@@ -30,7 +30,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The OTA output range within 6 dB of peak gain at 1.08 V is 0.40 V for the planned stack, and at most 0.57 V for any ideal stack that keeps 60 dB.
      - serious
      - The output stack is sized against the swing bench's own definition; three recorded attempts on the extracted layout; recorded as out of reach with its best figure if none passes.
-     - ``swing`` row of the OTA, run in every CI sign-off; the sized OTA gives 0.366 V at ss and 1.08 V after extraction and misses it (see ``signoff/pending``); the attempts are not made yet
+     - ``swing`` row of the OTA, run in every CI sign-off (0.375 V after extraction, missed and listed in ``signoff/pending``); three attempts recorded in ``doc/attempts``: plain 0.375 V, gain-boosted 0.603 V, two-stage ``opamp`` 0.738 V
    * - DR4
      - With the planned lengths the OTA gain at 1.08 V is 59.6 to 59.9 dB before extraction; the NMOS side caps it near 64 dB when gm1 equals gm8.
      - serious
@@ -105,7 +105,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - An ``opamp`` whose output pole lies at 2.2 times GBW keeps only 66 to 68 degrees before the first stage's own poles, and a folding pole at 10 times GBW leaves 55 degrees with Cc at bcs.
      - serious
      - The first stage is sized for ``opamp`` itself; phase-margin target of 63 degrees (65 degrees after R4-1) at every point before extraction, a nulling zero no lower than 0.75 GBW and a step bench.
-     - ``phase_margin`` row of ``opamp`` on the schematic at nine points (at least 68.9 degrees) and its fault ``half_cc``, caught in every CI run; after extraction not built yet
+     - ``phase_margin`` row of ``opamp`` after extraction at nine points (at least 63.7 degrees) and its fault ``half_cc``, caught in every CI run
    * - R3-3
      - With 2 mV 3-sigma offset in each amplifier the decay cell's 3-sigma error at ``Y`` reaches 8.9 mV at t1c1, and 10.8 mV with the systematic parts.
      - serious
@@ -125,7 +125,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Sized to 63 degrees before layout, ``opamp`` loses about 0.6 degrees for each 10 fF on its folding node; about 50 fF of wiring there and 20 fF on each high-impedance node would leave about 58.5 degrees at ff and 1.08 V.
      - serious
      - Sizing benches carry 50 fF on each folding node and 20 fF on each high-impedance node, the target before extraction is 65 degrees, the folding nodes are kept short, and the design is closed on the extracted loop bench.
-     - the sizer and the schematic sign-off of ``opamp`` carry the wiring estimate (at least 65.9 degrees with it in the sizing runs); ``phase_margin`` row after extraction not built yet
+     - the sizer carries the wiring estimate (at least 65.9 degrees with it in the sizing runs); ``phase_margin`` row of ``opamp`` after extraction in every CI sign-off (63.7 degrees least, ff and 1.08 V, with 46 fF on each folding node and 32 fF on O1 extracted)
    * - R4-2
      - The amplifier study's point breaks the 80 mV VDS-minus-VDSAT margin at 1.2 V (folding sources 50 mV, mirror cascode 23 mV at ff, mirror -36 to 3 mV), because shared gate-source voltages fix the sums of the two stacks.
      - serious

@@ -364,3 +364,10 @@ def test_planted_bug_misses_the_closed_form(patched):
     for name in NAMES:
         assert any(miss.startswith(f"{name}: final value") for miss in misses)
         assert any(miss.startswith(f"{name}: settling time") for miss in misses) == (bug == "a_doubled")
+
+
+# The committed file is generated; it must equal a fresh run of its generator.
+def test_committed_reference_is_fresh():
+    status, output, last = run(SCRIPT, "--check", "--output",
+                               os.path.join(ROOT, "designs", "decay", "benches", "reference.inc"))
+    assert status == 0, output
