@@ -33,48 +33,7 @@ proc omegm::opamp::read_targets {path} {
     variable number_keys
     variable list_keys
     variable word_keys
-    if {![file readable $path] || ![file isfile $path]} {
-        error "targets file $path cannot be read"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set targets [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line] || [llength $line] != 2} {
-            error "$path:$number: garbled line (a key and one value or one braced list): $line"
-        }
-        lassign $line key value
-        if {$key ni [concat $number_keys $list_keys $word_keys]} {
-            error "$path:$number: unknown key '$key'"
-        }
-        if {[dict exists $targets $key]} {
-            error "$path:$number: key '$key' given twice"
-        }
-        if {$key in $number_keys} {
-            omegm::size::check_number $path $number $key $value
-        }
-        if {$key in $list_keys} {
-            if {[llength $value] == 0} {
-                error "$path:$number: '$key' lists no value"
-            }
-            foreach item $value {
-                omegm::size::check_number $path $number $key $item
-            }
-        }
-        dict set targets $key $value
-    }
-    foreach key [concat $number_keys $list_keys $word_keys] {
-        if {![dict exists $targets $key]} {
-            error "$path: key '$key' is missing"
-        }
-    }
+    set targets [omegm::size::read_keyed $path $number_keys $list_keys $word_keys]
     if {[dict get $targets block] ne "opamp"} {
         error "$path: the two-stage sizer sizes block opamp, not '[dict get $targets block]'"
     }

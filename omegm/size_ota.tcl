@@ -41,6 +41,21 @@ proc omegm::size::read_targets {path} {
     variable number_keys
     variable list_keys
     variable word_keys
+    set targets [omegm::size::read_keyed $path $number_keys $list_keys $word_keys]
+    foreach corner [dict get $targets corners] {
+        if {$corner ni $omegm::gmid::corners} {
+            error "$path: corner '$corner' has no device table (known: $omegm::gmid::corners)"
+        }
+    }
+    if {[dict get $targets block] ne "ota"} {
+        error "$path: omegm size sizes block ota, not '[dict get $targets block]'"
+    }
+    return $targets
+}
+
+# Lines of KEY VALUE, each key once: numbers positive, lists of positive
+# numbers, words as written; every key of the three lists is required.
+proc omegm::size::read_keyed {path number_keys list_keys word_keys} {
     if {![file readable $path] || ![file isfile $path]} {
         error "targets file $path cannot be read"
     }
@@ -83,14 +98,6 @@ proc omegm::size::read_targets {path} {
         if {![dict exists $targets $key]} {
             error "$path: key '$key' is missing"
         }
-    }
-    foreach corner [dict get $targets corners] {
-        if {$corner ni $omegm::gmid::corners} {
-            error "$path: corner '$corner' has no device table (known: $omegm::gmid::corners)"
-        }
-    }
-    if {[dict get $targets block] ne "ota"} {
-        error "$path: omegm size sizes block ota, not '[dict get $targets block]'"
     }
     return $targets
 }
