@@ -31,6 +31,19 @@ endef
 
 $(foreach block,$(BLOCKS),$(eval $(call netlist_rule,$(block))))
 
+# The decay cell has no layout yet, so it stays out of BLOCKS. Its params
+# are written by its own generator; sign-off holds the committed copy equal
+# to the one written here.
+all: build/decay/decay.params.tcl build/netlist/decay.spice
+
+build/decay/decay.params.tcl: designs/decay/make_params.tcl
+	mkdir -p $(@D)
+	tclsh designs/decay/make_params.tcl -o $@
+
+build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.params.tcl omegm/params.tcl omegm/netlist.tcl
+	mkdir -p $(@D)
+	$(OMEGM) netlist $< -o $@
+
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------

@@ -20,7 +20,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Each 4 Mohm summing resistor of the decay cell is a distributed RC line (about 0.74 pF); with a 250 uS OTA the summer oscillates near 0.7 MHz.
      - serious
      - Equal cap_cmim bypass capacitors across both summing resistors, chosen by a loop-gain bench of each amplifier; ``Y`` loaded with 1 pF.
-     - ``ripple`` row of the decay cell (not built yet)
+     - ``ripple`` row of the decay cell on the schematic at nine points (0.0153 mV worst, ff and 1.08 V), with bypass capacitors of 1.2 pF chosen by the summer's loop-gain run (99 to 107 degrees); after extraction not built yet
    * - DR2
      - An off 0.15/0.13 um NMOS leaks 40 to 44 pA at ff; a 2 fF storage node holds about 20 us against 100 us.
      - serious
@@ -50,7 +50,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Worst-case rppd and cap_cmim alone give a decay settling ratio of 1.21 against the bar of 1.3; 1/2 um switches add enough to reach 1.37 at ss and -40 C.
      - serious
      - Switches sized for Ron/R of at most 2 % at ss, 1.08 V and -40 C; settling measured against the simulated final value.
-     - ``settling`` row of the decay cell and its crossing run (not built yet)
+     - ``settling`` row of the decay cell on the schematic at nine points (0.746 to 1.257), switches at 1.3 % of a path's resistance at ss, 1.08 V and -40 C; the crossing run is not made yet
    * - DR8
      - The model comparison read extracted figures before any sign-off had run, so CI failed on every clean runner.
      - serious
@@ -60,7 +60,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The decay DC budget assumed a loop gain of 40 everywhere; it is 19 at t1c7, and t1c5 loses 7.6 to 8.2 mV at 1.08 V to finite gain.
      - serious
      - A per-case budget; the integrator's OTA swing window reaches 0.85 V at 1.08 V; systematic offset of each OTA under 0.25 mV.
-     - ``final_error`` row of the decay cell (not built yet)
+     - ``final_error`` row of the decay cell on the schematic (0.139 mV worst at tt; at most 0.390 mV at any of the nine points)
    * - DR10
      - Halving a 0.13 um length leaves the model's range, and a quarter of the pair's fingers breaks ABBA unless the count divides by 8.
      - minor
@@ -95,12 +95,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The decay accuracy budget leaves out random offset. At t1c1 the integrator's offset reaches ``Y`` with a gain of 4 and the summer's with 2, so an OTA with 1.5 mV sigma gives 6.7 mV sigma at ``Y`` before any finite-gain error.
      - serious
      - The 3-sigma offset at ``Y`` is budgeted inside the 10 mV, by larger pairs or an offset trim, and checked by a 40-sample fixed-seed Monte Carlo of the worst cases. Written into the decay cell's design notes.
-     - Monte Carlo row of the decay cell (not built yet); listed in ``signoff/pending``
+     - ``final_error_mc`` row of the decay cell on the schematic (-5.73 to 7.56 mV, 40 samples at tt and 1.08 V); after extraction not built yet
    * - R3-1
      - With 5 to 5.5 MHz amplifiers the decay case t1c7 settles at a ratio of 1.30 to 1.32 at ss against the bar of 1.3, because the amplifiers add about 7 % and the passives 21 %.
      - serious
      - R0 Cf drawn a few percent short and amplifiers of 6 to 8 MHz; a macromodel then gave 1.25 at ss and 0.83 at ff.
-     - ``settling`` row of the decay cell at every corner and its crossing run at ss and -40 C (not built yet)
+     - ``settling`` row of the decay cell on the schematic at every corner (Cf 4.76 pF; 1.257 worst at ss for t1c7); the crossing run is not made yet
    * - R3-2
      - An ``opamp`` whose output pole lies at 2.2 times GBW keeps only 66 to 68 degrees before the first stage's own poles, and a folding pole at 10 times GBW leaves 55 degrees with Cc at bcs.
      - serious
@@ -110,7 +110,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - With 2 mV 3-sigma offset in each amplifier the decay cell's 3-sigma error at ``Y`` reaches 8.9 mV at t1c1, and 10.8 mV with the systematic parts.
      - serious
      - ``U`` switched off by ``UEN`` in every case (noise gain 3 at t1c1) and 1.5 mV 3-sigma offset for each amplifier, about 7 mV at ``Y`` in all.
-     - ``offset`` row of ``opamp`` on the schematic (about 1.8 mV at 3 sigma over 40 samples, over the 1.5 mV budget); ``final_error_mc`` row of the decay cell (not built yet); listed in ``signoff/pending``
+     - ``offset`` row of ``opamp`` on the schematic (about 1.8 mV at 3 sigma over 40 samples, over the 1.5 mV budget); ``final_error_mc`` row of the decay cell on the schematic (-5.73 to 7.56 mV, 40 samples), listed in ``signoff/pending`` until the layout exists
    * - R3-4
      - The CI budget summed to 64 minutes against the limit of 60.
      - serious
@@ -135,7 +135,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
      - serious
      - Each bypass capacitor is at least the summing node's own capacitance.
-     - ``settling`` row of the decay cell at ss (not built yet)
+     - ``settling`` row of the decay cell at ss on the schematic (1.257 worst) with bypass capacitors of 1.2 pF against a summing node of about 0.9 pF
    * - R4-4
      - The nulling zero was placed at tt only, but Rz Cc spreads from 0.81 to 1.21, so the zero lay at 0.67 GBW at ss and 1.08 V, where the 0.1 % settling took 265 ns against 203 ns at tt.
      - minor

@@ -1,0 +1,246 @@
+# ==============================================================================
+# benches_decay.test  Decay benches against a second run and ideal amplifiers
+# ==============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval decay_bench {
+    variable benches   [file join $::root designs decay benches]
+    variable netlist   [file join $::root build netlist decay.spice]
+    variable params    [file join $::root designs decay decay.params.tcl]
+    variable standin   [file join $::root tests cases decay ideal_opamp.spice]
+    variable spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    variable runs      0
+    variable outputs   {}
+
+    # tt at 1.2 V and 27 C, as signoff writes it
+    variable header {
+        .lib cornerMOSlv.lib mos_tt
+        .lib cornerRES.lib res_typ
+        .lib cornerCAP.lib cap_typ
+        .temp 27
+        .param vdd=1.2
+    }
+
+    # rppd and cap_cmim as the kit draws them: 260 ohm/sq over w + 12 nm,
+    # 35 ohm um at each end, 1.5 fF/um2
+    variable sheet_ohm   260.0
+    variable grow_um     0.012
+    variable end_ohm_um  35.0
+    variable cmim_ff_um2 1.5
+}
+
+# ------------------------------------------------------------------------------
+# Running a bench
+# ------------------------------------------------------------------------------
+
+proc decay_bench::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The decay netlist, with its own amplifier swapped for the stand-in when
+# one is given.
+proc decay_bench::cells {with_standin} {
+    variable netlist
+    variable standin
+    set text [read_file $netlist]
+    if {!$with_standin} {
+        return $text
+    }
+    if {![regsub -nocase {\.subckt opamp .*?\.ends opamp} $text [read_file $standin] text]} {
+        error "no subcircuit opamp in $netlist"
+    }
+    return $text
+}
+
+# Writes the bench with the header and cells after its title line, $ROOT
+# resolved and its case loop cut to the cases given, runs ngspice in a
+# folder of its own and returns its output.
+proc decay_bench::run {bench cases with_standin} {
+    variable benches
+    variable header
+    variable spiceinit
+    variable runs
+    variable outputs
+    if {[dict exists $outputs "$bench $cases $with_standin"]} {
+        return [dict get $outputs "$bench $cases $with_standin"]
+    }
+    set folder [makeDirectory decay_run_[incr runs]]
+    file copy -force $spiceinit $folder
+    set handle [open [file join $folder cells.spice] w]
+    puts $handle [cells $with_standin]
+    close $handle
+
+    set lines [split [string map [list \$ROOT $::root] [read_file [file join $benches $bench.sp]]] \n]
+    set loop [lsearch -regexp $lines {^foreach case }]
+    if {$loop < 0} {
+        error "no case loop in $bench.sp"
+    }
+    set lines [lreplace $lines $loop $loop "foreach case $cases"]
+
+    set handle [open [file join $folder $bench.sp] w]
+    puts $handle [lindex $lines 0]
+    foreach line [split [string trim $header] \n] {
+        puts $handle [string trim $line]
+    }
+    puts $handle ".include cells.spice"
+    puts $handle [join [lrange $lines 1 end] \n]
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b $bench.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $bench.sp: [string range $output end-2000 end]"
+    }
+    dict set outputs "$bench $cases $with_standin" $output
+    return $output
+}
+
+# One value printed as 'NAME = VALUE', or on the line 'case CASE WORD VALUE mV'.
+proc decay_bench::figure {output name} {
+    set found [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\$" $output]
+    if {[llength $found] != 2} {
+        error "$name printed [expr {[llength $found] / 2}] times"
+    }
+    return [lindex $found 1]
+}
+
+proc decay_bench::case_value {output case word} {
+    if {![regexp -line "^case $case $word (\[-+0-9.eE\]+) mV\$" $output -> value]} {
+        error "no '$word' line of case $case"
+    }
+    return $value
+}
+
+proc decay_bench::reference {name} {
+    variable benches
+    set text [read_file [file join $benches reference.inc]]
+    if {![regexp "\\m$name=(\[-+0-9.eE\]+)" $text -> value]} {
+        error "no $name in reference.inc"
+    }
+    return $value
+}
+
+# R0 Cf of the drawn cell in us, from its params: eight units and Cf.
+proc decay_bench::drawn_unit_us {} {
+    variable params
+    variable sheet_ohm
+    variable grow_um
+    variable end_ohm_um
+    variable cmim_ff_um2
+    set text [read_file $params]
+    if {![regexp -line {^device\s+CF\s+cap\s+w\s+(\S+)\s+l\s+(\S+)} $text -> cf_w cf_l]} {
+        error "no Cf in $params"
+    }
+    if {![regexp -line {^device\s+RA0_1\s+res\s+w\s+(\S+)\s+l\s+(\S+)} $text -> unit_w unit_l]} {
+        error "no unit RA0_1 in $params"
+    }
+    set unit_ohm [expr {($sheet_ohm * $unit_l + 2 * $end_ohm_um) / ($unit_w + $grow_um)}]
+    set cf_farad [expr {$cmim_ff_um2 * 1e-15 * $cf_w * $cf_l}]
+    return [expr {8 * $unit_ohm * $cf_farad * 1e6}]
+}
+
+# ------------------------------------------------------------------------------
+# Final value: operating point against the end of the transient
+# ------------------------------------------------------------------------------
+
+test decay-final-1 {t1c5: the final bench's operating point and the end of the cases transient agree within 0.5 mV} -body {
+    set transient [decay_bench::run cases t1c5 0]
+    set operating [decay_bench::run final t1c5 0]
+    set end_mv    [decay_bench::case_value $transient t1c5 end]
+    set op_mv     [expr {[decay_bench::reference t1c5_final_mv] + [decay_bench::case_value $operating t1c5 deviation]}]
+    list [expr {abs($end_mv - $op_mv) <= 0.5}] [expr {abs($end_mv - 400.0) < 50}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Settling and final error on ideal amplifiers
+# ------------------------------------------------------------------------------
+
+# With amplifiers of 1 GHz the cell settles with R0 Cf / a alone, so the
+# ratio is ln(20) R0 Cf / a over the reference's settling time. The switches
+# (about 0.3 % at tt) and the bank lines' own capacitance are left out of
+# this hand figure. t1c7 has bit 5 of A and bit 4 of B, one unit a path.
+test decay-settle-1 {t1c7 on ideal amplifiers: settle_ratio within 1 % of ln(20) R0 Cf / a over the reference} -body {
+    set output   [decay_bench::run cases t1c7 1]
+    set ratio    [decay_bench::figure $output settle_ratio]
+    set expected [expr {log(20.0) * [decay_bench::drawn_unit_us] / [decay_bench::reference t1c7_a] \
+                            / [decay_bench::reference t1c7_settle_us]}]
+    expr {abs($ratio / $expected - 1) <= 0.01 ? "ok" : "ratio $ratio against $expected"}
+} -result ok
+
+test decay-settle-2 {t1c7 on ideal amplifiers: end value is 600 mV - 100 mV b/a within 0.1 mV, final_err_mv its distance} -body {
+    set output [decay_bench::run cases t1c7 1]
+    set end_mv [decay_bench::case_value $output t1c7 end]
+    set error  [decay_bench::figure $output final_err_mv]
+    set ideal  [expr {600.0 - 100.0 * [decay_bench::reference t1c7_b] / [decay_bench::reference t1c7_a]}]
+    list [expr {abs($end_mv - $ideal) <= 0.1}] [expr {abs($error - abs($end_mv - $ideal)) <= 1e-3}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Loop-gain script
+# ------------------------------------------------------------------------------
+
+# Runs loop.tcl as signoff does, on the given netlist text; returns its exit
+# status and output.
+proc decay_bench::loop {netlist_text arguments {drop ""}} {
+    variable header
+    variable runs
+    set folder [makeDirectory decay_loop_[incr runs]]
+    set handle [open [file join $folder header.spice] w]
+    foreach line [split [string trim $header] \n] {
+        puts $handle [string trim $line]
+    }
+    close $handle
+    set handle [open [file join $folder netlist.spice] w]
+    puts $handle $netlist_text
+    close $handle
+
+    set environment [list PDK=ihp-sg13g2 SIGNOFF_HEADER=[file join $folder header.spice] \
+                         SIGNOFF_NETLIST=[file join $folder netlist.spice] SIGNOFF_DIR=$folder]
+    set environment [lsearch -all -inline -not -glob $environment "$drop=*"]
+    set status [catch {exec env {*}$environment tclsh [file join $::root designs decay benches loop.tcl] \
+                           {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+
+# On ideal amplifiers the summer's loop gain at low frequency is the
+# amplifier's 1e6 times the feedback factor of one half, 114.0 dB.
+test decay-loop-1 {summer on ideal amplifiers: gain_db within 0.5 dB of 20 log(1e6 / 2)} -body {
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM t1c7}] status output
+    if {$status} {
+        return "failed: $output"
+    }
+    expr {abs([decay_bench::figure $output gain_db] - 20 * log10(0.5e6)) <= 0.5 ? "ok" : $output}
+} -result ok
+
+test decay-loop-2 {a missing SIGNOFF_HEADER fails} -body {
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM t1c7} SIGNOFF_HEADER] status output
+    list $status [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
+test decay-loop-3 {an instance that the cell does not hold fails} -body {
+    lassign [decay_bench::loop [decay_bench::cells 1] {XOUT t1c7}] status output
+    list $status [string match "*instance XOUT found 0 times in subcircuit decay*" $output]
+} -result {1 1}
+
+test decay-loop-4 {an amplifier line with a port missing fails} -body {
+    set text [regsub -line {^(XSUM\s+\S+\s+\S+\s+\S+)\s+\S+} [decay_bench::cells 1] {\1}]
+    lassign [decay_bench::loop $text {XSUM t1c7}] status output
+    list $status [string match "*is not an opamp with six ports*" $output]
+} -result {1 1}
+
+test decay-loop-5 {a case that the reference does not list fails} -body {
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM t9c9}] status output
+    list $status [string match "*not all found*" $output]
+} -result {1 1}
+
+test decay-loop-6 {an empty netlist fails} -body {
+    lassign [decay_bench::loop "" {XINT}] status output
+    list $status [string match "*no subcircuit decay holding instance XINT*" $output]
+} -result {1 1}
