@@ -163,12 +163,13 @@ CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
 
 .PHONY: crossings
 
-# Each corner of the crossings files carries its own supply and temperature;
-# every corner runs, and a missed row fails the target at the end.
-crossings: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice
+# Each corner of the crossings files carries its own temperature and
+# passives; every corner runs at both supply extremes, and a missed row
+# fails the target at the end.
+crossings: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice build/gds/opamp.gds
 	@status=0; for corner in $(CROSSINGS); do \
-	    signoff sim designs/ota/crossings.toml loop op swing --corner $$corner --at vdd=1.08 || status=1; \
-	    signoff sim designs/opamp/crossings.toml loop op swing rload --corner $$corner --at vdd=1.08 || status=1; \
+	    signoff sim designs/ota/crossings.toml loop op swing --corner $$corner --at vdd=1.08,1.32 || status=1; \
+	    signoff sim designs/opamp/crossings.toml loop op swing rload --corner $$corner --at vdd=1.08,1.32 || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -126,8 +126,12 @@ def read_device(where, words):
         raise CheckError(f"{where}: {name} lacks {' '.join(missing)}")
 
     for key in ("w", "l"):
-        if not SIZE.match(settings[key]) or float(settings[key]) <= 0:
+        if not SIZE.match(settings[key]):
             raise CheckError(f"{where}: {name} has {key} {settings[key]!r}, not a positive number in um")
+        value = float(settings[key])
+        if not 0 < value < math.inf:
+            raise CheckError(f"{where}: {name} has {key} {settings[key]!r}, which converts to {value}, "
+                             f"not a finite positive number in um")
     if "nf" in settings and not COUNT.match(settings["nf"]):
         raise CheckError(f"{where}: {name} has nf {settings['nf']!r}, not a whole number")
     for key in NETS & set(settings):

@@ -164,8 +164,12 @@ def read_pair(path, cell="ota"):
         ng = settings.get("ng", "1")
         if not ng.isdigit():
             raise CheckError(f"{path}: input device {words[0]} has ng={ng}")
-        pair[gate] = {"name": words[0].lower(), "model": words[5].lower(),
-                      "w_um": spice_number(settings["w"]) * 1e6, "l_um": spice_number(settings["l"]) * 1e6,
+        sizes = {key: spice_number(settings[key]) * 1e6 for key in ("w", "l")}
+        for key, value in sizes.items():
+            if not 0 < value < math.inf:
+                raise CheckError(f"{path}: input device {words[0]} has {key}={settings[key]}, which converts to "
+                                 f"{value} um, not a finite positive size")
+        pair[gate] = {"name": words[0].lower(), "model": words[5].lower(), "w_um": sizes["w"], "l_um": sizes["l"],
                       "nf": int(ng)}
     if set(pair) != {"INP", "INN"}:
         raise CheckError(f"{path}: no device of {cell} has its gate on {' and '.join(sorted({'INP', 'INN'} - set(pair)))}")

@@ -5,7 +5,7 @@ Design review of omegm
 1 Findings
 ==========
 
-The table below holds every finding of the reviews of the plan, with the case that showed it, its severity, the fix taken (or the reason for none) and the test or run that covers it. Findings DR1 to DR12 come from the first review, which worked its cases with short ngspice decks on the kit's models. Findings R2-1 to R2-4 come from a second review, which read the plan and the specification and simulated nothing; each of them held for the plan as written. Findings R3-1 to R3-5 come from a review of the changed plan (two-stage amplifier, decay cell on that amplifier, store latches and sensing), which worked its cases with behavioural ngspice models. Findings R4-1 to R4-5 come from a review of the amplifier's compensation after its speed study, and R5-1 to R5-5 from a review of the coefficient store after the gain-cell study; both worked their cases by hand from the studies' operating points. A covering test that does not exist yet is marked "not built yet", and its block stays on ``signoff/pending``.
+The table below holds every finding of the reviews of the plan, with the case that showed it, its severity, the fix taken (or the reason for none) and the test or run that covers it. Findings DR1 to DR12 come from the first review, which worked its cases with short ngspice decks on the kit's models. Findings R2-1 to R2-4 come from a second review, which read the plan and the specification and simulated nothing; each of them held for the plan as written. Findings R3-1 to R3-5 come from a review of the changed plan (two-stage amplifier, decay cell on that amplifier, store latches and sensing), which worked its cases with behavioural ngspice models. Findings R4-1 to R4-5 come from a review of the amplifier's compensation after its speed study, and R5-1 to R5-5 from a review of the coefficient store after the gain-cell study; both worked their cases by hand from the studies' operating points. Findings R6-1 to R6-6 come from a review of the decay cell's banks and the store's periphery, which worked its cases by hand and with short decks of the gain cell, and R7-1 to R7-7 from a review of the next release's Van der Pol tile, worked by hand. A covering test that does not exist yet is marked "not built yet", and its block stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,12 +125,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Sized to 63 degrees before layout, ``opamp`` loses about 0.6 degrees for each 10 fF on its folding node; about 50 fF of wiring there and 20 fF on each high-impedance node would leave about 58.5 degrees at ff and 1.08 V.
      - serious
      - Sizing benches carry 50 fF on each folding node and 20 fF on each high-impedance node, the target before extraction is 65 degrees, the folding nodes are kept short, and the design is closed on the extracted loop bench.
-     - the sizer carries the wiring estimate (at least 65.9 degrees with it in the sizing runs); ``phase_margin`` row of ``opamp`` after extraction in every CI sign-off (63.7 degrees least, ff and 1.08 V, with 46 fF on each folding node and 32 fF on O1 extracted)
+     - the sizer carries the wiring estimate (at least 65.9 degrees with it in the sizing runs); ``phase_margin`` row of ``opamp`` after extraction in every CI sign-off (63.7 degrees least, ff and 1.08 V, with 46 fF on each folding node and 32 fF on O1 extracted); ``make crossings`` at 1.08 and 1.32 V on the extracted layout (60.8 degrees least, ss, -40 C and 1.32 V, ``doc/opamp_crossings.md``)
    * - R4-2
      - The amplifier study's point breaks the 80 mV VDS-minus-VDSAT margin at 1.2 V (folding sources 50 mV, mirror cascode 23 mV at ff, mirror -36 to 3 mV), because shared gate-source voltages fix the sums of the two stacks.
      - serious
      - The margin is held at the quiescent point for every stacked device, the mirror included; the cost (about 4 degrees at ff, bought back with about 9 % more Cc or 5 uA) is accepted.
-     - binding row ``headroom`` of ``signoff/opamp.toml`` and ``make margin`` (``checker/margin.py``) at tt, ss and ff; missed (30.5 mV least) and listed in ``signoff/pending``
+     - binding row ``headroom`` of ``signoff/opamp.toml`` and of ``signoff/ota.toml`` after extraction at tt, ss and ff and 1.2 V, measured by ``omegm margin``, which finds every device of the params among the extracted fingers by its nets and sizes (``tests/tcl/margin.test``, and ``tests/py/test_margin_bench.py`` against ``checker/margin.py``); stretch row ``headroom_low`` at 1.08 V; ``make margin`` on the schematic. On the design of c8a4ffa both rows are missed (``opamp`` 30.5 mV, M7 at ff; ``ota`` -104.2 mV, M5 at ff) and listed in ``signoff/pending``
    * - R4-3
      - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
      - serious
@@ -171,3 +171,128 @@ The table below holds every finding of the reviews of the plan, with the case th
      - minor
      - Estimate corrected; the coupling between neighbouring plates is taken from the extraction.
      - stretch row ``area`` of the store (not built yet)
+   * - R6-1
+     - The write PMOS leaks 54 pA at ff and 85 C against 4.6 pA at 27 C, so a stored 1 on the minimum node reaches 0.953 V after 100 us at ff, 85 C and 1.08 V, above the trip levels near 0.97 V.
+     - serious
+     - The storage node is sized by the retention bench at ff, 85 C and 1.08 V, about 1.7 times the minimum node for 100 us.
+     - ``retention`` bench of the store at ff, 85 C and 1.08 V (not built yet)
+   * - R6-2
+     - At ff, 85 C and 1.08 V a stored 0 rises to 0.567 V in 100 us with the park at 1.0 V against 0.408 V at 0.9 V, with its trip near 0.61 V; a divider park moved to 1.12 V after a full-word write.
+     - serious
+     - Park at 0.9 V within 0.05 V, back within one cycle after a write of 0x00 or 0xFF; the disturb run is made at ff and 85 C too.
+     - ``disturb_mv`` of the store's ``retention`` bench at 27 C and at ff, 85 C (not built yet)
+   * - R6-3
+     - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
+     - serious
+     - The code is found once at 1.2 V and 27 C on the same netlist and process corner and reused at every supply and temperature; near a midpoint between two codes both are run and the worse is reported.
+     - ``cases`` and ``range`` benches of the decay cell (not built yet)
+   * - R6-4
+     - Eight t1c1 transients at every point add about 62 % to the decay benches.
+     - minor
+     - A bisection finds the code in three runs; the decay sign-off's minutes are measured against section 10's budget.
+     - CI minutes of the decay sign-off with its calibration (not built yet)
+   * - R6-5
+     - After 1 ms of hold a 0 at ss stands 179 mV above the 0.900 V reference tap, under three times the comparator's worst 3-sigma offset.
+     - minor
+     - Text corrected; the 1 ms aim needs a lower tap at ss or a comparator offset under 60 mV.
+     - stretch row ``read_margin`` of the store (not built yet)
+   * - R6-6
+     - The amplifiers' share of the decay settling ratio at a = 31.5 was quoted as 0.21 next to a formula that gives 0.107.
+     - minor
+     - The measured share is given with the single-pole estimate beside it and the remainder named as untraced.
+     - ``range`` bench of the decay cell (not built yet)
+   * - R7-1
+     - With ``H`` halved, an output offset of the cube cell at ``H`` shifts the mean of y by 2 mu o / 3 units, so a 30 mV budget lets y leave its window at 1.08 V.
+     - serious
+     - Output offset of the cube cell within 15 mV at ``H``.
+     - ``cube`` bench of the Van der Pol tile (next release, not built yet)
+   * - R7-2
+     - A 20 mV input offset of the cube cell moves the mean of y at mu = 3 by more than its headroom, so y clips at ss and 1.08 V.
+     - serious
+     - y carried at 50 mV a unit, about 190 mV of headroom.
+     - row on every node's peak at 1.08 V of the tile (next release, not built yet)
+   * - R7-3
+     - The plain R0 lines of the tile's loop lag enough to raise the amplitude at mu = 0.2 by about 6.2 % after a calibration at mu = 1.
+     - serious
+     - Every loop line longer than 4 units bypassed by a sixth of its line capacitance, the mu bank's low bits as T networks.
+     - ``cycle`` bench at mu = 0.2 (next release, not built yet)
+   * - R7-4
+     - The tile's period ran 22.7 % short at ff, past the decay cell's trim range of about 20 %.
+     - serious
+     - The tile's integrators have their own 4-bit trim of 4.0 to 6.4 pF.
+     - ``period_us`` row at ff after calibration (next release, not built yet)
+   * - R7-5
+     - A start from rest at every point takes about 20 minutes on 2 cores.
+     - serious
+     - ``.ic`` start on the limit cycle and four periods, start-up at 1.2 V only, calibration once per process corner.
+     - CI minutes of the tile's sign-off (next release, not built yet)
+   * - R7-6
+     - A cube code chosen by the tile's amplitude absorbs the tile's own errors.
+     - minor
+     - Cube code from the cell's own DC sweep through its test pins, Cf code from the period.
+     - ``cube`` rows and ``amplitude_mv`` row (next release, not built yet)
+   * - R7-7
+     - The bias from VCM through rppd cancels the resistor's corner but not temperature; the weight fell from 1.132 to 0.828 between 27 C and 85 C at ff.
+     - minor
+     - The -40 C and 85 C rows of the tile stay stretch rows until a cell study shows the drift within the band.
+     - stretch rows of the tile at -40 C and 85 C (next release, not built yet)
+
+2 Findings of the project's own runs
+====================================
+
+The table below holds the cases that runs of the built blocks outside their own benches found, and what now covers each. A draw of random design faults (each a small edit of a block's params or a bench, signed off in a copy) found the survivors P4 to P6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The crossings of both amplifiers ran at 1.08 V only; the extracted ``opamp`` has about 61 degrees of phase margin at ss, -40 C and 1.32 V.
+     - serious
+     - Every crossing runs at 1.08 and 1.32 V, and a row missed there becomes a binding row of the block.
+     - ``make crossings``, run outside CI on the extracted layouts of c8a4ffa (``doc/ota_crossings.md``, ``doc/opamp_crossings.md``); phase margin 60.8 degrees at ss, -40 C and 1.32 V, met
+   * - P2
+     - The PMOS cascodes of the extracted ``opamp`` leave saturation at 1.08 V at ss (M3 -55 mV, M6 -25 mV of VDS less VDSAT).
+     - serious
+     - A stretch row holds the 80 mV margin at 1.08 V on both amplifiers; the amplifiers are restructured for the margin (mirror input cascode removed).
+     - stretch row ``headroom_low`` of ``signoff/ota.toml`` and ``signoff/opamp.toml`` in every CI sign-off
+   * - P3
+     - The margin bench probed devices by their schematic names, which extraction renumbers, so it gave no value after extraction.
+     - serious
+     - ``omegm margin`` finds each device of the params among the extracted instances by model, gate, body, drain and source in either order, length and finger width, and fails when a device, a finger or a match is missing or two devices match alike.
+     - ``headroom`` rows of both amplifiers after extraction; ``tests/tcl/margin.test``; ``tests/py/test_margin_bench.py`` (the bench on renamed fingers within 0.5 mV of ``checker/margin.py`` on the schematic)
+   * - P4
+     - ``opamp`` with Cc doubled passes every row although its GBW falls from 6.35 to 5.14 MHz, under the 6 MHz that the decay cell is budgeted on.
+     - serious
+     - Own row ``gbw_floor`` of at least 6 MHz at every corner and supply; fault ``double_cc`` must fail it.
+     - ``faults`` check of ``signoff/opamp.toml`` in every CI sign-off
+   * - P5
+     - A changed load of the margin bench was seen by no row.
+     - minor
+     - None. The margin bench solves an operating point, where a load capacitor carries no current, so no figure of any bench can change.
+     - none possible
+   * - P6
+     - A halved width of a word inverter of the decay cell was seen by no row.
+     - minor
+     - None. The word inverters only drive the gates of the bank switches, and every bench sets the word before its step and holds it, so the gates sit at the rails whatever the inverter's width; no static or settling figure changes.
+     - none possible
+   * - P7
+     - The params reader accepted ``w 1e400`` (written out as ``w=infu``), a total width of 1 m and a MOS length of 1 mm.
+     - serious
+     - Sizes must be finite and positive after conversion; MOS fingers 0.15 to 10 um wide, lengths 0.13 to 10 um, at most 100 fingers (1000 um in all), after the kit's KLayout PyCell technology file.
+     - ``tests/tcl/netlist.test`` (just inside and outside every bound, and the three inputs)
+   * - P8
+     - The GBW floor of ``opamp`` is missed at the crossings of ff with 85 C (5.22 MHz) and of ss with fast passives (5.87 MHz), both at 1.08 V.
+     - serious
+     - Both kept as binding rows (``gbw_floor_ff_hot`` and the corner ``ss_fast_passives``); the amplifier is resized.
+     - ``spec`` check of ``signoff/opamp.toml`` in every CI sign-off
+   * - P9
+     - The decay cell's ``ripple_mv`` and ``idd_ua`` were compared with no second calculation.
+     - minor
+     - Each is compared at one point: ``idd_ua`` at t1c5 with two operating points of one amplifier and the bank's current (92.4594 against 92.4597 uA), ``ripple_mv`` on a stand-in with a known sine (1.9925 against 2 mV) and a pulse just outside its window.
+     - ``tests/tcl/benches_decay.test``

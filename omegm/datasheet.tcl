@@ -220,16 +220,30 @@ proc omegm::datasheet::read_text {path what} {
 # ------------------------------------------------------------------------------
 
 # Reads the subset of TOML that a limits file uses: top-level keys, [[corner]]
-# and [[spec]] arrays, and one-line strings, numbers, booleans, arrays and
-# inline tables. Arrays and inline tables are kept as their text.
+# and [[spec]] arrays, and strings, numbers, booleans, arrays and inline
+# tables, an array over several lines included. Arrays and inline tables are
+# kept as their text.
 proc omegm::datasheet::read_limits {path} {
     set text [omegm::datasheet::read_text $path "limits file"]
     set result [dict create top {} corner {} spec {}]
     set array  top
     set number 0
+    set open   ""
     foreach line [split $text \n] {
         incr number
         set line [string trim [omegm::datasheet::strip_comment $line]]
+        if {$open ne ""} {
+            append open " " $line
+            if {[omegm::datasheet::depth $open] > 0} {
+                continue
+            }
+            set line $open
+            set open ""
+        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*\s*=\s*\[} $line] && [omegm::datasheet::depth $line] > 0} {
+            set open $line
+            set opened $number
+            continue
+        }
         if {$line eq ""} {
             continue
         }
@@ -257,6 +271,9 @@ proc omegm::datasheet::read_limits {path} {
             dict set result $array $entries
         }
     }
+    if {$open ne ""} {
+        error "$path:$opened: array never closed"
+    }
     if {[llength [dict get $result spec]] == 0} {
         error "$path: no \[\[spec\]\] row"
     }
@@ -280,6 +297,22 @@ proc omegm::datasheet::read_limits {path} {
         }
     }
     return $result
+}
+
+# Brackets left open in a line, outside its strings.
+proc omegm::datasheet::depth {line} {
+    set quoted 0
+    set depth  0
+    foreach char [split $line ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char eq "\["} {
+            incr depth
+        } elseif {!$quoted && $char eq "\]"} {
+            incr depth -1
+        }
+    }
+    return $depth
 }
 
 proc omegm::datasheet::strip_comment {line} {

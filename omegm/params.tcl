@@ -12,8 +12,15 @@ namespace eval omegm::params {
         res  {model rppd         keys {w l p n b}      terminals {p channel n channel b body}}
         cap  {model cap_cmim     keys {w l p n}        terminals {p plate n plate}}
     }
-    variable min_length_um 0.13
-    variable min_finger_um 0.15
+
+    # MOS bounds in um, from the keys KIND_minW, KIND_maxW, KIND_minL,
+    # KIND_maxL and KIND_maxNG of the kit's KLayout PyCell technology file.
+    # The PyCell divides w by ng, so the width bounds hold one finger.
+    variable mos_bounds {
+        nmos {min_finger 0.15 max_finger 10 min_length 0.13 max_length 10 max_fingers 100}
+        pmos {min_finger 0.15 max_finger 10 min_length 0.13 max_length 10 max_fingers 100}
+    }
+    variable kit_file "the kit's KLayout PyCell technology file"
 
     # Passive bounds in um and um2, after the SG13G2 layout rules (Rppd.a,
     # Rppd.e, MIM.a, MIM.f, MIM.g) and the kit's PCell limit of 1 mm a side.
@@ -174,8 +181,6 @@ proc omegm::params::check_ports {path number ports} {
 proc omegm::params::add_device {resultVar path number words} {
     upvar 1 $resultVar result
     variable kinds
-    variable min_length_um
-    variable min_finger_um
     variable size_pattern
     variable count_pattern
 
@@ -213,21 +218,16 @@ proc omegm::params::add_device {resultVar path number words} {
     # sizes
     foreach key {w l} {
         set value [dict get $pairs $key]
-        if {![regexp $size_pattern $value] || $value <= 0} {
+        if {![regexp $size_pattern $value]} {
             error "$path:$number: $name has $key '$value', not a positive number in um"
+        }
+        set converted [expr {double($value)}]
+        if {!($converted > 0 && $converted < Inf)} {
+            error "$path:$number: $name has $key '$value', which converts to $converted, not a finite positive number in um"
         }
     }
     if {$kind in {nmos pmos}} {
-        set fingers [dict get $pairs nf]
-        if {![regexp $count_pattern $fingers]} {
-            error "$path:$number: $name has nf '$fingers', not a whole number of fingers"
-        }
-        if {[dict get $pairs l] < $min_length_um - 1e-9} {
-            error "$path:$number: $name has l [dict get $pairs l] um, under the kit's minimum of $min_length_um um"
-        }
-        if {double([dict get $pairs w]) / $fingers < $min_finger_um - 1e-9} {
-            error "$path:$number: $name has fingers of [expr {double([dict get $pairs w]) / $fingers}] um, under the kit's minimum of $min_finger_um um"
-        }
+        omegm::params::check_mos_size $path $number $name $kind $pairs
     } else {
         omegm::params::check_passive_size $path $number $name $kind $pairs
     }
@@ -248,6 +248,54 @@ proc omegm::params::add_device {resultVar path number words} {
     dict set pairs model [dict get $kinds $kind model]
     dict set pairs line  $number
     dict set result devices $name $pairs
+}
+
+# Finger count, total width, length and finger width against the kit's
+# bounds. The total comes before the finger, so that a width no layout
+# can hold is named as such.
+proc omegm::params::check_mos_size {path number name kind pairs} {
+    variable kinds
+    variable count_pattern
+    variable mos_bounds
+    variable kit_file
+    set model   [dict get $kinds $kind model]
+    set bounds  [dict get $mos_bounds $kind]
+    set width   [dict get $pairs w]
+    set length  [dict get $pairs l]
+    set fingers [dict get $pairs nf]
+    dict with bounds {}
+
+    # finger count
+    if {![regexp $count_pattern $fingers]} {
+        error "$path:$number: $name has nf '$fingers', not a whole number of fingers"
+    }
+    if {$fingers > $max_fingers} {
+        error "$path:$number: $name has nf $fingers, over the kit's maximum of $max_fingers fingers for $model (${kind}_maxNG in $kit_file)"
+    }
+
+    # total width
+    set most [expr {$max_fingers * $max_finger}]
+    if {$width > $most + 1e-9} {
+        error "$path:$number: $name has w $width um, over the greatest total width of [format %.10g $most] um that a layout of $model can hold ($max_fingers fingers of $max_finger um, ${kind}_maxNG and ${kind}_maxW in $kit_file)"
+    }
+
+    # length
+    if {$length < $min_length - 1e-9} {
+        error "$path:$number: $name has l $length um, under the kit's minimum length of $min_length um for $model (${kind}_minL in $kit_file)"
+    }
+    if {$length > $max_length + 1e-9} {
+        error "$path:$number: $name has l $length um, over the kit's maximum length of $max_length um for $model (${kind}_maxL in $kit_file)"
+    }
+
+    # finger width
+    set finger [expr {double($width) / $fingers}]
+    set shown  [format %.10g $finger]
+    if {$finger < $min_finger - 1e-9} {
+        error "$path:$number: $name has fingers of $shown um (w $width over nf $fingers), under the kit's minimum finger width of $min_finger um for $model (${kind}_minW in $kit_file)"
+    }
+    if {$finger > $max_finger + 1e-9} {
+        error "$path:$number: $name has fingers of $shown um (w $width over nf $fingers), over the kit's maximum finger width of $max_finger um for $model (${kind}_maxW in $kit_file)"
+    }
 }
 
 # Sides, and for a capacitor its area, against the kit's bounds.

@@ -31,6 +31,14 @@ proc half_cc {line} {
     return $line
 }
 
+# Twice the length is twice the plate, so twice the capacitance.
+proc double_cc {line} {
+    if {[regexp {^device\s+CC\s+cap\s} $line] && [regexp { l ([0-9.]+) } $line -> length]} {
+        regsub { l [0-9.]+ } $line " l [format %g [expr {$length * 2.0}]] " line
+    }
+    return $line
+}
+
 # ------------------------------------------------------------------------------
 # Faults: name, failing row, params file, description, line edit
 # ------------------------------------------------------------------------------
@@ -42,6 +50,8 @@ set faults {
         "every transistor of the OTA drawn at half its length" half_length
     half_cc            spec:phase_margin designs/opamp/opamp.params.tcl
         "the Miller capacitor Cc of the two-stage amplifier drawn at half its length, so half its value" half_cc
+    double_cc          spec:gbw_floor    designs/opamp/opamp.params.tcl
+        "the Miller capacitor Cc of the two-stage amplifier drawn at twice its length, so twice its value" double_cc
 }
 
 # ------------------------------------------------------------------------------

@@ -272,6 +272,32 @@ def test_bad_params_file_fails(params_file, message, tmp_path):
     assert status == 1 and last == "MARGIN FAIL" and message in output
 
 
+# Sizes that the params reader of omegm refuses too, from its own cases
+@pytest.mark.parametrize("params_file, message", [
+    ("mos_width_huge.params.tcl",  "mos_width_huge.params.tcl:8: MN has w '1e400', which converts to inf, "
+                                   "not a finite positive number in um"),
+    ("mos_width_tiny.params.tcl",  "mos_width_tiny.params.tcl:8: MN has w '1e-400', which converts to 0.0, "
+                                   "not a finite positive number in um"),
+    ("res_length_huge.params.tcl", "res_length_huge.params.tcl:8: R1 has l '1e400', which converts to inf"),
+    ("cap_width_tiny.params.tcl",  "cap_width_tiny.params.tcl:9: CH has w '1e-400', which converts to 0.0"),
+])
+def test_nonfinite_size_fails(params_file, message, tmp_path):
+    path = os.path.join(ROOT, "tests", "cases", "params", params_file)
+    with pytest.raises(margin.CheckError, match=re.escape(message)):
+        margin.read_params(path)
+
+    status, output, last = run_check("--params", path, "--netlist", TWIN_SPICE, "--bench", TWIN_BENCH,
+                                     "--work", str(tmp_path))
+    assert status == 1 and last == "MARGIN FAIL" and message in output
+
+
+def test_sizes_at_the_kit_bounds_read():
+    params = margin.read_params(os.path.join(ROOT, "tests", "cases", "params", "mos_bounds_inside.params.tcl"))
+    sizes = [(device["name"], device["w"], device["l"], device["nf"]) for device in params["devices"]]
+    assert sizes[2] == ("MN3", "1000", "0.13", "100")
+    assert sizes[7] == ("MP4", "1e3", "1e1", "100")
+
+
 @pytest.mark.parametrize("netlist, message", [
     ("absent.spice",           "not found"),
     ("twin_no_mc.spice",       "no instance XMC"),

@@ -192,6 +192,30 @@ def test_bad_netlist(case, message):
         predict.read_pair(os.path.join(CASES, case))
 
 
+@pytest.mark.parametrize("drawn, changed, message", [
+    ("w=10.4u", "w=1e400u",  "input device XM1 has w=1e400u, which converts to inf um, not a finite positive size"),
+    ("l=4u",    "l=1e-400u", "input device XM1 has l=1e-400u, which converts to 0.0 um, not a finite positive size"),
+])
+def test_nonfinite_pair_size_in_netlist(drawn, changed, message, tmp_path):
+    with open(os.path.join(CASES, "nokit_ota.spice")) as handle:
+        text = handle.read()
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(text.replace(drawn, changed))
+    with pytest.raises(predict.CheckError, match=re.escape(message)):
+        predict.read_pair(str(netlist))
+
+
+@pytest.mark.parametrize("figure, text, message", [
+    ("pair_w_um", "1e400",  "pair_w_um is not finite: '1e400'"),
+    ("pair_l_um", "1e-400", "pair_l_um must be positive: '1e-400'"),
+])
+def test_nonfinite_pair_size_in_prediction(figure, text, message, tmp_path):
+    path = tmp_path / "predicted.tsv"
+    write_prediction(path, dict(MATCHED, **{figure: text}))
+    with pytest.raises(predict.CheckError, match=re.escape(message)):
+        predict.read_prediction(str(path))
+
+
 def test_spice_numbers():
     assert predict.spice_number("10.4u") == pytest.approx(10.4e-6)
     assert predict.spice_number("2Meg") == pytest.approx(2e6)

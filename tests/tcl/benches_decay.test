@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 namespace eval decay_bench {
     variable benches   [file join $::root designs decay benches]
     variable netlist   [file join $::root build netlist decay.spice]
+    variable amplifier [file join $::root build netlist opamp.spice]
     variable params    [file join $::root designs decay decay.params.tcl]
     variable standin   [file join $::root tests cases decay ideal_opamp.spice]
     variable spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -59,15 +60,17 @@ proc decay_bench::cells {with_standin} {
 
 # Writes the bench with the header and cells after its title line, $ROOT
 # resolved and its case loop cut to the cases given, runs ngspice in a
-# folder of its own and returns its output.
-proc decay_bench::run {bench cases with_standin} {
+# folder of its own and returns its output. Sources given as injected are
+# placed between the cell's output, renamed y_cell, and the bench's node y.
+proc decay_bench::run {bench cases with_standin {injected {}}} {
     variable benches
     variable header
     variable spiceinit
     variable runs
     variable outputs
-    if {[dict exists $outputs "$bench $cases $with_standin"]} {
-        return [dict get $outputs "$bench $cases $with_standin"]
+    set key [list $bench $cases $with_standin $injected]
+    if {[dict exists $outputs $key]} {
+        return [dict get $outputs $key]
     }
     set folder [makeDirectory decay_run_[incr runs]]
     file copy -force $spiceinit $folder
@@ -81,6 +84,15 @@ proc decay_bench::run {bench cases with_standin} {
         error "no case loop in $bench.sp"
     }
     set lines [lreplace $lines $loop $loop "foreach case $cases"]
+    if {[llength $injected] > 0} {
+        set dut   [lsearch -regexp $lines {^xdut\s}]
+        set words [regexp -all -inline {\S+} [lindex $lines $dut]]
+        set port  [lsearch -all -exact $words y]
+        if {$dut < 0 || [llength $port] != 1} {
+            error "no single output y on the xdut line of $bench.sp"
+        }
+        set lines [lreplace $lines $dut $dut [join [lreplace $words $port $port y_cell] " "] {*}$injected]
+    }
 
     set handle [open [file join $folder $bench.sp] w]
     puts $handle [lindex $lines 0]
@@ -98,7 +110,7 @@ proc decay_bench::run {bench cases with_standin} {
     if {$status} {
         error "ngspice failed on $bench.sp: [string range $output end-2000 end]"
     }
-    dict set outputs "$bench $cases $with_standin" $output
+    dict set outputs $key $output
     return $output
 }
 
@@ -127,23 +139,29 @@ proc decay_bench::reference {name} {
     return $value
 }
 
-# R0 Cf of the drawn cell in us, from its params: eight units and Cf.
-proc decay_bench::drawn_unit_us {} {
+# One resistor unit of the drawn cell in ohm, from its params.
+proc decay_bench::unit_ohm {} {
     variable params
     variable sheet_ohm
     variable grow_um
     variable end_ohm_um
+    set text [read_file $params]
+    if {![regexp -line {^device\s+RA0_1\s+res\s+w\s+(\S+)\s+l\s+(\S+)} $text -> unit_w unit_l]} {
+        error "no unit RA0_1 in $params"
+    }
+    return [expr {($sheet_ohm * $unit_l + 2 * $end_ohm_um) / ($unit_w + $grow_um)}]
+}
+
+# R0 Cf of the drawn cell in us, from its params: eight units and Cf.
+proc decay_bench::drawn_unit_us {} {
+    variable params
     variable cmim_ff_um2
     set text [read_file $params]
     if {![regexp -line {^device\s+CF\s+cap\s+w\s+(\S+)\s+l\s+(\S+)} $text -> cf_w cf_l]} {
         error "no Cf in $params"
     }
-    if {![regexp -line {^device\s+RA0_1\s+res\s+w\s+(\S+)\s+l\s+(\S+)} $text -> unit_w unit_l]} {
-        error "no unit RA0_1 in $params"
-    }
-    set unit_ohm [expr {($sheet_ohm * $unit_l + 2 * $end_ohm_um) / ($unit_w + $grow_um)}]
     set cf_farad [expr {$cmim_ff_um2 * 1e-15 * $cf_w * $cf_l}]
-    return [expr {8 * $unit_ohm * $cf_farad * 1e6}]
+    return [expr {8 * [unit_ohm] * $cf_farad * 1e6}]
 }
 
 # ------------------------------------------------------------------------------
@@ -181,6 +199,145 @@ test decay-settle-2 {t1c7 on ideal amplifiers: end value is 600 mV - 100 mV b/a 
     set ideal  [expr {600.0 - 100.0 * [decay_bench::reference t1c7_b] / [decay_bench::reference t1c7_a]}]
     list [expr {abs($end_mv - $ideal) <= 0.1}] [expr {abs($error - abs($end_mv - $ideal)) <= 1e-3}]
 } -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Supply current against single amplifiers
+# ------------------------------------------------------------------------------
+
+# Supply current in uA of one amplifier with its own 2 uA reference from VDD,
+# one operating point a level, with both inputs at VCM and the output at the
+# level.
+proc decay_bench::amplifier_ua {levels} {
+    variable amplifier
+    variable header
+    variable spiceinit
+    variable runs
+    set folder [makeDirectory decay_amplifier_[incr runs]]
+    file copy -force $spiceinit $folder
+
+    set deck [list "* amplifier  Supply current of one opamp at set output levels"]
+    foreach line [split [string trim $header] \n] {
+        lappend deck [string trim $line]
+    }
+    lappend deck ".include $amplifier"
+    lappend deck \
+        "vsupply  vdd    0      {vdd}" \
+        "vcommon  vcm    0      dc 0.6" \
+        "vlevel   level  0      dc 0.6" \
+        "iref     vdd    ibias  dc 2u" \
+        "* INN follows VCM + OUT - level, so the loop sets OUT to the level" \
+        "* with INN at VCM, as in the cell." \
+        "efeed    inn    vcm    out level 1" \
+        "xamp     vdd 0 vcm inn out ibias opamp" \
+        ".control" \
+        "set num_threads=1"
+    foreach level $levels {
+        lappend deck \
+            "alter vlevel dc = $level" \
+            "op" \
+            "let current_ua = -1e6*i(vsupply)" \
+            "let out_mv = 1000*v(out)" \
+            "echo \"level $level out \$&out_mv mV current \$&current_ua uA\""
+    }
+    lappend deck ".endc" ".end"
+    set handle [open [file join $folder amplifier.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b amplifier.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on amplifier.sp: [string range $output end-2000 end]"
+    }
+    set currents {}
+    foreach level $levels {
+        if {![regexp -line "^level $level out (\[-+0-9.eE\]+) mV current (\[-+0-9.eE\]+) uA\$" $output -> out_mv current]} {
+            error "no operating point at level $level: [string range $output end-2000 end]"
+        }
+        if {abs($out_mv - 1000 * $level) > 1} {
+            error "output at $out_mv mV, not at level $level"
+        }
+        lappend currents $current
+    }
+    return $currents
+}
+
+# At the end of t1c5 (a = 4, 400 mV) the summer's output sits at 400 mV and
+# the integrator's at 2 VCM - Y = 800 mV, both amplifiers with their inputs
+# at VCM. The integrator also sources 200 mV into bank A of a / (8 units).
+# What it sources into RSI the summer sinks from RSF, which lowers its
+# class-A output stage's draw by as much. The inverters and switches draw
+# leakage only, and bank B is fed from VIN.
+test decay-current-1 {t1c5 at tt and 1.2 V: idd_ua within 1 % of two amplifiers' own operating points plus bank A} -body {
+    set output       [decay_bench::run cases t1c5 0]
+    set measured     [decay_bench::figure $output idd_ua]
+    set summer_v     [expr {[decay_bench::reference t1c5_final_mv] / 1000.0}]
+    set integrator_v [expr {2 * 0.6 - $summer_v}]
+    lassign [decay_bench::amplifier_ua [list $integrator_v $summer_v]] integrator_ua summer_ua
+    set bank_ua      [expr {1e6 * ($integrator_v - 0.6) * [decay_bench::reference t1c5_a] / (8 * [decay_bench::unit_ohm])}]
+    set expected     [expr {$integrator_ua + $summer_ua + $bank_ua}]
+    expr {abs($measured / $expected - 1) <= 0.01 ? "ok" : "idd_ua $measured against $expected"}
+} -result ok
+
+# The stand-in's output is an ideal source and its IBIAS a resistor to VSS,
+# so VDD feeds only the two references.
+test decay-current-2 {t1c7 on ideal amplifiers: idd_ua is the two 2 uA references within 0.1 %} -body {
+    set measured [decay_bench::figure [decay_bench::run cases t1c7 1] idd_ua]
+    expr {abs($measured / 4.0 - 1) <= 0.001 ? "ok" : "idd_ua $measured"}
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Ripple window on ideal amplifiers
+# ------------------------------------------------------------------------------
+
+# On ideal amplifiers t1c7 lies within a microvolt of its end value long
+# before its last T/a, so the ripple the bench prints is that of the sources
+# injected in series with Y. They sit in the bench outside the cell, because
+# the summer's loop would cancel a source at the stand-in's output. The window
+# is the last T/a before the stop at 12 T/a after the middle of the step,
+# 205 ns. Returns its start and T/a.
+proc decay_bench::window {case} {
+    set length [expr {1e-6 * [reference ref_unit_us] / [reference ${case}_a]}]
+    return [list [expr {205e-9 + 11 * $length}] $length]
+}
+
+# A 4 mV pulse with 1 ns edges, flat from start to end.
+proc decay_bench::bump {name plus minus start end} {
+    set points {}
+    foreach {time level} [list 0 0 [expr {$start - 1e-9}] 0 $start 4m $end 4m [expr {$end + 1e-9}] 0] {
+        lappend points [format %.6e $time] $level
+    }
+    return "$name $plus $minus dc 0 pwl($points)"
+}
+
+# Two periods of a 1 mV sine fill the window.
+proc decay_bench::sine {name plus minus length} {
+    return "$name $plus $minus dc 0 sin(0 1m [format %.6e [expr {2.0 / $length}]])"
+}
+
+test decay-ripple-1 {t1c7 on ideal amplifiers, 1 mV sine on Y: ripple_mv within 3 % of 2 mV} -body {
+    lassign [decay_bench::window t1c7] start length
+    set output [decay_bench::run cases t1c7 1 [list [decay_bench::sine vsine y y_cell $length]]]
+    set ripple [decay_bench::figure $output ripple_mv]
+    expr {abs($ripple / 2.0 - 1) <= 0.03 ? "ok" : "ripple_mv $ripple"}
+} -result ok
+
+test decay-ripple-2 {t1c7 on ideal amplifiers, sine and a 4 mV pulse ending 0.02 T/a before the window: ripple_mv within 3 % of 2 mV} -body {
+    lassign [decay_bench::window t1c7] start length
+    set sources [list [decay_bench::sine vsine y middle $length] \
+                      [decay_bench::bump vbump middle y_cell [expr {$start - 0.1 * $length}] [expr {$start - 0.02 * $length - 1e-9}]]]
+    set ripple [decay_bench::figure [decay_bench::run cases t1c7 1 $sources] ripple_mv]
+    expr {abs($ripple / 2.0 - 1) <= 0.03 ? "ok" : "ripple_mv $ripple"}
+} -result ok
+
+test decay-ripple-3 {t1c7 on ideal amplifiers, a 4 mV pulse from 0.02 to 0.04 T/a into the window: ripple_mv within 3 % of 4 mV} -body {
+    lassign [decay_bench::window t1c7] start length
+    set sources [list [decay_bench::bump vbump y y_cell [expr {$start + 0.02 * $length}] [expr {$start + 0.04 * $length}]]]
+    set ripple [decay_bench::figure [decay_bench::run cases t1c7 1 $sources] ripple_mv]
+    expr {abs($ripple / 4.0 - 1) <= 0.03 ? "ok" : "ripple_mv $ripple"}
+} -result ok
 
 # ------------------------------------------------------------------------------
 # Loop-gain script

@@ -332,6 +332,23 @@ foreach {name replacements deletions options pattern} {
 }
 
 # ------------------------------------------------------------------------------
+# Limits reader
+# ------------------------------------------------------------------------------
+
+source [file join $::root omegm main.tcl]
+
+test datasheet-limits-array-lines "reads an array written over several lines as one value" -body {
+    set table [omegm::datasheet::read_limits $limits]
+    set row [lsearch -inline -index 1 [lmap spec [dict get $table spec] {list [dict get $spec name] $spec}] swing]
+    set spec [lindex [lsearch -inline -index 0 [lmap spec [dict get $table spec] {list [dict get $spec name] $spec}] swing] 1]
+    regexp -all {doc/attempts/ota_[0-9]_\w+\.md} [dict get $spec out_of_reach]
+} -result 3
+
+test datasheet-limits-array-open "fails on an array that is never closed" -body {
+    omegm::datasheet::read_limits [file join $cases limits_open_array.toml]
+} -returnCodes error -match glob -result {*limits_open_array.toml:36: array never closed}
+
+# ------------------------------------------------------------------------------
 # Cleanup
 # ------------------------------------------------------------------------------
 

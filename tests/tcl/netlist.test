@@ -100,59 +100,124 @@ test netlist-cap-inside-bounds "passes cap_cmim just inside every side and area 
     "XC5     B VSS                        cap_cmim w=1.14u l=1000u" \
     ".ends caps"]]
 
+test netlist-mos-bounds-inside "passes sg13_lv_nmos and sg13_lv_pmos at every finger width, length, finger count and total width bound" -body {
+    written_lines mos_bounds_inside.params.tcl 1 10
+} -result [list 0 1 [list \
+    ".subckt edges VDD VSS A Y" \
+    "XMN1    Y A VSS VSS                  sg13_lv_nmos w=0.15u l=0.13u ng=1" \
+    "XMN2    Y A VSS VSS                  sg13_lv_nmos w=10u l=10u ng=1" \
+    "XMN3    Y A VSS VSS                  sg13_lv_nmos w=1000u l=0.13u ng=100" \
+    "XMN4    Y A VSS VSS                  sg13_lv_nmos w=15u l=0.13u ng=100" \
+    "XMP1    Y A VDD VDD                  sg13_lv_pmos w=0.15u l=0.13u ng=1" \
+    "XMP2    Y A VDD VDD                  sg13_lv_pmos w=10u l=10u ng=1" \
+    "XMP3    Y A VDD VDD                  sg13_lv_pmos w=1000u l=10u ng=100" \
+    "XMP4    Y A VDD VDD                  sg13_lv_pmos w=1000u l=10u ng=100" \
+    ".ends edges"]]
+
+# The reader's MOS bounds, read again from the kit's KLayout PyCell
+# technology file; a missing file fails the test.
+proc kit_mos_bounds {} {
+    package require json
+    set root   [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set file   [file join $root ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
+    set handle [open $file r]
+    set tech   [dict get [json::json2dict [read $handle]] techParams]
+    close $handle
+    set bounds {}
+    foreach kind {nmos pmos} {
+        foreach {name key} {min_finger minW max_finger maxW min_length minL max_length maxL max_fingers maxNG} {
+            set text [dict get $tech ${kind}_$key]
+            if {![regexp {^([0-9.]+)(u?)$} $text -> value unit]} {
+                error "${kind}_$key of $file reads '$text'"
+            }
+            dict set bounds $kind $name [expr {$unit eq "u" ? double($value) : int($value)}]
+        }
+    }
+    return $bounds
+}
+
+test netlist-mos-bounds-kit "the reader's MOS bounds equal the kit's nmos_ and pmos_ minW, maxW, minL, maxL and maxNG" -setup {
+    source [file join $::root omegm params.tcl]
+} -body {
+    set kit [kit_mos_bounds]
+    set differ {}
+    foreach kind {nmos pmos} {
+        dict for {name value} [dict get $omegm::params::mos_bounds $kind] {
+            if {$value != [dict get $kit $kind $name]} {
+                lappend differ "$kind $name $value against [dict get $kit $kind $name]"
+            }
+        }
+    }
+    list [dict get $kit nmos] [dict get $kit pmos] $differ
+} -result [list \
+    {min_finger 0.15 max_finger 10.0 min_length 0.13 max_length 10.0 max_fingers 100} \
+    {min_finger 0.15 max_finger 10.0 min_length 0.13 max_length 10.0 max_fingers 100} {}]
+
 # ------------------------------------------------------------------------------
 # Bad input: each fails and leaves no netlist
 # ------------------------------------------------------------------------------
 
 foreach {name file pattern} {
-    missing-file   no_such_file.params.tcl   {*cannot be read*}
-    garbled        garbled.params.tcl        {*garbled.params.tcl:8: garbled line*}
-    unknown-kind   unknown_kind.params.tcl   {*unknown device kind 'nokit_nmos'*}
-    unknown-key    unknown_key.params.tcl    {*unknown key 'm'*}
-    missing-key    missing_key.params.tcl    {*MN lacks key 'b'*}
-    bad-number     bad_number.params.tcl     {*has w '2u', not a positive number*}
-    short-length   short_length.params.tcl   {*l 0.129 um, under the kit's minimum of 0.13 um*}
-    narrow-finger  narrow_finger.params.tcl  {*fingers of 0.149 um, under the kit's minimum*}
-    inf-width      nonfinite_inf.params.tcl  {*nonfinite_inf.params.tcl:8: MN has w 'inf', not a positive number*}
-    nan-length     nonfinite_nan.params.tcl  {*nonfinite_nan.params.tcl:9: MP has l 'nan', not a positive number*}
-    hex-width      hex_size.params.tcl       {*hex_size.params.tcl:8: MN has w '0x10', not a positive number*}
-    second-ports   second_ports.params.tcl   {*second_ports.params.tcl:7: second ports line (the first is line 6)*}
-    second-block   second_block.params.tcl   {*second_block.params.tcl:6: second block line (the first is line 5)*}
-    doubled-key    doubled_key.params.tcl    {*doubled_key.params.tcl:8: MN gives key 'w' twice ('2' and '4')*}
-    bad-net        bad_net.params.tcl        {*bad_net.params.tcl:8: net 'A;B' of MN (g) is not a legal node name*}
-    bad-port       bad_port.params.tcl       {*bad_port.params.tcl:6: net 'A-1' of the ports line is not a legal node name*}
-    duplicate-port duplicate_port.params.tcl {*duplicate_port.params.tcl:6: port 'A' given twice*}
-    unused-port    unused_port.params.tcl    {*unused_port.params.tcl:6: port 'EN' reaches no device*}
-    floating-net   floating_net.params.tcl   {*floating_net.params.tcl:8: inner net 'N1' reaches only MN (s), so it floats*}
-    gate-net       gate_net.params.tcl       {*gate_net.params.tcl:8: inner net 'NG' reaches only gates and bodies*}
-    shorted-device shorted_device.params.tcl {*shorted_device.params.tcl:10: MD has drain, gate and source all on 'VSS'*}
-    bad-block      bad_block.params.tcl      {*bad_block.params.tcl:5: block name '2pair' is not a legal SPICE name*}
-    bad-device     bad_device_name.params.tcl {*bad_device_name.params.tcl:8: device name 'M.N' is not a legal SPICE name*}
-    case-clash     case_clash.params.tcl     {*case_clash.params.tcl:9: net 'y' of MP differs from 'Y' in case alone*}
-    res-narrow     res_narrow.params.tcl     {*res_narrow.params.tcl:8: R1 has w 0.499 um, under the kit's minimum of 0.5 um for rppd}
-    res-short      res_short.params.tcl      {*res_short.params.tcl:8: R1 has l 0.499 um, under the kit's minimum of 0.5 um for rppd}
-    res-wide       res_wide.params.tcl       {*res_wide.params.tcl:8: R1 has w 1000.001 um, over the kit's maximum of 1000 um for rppd}
-    res-long       res_long.params.tcl       {*res_long.params.tcl:8: R1 has l 1000.001 um, over the kit's maximum of 1000 um for rppd}
-    res-nan-width  res_nonfinite.params.tcl  {*res_nonfinite.params.tcl:8: R1 has w 'nan', not a positive number in um}
-    res-hex-length res_hex.params.tcl        {*res_hex.params.tcl:8: R1 has l '0x10', not a positive number in um}
-    res-missing    res_missing_key.params.tcl {*res_missing_key.params.tcl:8: R1 lacks key 'b'}
-    res-doubled    res_doubled_key.params.tcl {*res_doubled_key.params.tcl:8: R1 gives key 'l' twice ('10' and '20')}
-    res-mos-key    res_unknown_key.params.tcl {*res_unknown_key.params.tcl:8: unknown key 'nf' for res device R1}
-    res-shorted    res_shorted.params.tcl    {*res_shorted.params.tcl:10: R3 has both terminals on 'MID', so it does nothing}
-    res-body-net   res_body_net.params.tcl   {*res_body_net.params.tcl:8: inner net 'NB' reaches only gates and bodies, so nothing drives it}
-    cap-narrow     cap_narrow.params.tcl     {*cap_narrow.params.tcl:9: CH has w 1.139 um, under the kit's minimum of 1.14 um for cap_cmim}
-    cap-short      cap_short.params.tcl      {*cap_short.params.tcl:9: CH has l 1.139 um, under the kit's minimum of 1.14 um for cap_cmim}
-    cap-small-area cap_small_area.params.tcl {*cap_small_area.params.tcl:9: CH has an area of 1.2996 um2, under the kit's minimum of 1.3 um2 for cap_cmim}
-    cap-large-area cap_large_area.params.tcl {*cap_large_area.params.tcl:9: CH has an area of 5625.075 um2, over the kit's maximum of 5625 um2 for cap_cmim}
-    cap-wide       cap_wide.params.tcl       {*cap_wide.params.tcl:9: CH has w 1000.001 um, over the kit's maximum of 1000 um for cap_cmim}
-    cap-long       cap_long.params.tcl       {*cap_long.params.tcl:9: CH has l 1000.001 um, over the kit's maximum of 1000 um for cap_cmim}
-    cap-inf-length cap_nonfinite.params.tcl  {*cap_nonfinite.params.tcl:9: CH has l 'inf', not a positive number in um}
-    cap-negative   cap_negative.params.tcl   {*cap_negative.params.tcl:9: CH has w '-10', not a positive number in um}
-    cap-missing    cap_missing_key.params.tcl {*cap_missing_key.params.tcl:9: CH lacks key 'n'}
-    cap-doubled    cap_doubled_key.params.tcl {*cap_doubled_key.params.tcl:9: CH gives key 'p' twice ('OUT' and 'VSS')}
-    cap-shorted    cap_shorted.params.tcl    {*cap_shorted.params.tcl:10: CS has both terminals on 'VSS', so it does nothing}
-    cap-gate-net   cap_gate_net.params.tcl   {*cap_gate_net.params.tcl:10: inner net 'NG' reaches only capacitor plates, gates and bodies, so it has no DC path}
-    cap-series-net cap_series_net.params.tcl {*cap_series_net.params.tcl:9: inner net 'S' reaches only capacitor plates, gates and bodies, so it has no DC path}
+    missing-file      no_such_file.params.tcl          {*cannot be read*}
+    garbled           garbled.params.tcl               {*garbled.params.tcl:8: garbled line*}
+    unknown-kind      unknown_kind.params.tcl          {*unknown device kind 'nokit_nmos'*}
+    unknown-key       unknown_key.params.tcl           {*unknown key 'm'*}
+    missing-key       missing_key.params.tcl           {*MN lacks key 'b'*}
+    bad-number        bad_number.params.tcl            {*has w '2u', not a positive number*}
+    short-length      short_length.params.tcl          {*short_length.params.tcl:8: MN has l 0.129 um, under the kit's minimum length of 0.13 um for sg13_lv_nmos (nmos_minL in the kit's KLayout PyCell technology file)}
+    narrow-finger     narrow_finger.params.tcl         {*narrow_finger.params.tcl:8: MN has fingers of 0.149 um (w 0.298 over nf 2), under the kit's minimum finger width of 0.15 um for sg13_lv_nmos (nmos_minW in*}
+    mos-finger-narrow mos_finger_narrow.params.tcl     {*mos_finger_narrow.params.tcl:8: MN has fingers of 0.1499 um (w 0.1499 over nf 1), under the kit's minimum finger width of 0.15 um for sg13_lv_nmos (nmos_minW in the kit's KLayout PyCell technology file)}
+    mos-finger-wide   mos_finger_wide.params.tcl       {*mos_finger_wide.params.tcl:9: MP has fingers of 10.001 um (w 10.001 over nf 1), over the kit's maximum finger width of 10 um for sg13_lv_pmos (pmos_maxW in the kit's KLayout PyCell technology file)}
+    mos-length-short  mos_length_short.params.tcl      {*mos_length_short.params.tcl:9: MP has l 0.1299 um, under the kit's minimum length of 0.13 um for sg13_lv_pmos (pmos_minL in the kit's KLayout PyCell technology file)}
+    mos-length-long   mos_length_long.params.tcl       {*mos_length_long.params.tcl:8: MN has l 10.001 um, over the kit's maximum length of 10 um for sg13_lv_nmos (nmos_maxL in the kit's KLayout PyCell technology file)}
+    mos-fingers-many  mos_fingers_many.params.tcl      {*mos_fingers_many.params.tcl:9: MP has nf 101, over the kit's maximum of 100 fingers for sg13_lv_pmos (pmos_maxNG in the kit's KLayout PyCell technology file)}
+    mos-total-wide    mos_total_wide.params.tcl        {*mos_total_wide.params.tcl:8: MN has w 1000.01 um, over the greatest total width of 1000 um that a layout of sg13_lv_nmos can hold (100 fingers of 10 um, nmos_maxNG and nmos_maxW in the kit's KLayout PyCell technology file)}
+    mos-width-huge    mos_width_huge.params.tcl        {*mos_width_huge.params.tcl:8: MN has w '1e400', which converts to Inf, not a finite positive number in um}
+    mos-width-tiny    mos_width_tiny.params.tcl        {*mos_width_tiny.params.tcl:8: MN has w '1e-400', which converts to 0.0, not a finite positive number in um}
+    mos-width-metre   mos_width_metre.params.tcl       {*mos_width_metre.params.tcl:8: MN has w 1e6 um, over the greatest total width of 1000 um that a layout of sg13_lv_nmos can hold*}
+    mos-length-mm     mos_length_millimetre.params.tcl {*mos_length_millimetre.params.tcl:9: MP has l 1000 um, over the kit's maximum length of 10 um for sg13_lv_pmos (pmos_maxL in*}
+    inf-width         nonfinite_inf.params.tcl         {*nonfinite_inf.params.tcl:8: MN has w 'inf', not a positive number*}
+    nan-length        nonfinite_nan.params.tcl         {*nonfinite_nan.params.tcl:9: MP has l 'nan', not a positive number*}
+    hex-width         hex_size.params.tcl              {*hex_size.params.tcl:8: MN has w '0x10', not a positive number*}
+    second-ports      second_ports.params.tcl          {*second_ports.params.tcl:7: second ports line (the first is line 6)*}
+    second-block      second_block.params.tcl          {*second_block.params.tcl:6: second block line (the first is line 5)*}
+    doubled-key       doubled_key.params.tcl           {*doubled_key.params.tcl:8: MN gives key 'w' twice ('2' and '4')*}
+    bad-net           bad_net.params.tcl               {*bad_net.params.tcl:8: net 'A;B' of MN (g) is not a legal node name*}
+    bad-port          bad_port.params.tcl              {*bad_port.params.tcl:6: net 'A-1' of the ports line is not a legal node name*}
+    duplicate-port    duplicate_port.params.tcl        {*duplicate_port.params.tcl:6: port 'A' given twice*}
+    unused-port       unused_port.params.tcl           {*unused_port.params.tcl:6: port 'EN' reaches no device*}
+    floating-net      floating_net.params.tcl          {*floating_net.params.tcl:8: inner net 'N1' reaches only MN (s), so it floats*}
+    gate-net          gate_net.params.tcl              {*gate_net.params.tcl:8: inner net 'NG' reaches only gates and bodies*}
+    shorted-device    shorted_device.params.tcl        {*shorted_device.params.tcl:10: MD has drain, gate and source all on 'VSS'*}
+    bad-block         bad_block.params.tcl             {*bad_block.params.tcl:5: block name '2pair' is not a legal SPICE name*}
+    bad-device        bad_device_name.params.tcl       {*bad_device_name.params.tcl:8: device name 'M.N' is not a legal SPICE name*}
+    case-clash        case_clash.params.tcl            {*case_clash.params.tcl:9: net 'y' of MP differs from 'Y' in case alone*}
+    res-narrow        res_narrow.params.tcl            {*res_narrow.params.tcl:8: R1 has w 0.499 um, under the kit's minimum of 0.5 um for rppd}
+    res-short         res_short.params.tcl             {*res_short.params.tcl:8: R1 has l 0.499 um, under the kit's minimum of 0.5 um for rppd}
+    res-wide          res_wide.params.tcl              {*res_wide.params.tcl:8: R1 has w 1000.001 um, over the kit's maximum of 1000 um for rppd}
+    res-long          res_long.params.tcl              {*res_long.params.tcl:8: R1 has l 1000.001 um, over the kit's maximum of 1000 um for rppd}
+    res-nan-width     res_nonfinite.params.tcl         {*res_nonfinite.params.tcl:8: R1 has w 'nan', not a positive number in um}
+    res-hex-length    res_hex.params.tcl               {*res_hex.params.tcl:8: R1 has l '0x10', not a positive number in um}
+    res-huge-length   res_length_huge.params.tcl       {*res_length_huge.params.tcl:8: R1 has l '1e400', which converts to Inf, not a finite positive number in um}
+    res-missing       res_missing_key.params.tcl       {*res_missing_key.params.tcl:8: R1 lacks key 'b'}
+    res-doubled       res_doubled_key.params.tcl       {*res_doubled_key.params.tcl:8: R1 gives key 'l' twice ('10' and '20')}
+    res-mos-key       res_unknown_key.params.tcl       {*res_unknown_key.params.tcl:8: unknown key 'nf' for res device R1}
+    res-shorted       res_shorted.params.tcl           {*res_shorted.params.tcl:10: R3 has both terminals on 'MID', so it does nothing}
+    res-body-net      res_body_net.params.tcl          {*res_body_net.params.tcl:8: inner net 'NB' reaches only gates and bodies, so nothing drives it}
+    cap-narrow        cap_narrow.params.tcl            {*cap_narrow.params.tcl:9: CH has w 1.139 um, under the kit's minimum of 1.14 um for cap_cmim}
+    cap-short         cap_short.params.tcl             {*cap_short.params.tcl:9: CH has l 1.139 um, under the kit's minimum of 1.14 um for cap_cmim}
+    cap-small-area    cap_small_area.params.tcl        {*cap_small_area.params.tcl:9: CH has an area of 1.2996 um2, under the kit's minimum of 1.3 um2 for cap_cmim}
+    cap-large-area    cap_large_area.params.tcl        {*cap_large_area.params.tcl:9: CH has an area of 5625.075 um2, over the kit's maximum of 5625 um2 for cap_cmim}
+    cap-wide          cap_wide.params.tcl              {*cap_wide.params.tcl:9: CH has w 1000.001 um, over the kit's maximum of 1000 um for cap_cmim}
+    cap-long          cap_long.params.tcl              {*cap_long.params.tcl:9: CH has l 1000.001 um, over the kit's maximum of 1000 um for cap_cmim}
+    cap-inf-length    cap_nonfinite.params.tcl         {*cap_nonfinite.params.tcl:9: CH has l 'inf', not a positive number in um}
+    cap-negative      cap_negative.params.tcl          {*cap_negative.params.tcl:9: CH has w '-10', not a positive number in um}
+    cap-tiny-width    cap_width_tiny.params.tcl        {*cap_width_tiny.params.tcl:9: CH has w '1e-400', which converts to 0.0, not a finite positive number in um}
+    cap-missing       cap_missing_key.params.tcl       {*cap_missing_key.params.tcl:9: CH lacks key 'n'}
+    cap-doubled       cap_doubled_key.params.tcl       {*cap_doubled_key.params.tcl:9: CH gives key 'p' twice ('OUT' and 'VSS')}
+    cap-shorted       cap_shorted.params.tcl           {*cap_shorted.params.tcl:10: CS has both terminals on 'VSS', so it does nothing}
+    cap-gate-net      cap_gate_net.params.tcl          {*cap_gate_net.params.tcl:10: inner net 'NG' reaches only capacitor plates, gates and bodies, so it has no DC path}
+    cap-series-net    cap_series_net.params.tcl        {*cap_series_net.params.tcl:9: inner net 'S' reaches only capacitor plates, gates and bodies, so it has no DC path}
 } {
     test netlist-$name "fails on $file and removes the older netlist" -setup {
         plant_stale

@@ -1,0 +1,9 @@
+# ==============================================================================
+# mos_length_long.params.tcl  Length just over the kit's maximum
+# ==============================================================================
+
+block pair
+ports VDD VSS A Y
+
+device  MN    nmos  w 2      l 10.001 nf 2 d Y  g A  s VSS b VSS
+device  MP    pmos  w 2      l 0.13 nf 2   d Y  g A  s VDD b VDD

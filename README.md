@@ -43,5 +43,17 @@ A block is built in the stages below, each reading only what the stage before it
 | Centroid check | `make centroid` (`layout/centroid.py`) | a line for each matched group |
 | Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
+| Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
+
+The headroom rows of the amplifiers are measured by `omegm margin PARAMS -circuit DECK`, which sign-off runs as a command bench at each corner. It finds every MOS device of the params among the instances of the netlist that sign-off hands it (extraction renames devices and splits them into fingers) by model, gate, body, drain and source in either order, length and finger width, and fails when a device, one of its fingers or a unique match is missing. It prints the least VDS less VDSAT over the fingers of every device that is not diode-connected, and of them all as `margin_mv`.
 
 The params file lists the block's ports and every device with its kind, total width, length, finger count and terminals, in um. A resistor (kind `res`, rppd) has the keys `w`, `l`, `p`, `n` and `b`, and a capacitor (kind `cap`, cap_cmim) the keys `w`, `l`, `p` and `n`, neither with a finger count. The OTA's params file is written by the sizer from `designs/ota/targets.tcl`. `make size` renews the committed copy, and sign-off holds it equal to the copy that the build writes under `build/`.
+
+Every width and length must be a plain decimal that converts to a finite positive number of um, so `1e400` (infinity) and `1e-400` (zero) are refused. A MOS device is held against the bounds of the kit's KLayout PyCell technology file, which are the same for sg13_lv_nmos and sg13_lv_pmos and are listed in the table below. The PyCell divides `w` by the finger count, so the width bounds hold one finger, and a total width over 1000 um cannot be laid out. The reader names the file, the line, the value and the bound of every size that it refuses.
+
+| Size | Least | Greatest | Keys (nmos_ and pmos_) |
+|---|---|---|---|
+| Finger width (`w` / `nf`) | 0.15 um | 10 um | `minW`, `maxW` |
+| Length (`l`) | 0.13 um | 10 um | `minL`, `maxL` |
+| Finger count (`nf`) | 1 | 100 | `maxNG` |
+| Total width (`w`) | 0.15 um | 1000 um (100 fingers of 10 um) | `maxNG` times `maxW` |
