@@ -21,6 +21,7 @@ VIN_BEFORE_MV  = 600.0
 VIN_AFTER_MV   = 500.0
 BAND           = 0.05
 STEPS_PER_UNIT = 1000
+STEPS_PER_POLE = 62.5
 RUN_UNITS      = 20.0
 FINAL_SLACK_MV = 0.05
 NA_BITS        = 6
@@ -51,6 +52,29 @@ CASES = [
     ("t2c7", 10,  6, 540.0),
 ]
 
+# Words of the range bench, chosen to span the word range: the slowest a
+# (na = 1) at b/a of 2 and 1, the fastest a (na = 63) with bank B's two low
+# bits alone, together and with every bit, a = 16 with B[0] alone, the
+# largest b near b/a = 2, and words between. A word with b/a over 2 is
+# refused, because the integrator's output would leave the amplifier's
+# window at 1.08 V. The final value is 600 mV - 100 mV b/a.
+RANGE = [
+    ("w1x2",    1,  2),
+    ("w1x1",    1,  1),
+    ("w3x5",    3,  5),
+    ("w7x13",   7, 13),
+    ("w16x31", 16, 31),
+    ("w32x1",  32,  1),
+    ("w33x5",  33,  5),
+    ("w40x8",  40,  8),
+    ("w48x17", 48, 17),
+    ("w63x1",  63,  1),
+    ("w63x2",  63,  2),
+    ("w63x3",  63,  3),
+    ("w63x31", 63, 31),
+]
+RANGE_CASES = [(name, na, nb, VCM_MV - 100.0 * nb / na) for name, na, nb in RANGE]
+
 CASE_NAME = re.compile(r"^[a-z][a-z0-9]*$")
 INTEGER   = re.compile(r"^[0-9]+$")
 
@@ -73,6 +97,9 @@ def check_cases(cases, where):
             raise ReferenceError(f"{where}: case {name} has na = {na}, outside 1 to {2 ** NA_BITS - 1}")
         if not 1 <= nb < 2 ** NB_BITS:
             raise ReferenceError(f"{where}: case {name} has nb = {nb}, outside 1 to {2 ** NB_BITS - 1}")
+        if nb > 2 * na:
+            raise ReferenceError(f"{where}: case {name} has b/a = {nb}/{na}, over 2, so the integrator's output "
+                                 f"would leave the amplifier's window")
         if not math.isfinite(final_mv):
             raise ReferenceError(f"{where}: case {name} has final_mv = {final_mv}, not finite")
     return cases
@@ -153,11 +180,17 @@ def settling_time(times, values, band=BAND):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
+# Forward Euler settles short by about a dt / 2, so above a = 16 the step
+# shrinks with T / a to keep that under 0.8 %.
+def steps_for(a, steps_per_unit=STEPS_PER_UNIT):
+    return max(steps_per_unit, int(math.ceil(STEPS_PER_POLE * a)))
+
+
 def reference_rows(cases, steps_per_unit=STEPS_PER_UNIT):
     rows = []
     for name, na, nb, _ in cases:
         a, b = na / 2, nb / 2
-        times, values = integrate(a, b, steps_per_unit)
+        times, values = integrate(a, b, steps_for(a, steps_per_unit))
         try:
             settle_us = settling_time(times, values)
         except ReferenceError as error:
@@ -189,9 +222,10 @@ def render(rows):
         "* ==============================================================================",
         "",
         f"* T y' = -a y + b (VIN - VCM) with y = V(Y) - VCM, VCM = {plain(VCM_MV)} mV, T = {plain(UNIT_US)} us,",
-        f"* VIN stepped from {plain(VIN_BEFORE_MV)} to {plain(VIN_AFTER_MV)} mV at t = 0, step T/{STEPS_PER_UNIT}. "
-        f"settle_us is the last time",
-        f"* V(Y) lies outside {plain(BAND * 100)} % of its own step from final_mv.",
+        f"* VIN stepped from {plain(VIN_BEFORE_MV)} to {plain(VIN_AFTER_MV)} mV at t = 0, step T/{STEPS_PER_UNIT}, "
+        f"or T/({plain(STEPS_PER_POLE)} a)",
+        f"* where that is shorter. settle_us is the last time V(Y) lies outside {plain(BAND * 100)} % of its own "
+        f"step from final_mv.",
         "",
         f".param ref_unit_us={plain(UNIT_US)} ref_vin_before_mv={plain(VIN_BEFORE_MV)} "
         f"ref_vin_after_mv={plain(VIN_AFTER_MV)} ref_band={plain(BAND)}",
@@ -265,7 +299,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        cases = read_cases(options.cases) if options.cases else check_cases(CASES, "built-in case table")
+        cases = read_cases(options.cases) if options.cases else check_cases(CASES + RANGE_CASES, "built-in case table")
         rows = reference_rows(cases)
         check_listed_finals(rows, cases)
         text = render(rows)

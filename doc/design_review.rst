@@ -185,12 +185,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
      - serious
      - The code is found once at 1.2 V and 27 C on the same netlist and process corner and reused at every supply and temperature; near a midpoint between two codes both are run and the worse is reported.
-     - ``cases`` and ``range`` benches of the decay cell (not built yet)
+     - ``cases`` and ``range`` benches of the decay cell, which share ``designs/decay/benches/settle.inc``: the calibration runs t1c1 at 1.2 V and 27 C in the same deck and moves the temperature back by ``option temp``; on the schematic (local sign-off run of 2026-12-25) it found code 3 at tt and the midpoints of codes 0 and 1 at ss and of 6 and 7 at ff, where both codes run; ``decay-trim-1`` and ``decay-trim-2`` of ``tests/tcl/benches_decay.test`` hold every calibration ratio on ideal amplifiers within 2.5 % of R0 Cf(code) and catch two swapped trim bits
    * - R6-4
      - Eight t1c1 transients at every point add about 62 % to the decay benches.
      - minor
      - A bisection finds the code in three runs; the decay sign-off's minutes are measured against section 10's budget.
-     - CI minutes of the decay sign-off with its calibration (not built yet)
+     - the bisection takes three to five t1c1 runs (three at tt, four at ss and ff on the schematic); the decay sign-off with both settling benches and ``half_cf`` took 3.7 min on 8 cores in the local run of 2026-12-25, and its minutes on 2 cores are printed by ``.ci/run``
    * - R6-5
      - After 1 ms of hold a 0 at ss stands 179 mV above the 0.900 V reference tap, under three times the comparator's worst 3-sigma offset.
      - minor
@@ -200,7 +200,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The amplifiers' share of the decay settling ratio at a = 31.5 was quoted as 0.21 next to a formula that gives 0.107.
      - minor
      - The measured share is given with the single-pole estimate beside it and the remainder named as untraced.
-     - ``range`` bench of the decay cell (not built yet)
+     - ``range`` bench of the decay cell, rows ``range_settling``, ``range_final_error`` and ``range_ripple`` at nine points; on the schematic the thirteen words settled within 0.833 to 1.153 after calibration, the fastest words (a = 31.5) slowest at ss and 1.08 V
    * - R7-1
      - With ``H`` halved, an output offset of the cube cell at ``H`` shifts the mean of y by 2 mu o / 3 units, so a 30 mV budget lets y leave its window at 1.08 V.
      - serious

@@ -23,10 +23,16 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-o"} {
 set unit_w        0.5
 set unit_l        492.04
 
-# Cf is drawn short of 10 us / R0 so that the bank lines' own capacitance
-# and the amplifiers' delay leave the settling band centred.
-set cf_pf         4.76
+# Cf is a fixed part and three binary trim capacitors, each switched at its
+# INTO end, so that the switches hang no junction on the virtual ground.
+# The calibration picks the code; the fixed part alone is the fastest cell.
+set cf_pf         3.55
+set trim_pf       {0.32 0.64 1.28}
+set trim_fingers  {4 8 16}
 set cmim_ff_um2   1.5
+
+# Bypass of bank B's bit 1, a sixth of its 8-unit line's capacitance.
+set line_bypass_pf 0.061
 
 # Summer bypass capacitors, each above the summing node's own 0.9 pF.
 set bypass_pf     1.2
@@ -43,6 +49,7 @@ set inverter_l      0.13
 
 set a_bits 6
 set b_bits 5
+set t_bits 3
 
 # ------------------------------------------------------------------------------
 # Line writers
@@ -91,6 +98,16 @@ proc switch_gate {name fingers end gate gate_bar} {
               ${name}P [format %g $pmos_w] $::switch_l $fingers $end $gate_bar]
 }
 
+# Transmission gate between a trim plate and INTO, closed while GATE is high.
+proc trim_switch {name fingers plate gate gate_bar} {
+    set nmos_w [expr {$fingers * $::switch_nmos_w}]
+    set pmos_w [expr {$fingers * $::switch_pmos_w}]
+    emit [format "device  %-8s nmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s INTO   b VSS" \
+              ${name}N [format %g $nmos_w] $::switch_l $fingers $plate $gate]
+    emit [format "device  %-8s pmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s INTO   b VDD" \
+              ${name}P [format %g $pmos_w] $::switch_l $fingers $plate $gate_bar]
+}
+
 proc inverter {name input output} {
     emit [format "device  %-8s nmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s VSS    b VSS" \
               ${name}N $::inverter_nmos_w $::inverter_l 1 $output $input]
@@ -98,10 +115,46 @@ proc inverter {name input output} {
               ${name}P $::inverter_pmos_w $::inverter_l 1 $output $input]
 }
 
+# Units in parallel from FROM to TO, named PREFIX_1 to PREFIX_N.
+proc parallel_units {prefix count from to} {
+    for {set index 1} {$index <= $count} {incr index} {
+        emit [format "device  %-8s res   w %-6s l %-7s p %-6s n %-6s b VSS" \
+                  ${prefix}_$index $::unit_w $::unit_l $from $to]
+    }
+}
+
+# Bit 0 of bank B as a T network: one unit from the input to a middle node,
+# two in parallel from there to VCM and five on to the switch, which pass
+# 1 / (16 Ru) with an Elmore delay far under a 16-unit string's. Its switch
+# has 16 (1 + Rin / Rshunt) / 16 = 3 fingers, so that Ron moves the bit by
+# the share of a plain path.
+proc bank_b0 {source} {
+    string_of_units RB0I 1 $source BM0
+    parallel_units  RB0S 2 BM0 VCM
+    string_of_units RB0O 5 BM0 BS0
+    switch_gate SB0 3 BS0 "B\[0\]" BN0
+}
+
+# Bit 1 of bank B: eight units whose line is bypassed from the input to the
+# switch end by a sixth of its capacitance.
+proc bank_b1 {source} {
+    string_of_units RB1 8 $source BS1
+    cap CB1 [square_side $::line_bypass_pf] $source BS1
+    switch_gate SB1 2 BS1 "B\[1\]" BN1
+}
+
 # Paths of one bank bit: 2^k / (2 R0) from units of R0 / 8.
 proc bank_bit {bank bit source} {
     set word "$bank\[$bit\]"
     set bar  "${bank}N$bit"
+    if {$bank eq "B" && $bit == 0} {
+        bank_b0 $source
+        return
+    }
+    if {$bank eq "B" && $bit == 1} {
+        bank_b1 $source
+        return
+    }
     if {$bit >= 4} {
         set paths [expr {1 << ($bit - 4)}]
         set units 1
@@ -129,6 +182,9 @@ for {set bit [expr {$a_bits - 1}]} {$bit >= 0} {incr bit -1} {
 for {set bit [expr {$b_bits - 1}]} {$bit >= 0} {incr bit -1} {
     lappend word_ports "B\[$bit\]"
 }
+for {set bit [expr {$t_bits - 1}]} {$bit >= 0} {incr bit -1} {
+    lappend word_ports "T\[$bit\]"
+}
 
 emit "# [string repeat = 78]"
 emit "# decay.params.tcl  Exponential-decay solver cell, written by make_params.tcl"
@@ -143,8 +199,11 @@ section "Amplifiers"
 emit "instance INT   opamp VDD=VDD VSS=VSS INP=VCM INN=VG OUT=INTO IBIAS=IBIAS1"
 emit "instance SUM   opamp VDD=VDD VSS=VSS INP=VCM INN=SN OUT=Y    IBIAS=IBIAS2"
 
-section "Integrating capacitor"
+section "Integrating capacitor and its trim"
 cap CF [square_side $cf_pf] VG INTO
+for {set bit 0} {$bit < $t_bits} {incr bit} {
+    cap CT$bit [square_side [lindex $trim_pf $bit]] VG TS$bit
+}
 
 section "Word inverters"
 for {set bit 0} {$bit < $a_bits} {incr bit} {
@@ -153,7 +212,15 @@ for {set bit 0} {$bit < $a_bits} {incr bit} {
 for {set bit 0} {$bit < $b_bits} {incr bit} {
     inverter "IB$bit" "B\[$bit\]" "BN$bit"
 }
+for {set bit 0} {$bit < $t_bits} {incr bit} {
+    inverter "IT$bit" "T\[$bit\]" "TN$bit"
+}
 inverter IU UEN UENN
+
+section "Trim switches, plate to integrator output"
+for {set bit 0} {$bit < $t_bits} {incr bit} {
+    trim_switch ST$bit [lindex $trim_fingers $bit] TS$bit "T\[$bit\]" TN$bit
+}
 
 section "Bank A, integrator output to virtual ground"
 for {set bit 0} {$bit < $a_bits} {incr bit} {

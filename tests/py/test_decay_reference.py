@@ -22,7 +22,8 @@ sys.path.insert(0, os.path.dirname(SCRIPT))
 import decay_reference  # noqa: E402
 
 UNIT_US      = 10.0
-NAMES        = [f"t{test}c{index}" for test in (1, 2) for index in range(1, 8)]
+NAMES        = ([f"t{test}c{index}" for test in (1, 2) for index in range(1, 8)]
+                + [name for name, _, _ in decay_reference.RANGE])
 FIGURES      = ("a", "b", "final_mv", "settle_us")
 PARAM_LINE   = re.compile(r"^\.param\s+(.+)$", re.IGNORECASE)
 ASSIGNMENT   = re.compile(r"^([a-z][a-z0-9_]*)=([-+0-9.e]+)$")
@@ -86,7 +87,8 @@ def load_copy(path, name):
 
 @pytest.fixture(scope="module")
 def rows():
-    return {row["case"]: row for row in decay_reference.reference_rows(decay_reference.CASES)}
+    return {row["case"]: row
+            for row in decay_reference.reference_rows(decay_reference.CASES + decay_reference.RANGE_CASES)}
 
 
 @pytest.fixture
@@ -119,7 +121,7 @@ def test_final_value_against_closed_form(name, rows):
 
 
 def test_coefficients_follow_the_word(rows):
-    for name, na, nb, _ in decay_reference.CASES:
+    for name, na, nb, _ in decay_reference.CASES + decay_reference.RANGE_CASES:
         assert (rows[name]["a"], rows[name]["b"]) == (na / 2, nb / 2)
 
 
@@ -299,6 +301,10 @@ def test_bad_case_tables_fail(table, message, tmp_path):
 @pytest.mark.parametrize("na, nb, message", [
     (63, 31, None),
     (1,  1,  None),
+    (1,  2,  None),
+    (1,  3,  "b/a = 3/1, over 2"),
+    (15, 31, "b/a = 31/15, over 2"),
+    (16, 31, None),
     (64, 31, "na = 64, outside 1 to 63"),
     (0,  4,  "na = 0, outside 1 to 63"),
     (63, 32, "nb = 32, outside 1 to 31"),
@@ -360,7 +366,7 @@ def test_planted_bug_fails_the_check(patched, fresh):
 def test_planted_bug_misses_the_closed_form(patched):
     bug, copy = patched
     module = load_copy(copy, f"decay_reference_{bug}")
-    misses = closed_form_misses(module.reference_rows(module.CASES))
+    misses = closed_form_misses(module.reference_rows(module.CASES + module.RANGE_CASES))
     for name in NAMES:
         assert any(miss.startswith(f"{name}: final value") for miss in misses)
         assert any(miss.startswith(f"{name}: settling time") for miss in misses) == (bug == "a_doubled")
@@ -371,3 +377,23 @@ def test_committed_reference_is_fresh():
     status, output, last = run(SCRIPT, "--check", "--output",
                                os.path.join(ROOT, "designs", "decay", "benches", "reference.inc"))
     assert status == 0, output
+
+
+# ------------------------------------------------------------------------------
+# Words of the benches
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", ["cases.sp", "range.sp"])
+def test_benches_run_only_words_within_the_window(deck, rows):
+    """Every name that a settling bench runs has its reference row, and b/a of
+    at most 2; the calibration's t1c1 comes first and is listed too."""
+    with open(os.path.join(ROOT, "designs", "decay", "benches", deck)) as handle:
+        text = handle.read()
+    found = re.findall(r"^set caselist = \( (.+) \)$", text, re.MULTILINE)
+    assert len(found) == 1
+    names = found[0].split()
+    assert names and len(set(names)) == len(names)
+    for name in names + ["t1c1"]:
+        assert name in rows
+        assert rows[name]["b"] <= 2 * rows[name]["a"]
+        assert re.search(rf"^\.csparam {name}_a=", text, re.MULTILINE), name

@@ -62,13 +62,14 @@ proc decay_bench::cells {with_standin} {
 # resolved and its case loop cut to the cases given, runs ngspice in a
 # folder of its own and returns its output. Sources given as injected are
 # placed between the cell's output, renamed y_cell, and the bench's node y.
-proc decay_bench::run {bench cases with_standin {injected {}}} {
+# A patch given is applied to a copy of the shared settling deck.
+proc decay_bench::run {bench cases with_standin {injected {}} {patch {}}} {
     variable benches
     variable header
     variable spiceinit
     variable runs
     variable outputs
-    set key [list $bench $cases $with_standin $injected]
+    set key [list $bench $cases $with_standin $injected $patch]
     if {[dict exists $outputs $key]} {
         return [dict get $outputs $key]
     }
@@ -79,11 +80,28 @@ proc decay_bench::run {bench cases with_standin {injected {}}} {
     close $handle
 
     set lines [split [string map [list \$ROOT $::root] [read_file [file join $benches $bench.sp]]] \n]
-    set loop [lsearch -regexp $lines {^foreach case }]
+    set shared [lsearch -regexp $lines {^\.include \S+/settle\.inc$}]
+    if {$shared >= 0} {
+        set source [lindex [lindex $lines $shared] 1]
+        if {$patch ne ""} {
+            set copy [file join $folder designs decay benches settle.inc]
+            file mkdir [file dirname $copy]
+            file copy $source $copy
+            exec patch -s -d $folder -p1 -i $patch
+            set source $copy
+        }
+        set inner [split [read_file $source] \n]
+        set lines [lreplace $lines $shared $shared {*}$inner]
+    }
+    set loop [lsearch -regexp $lines {^foreach case |^set caselist = }]
     if {$loop < 0} {
         error "no case loop in $bench.sp"
     }
-    set lines [lreplace $lines $loop $loop "foreach case $cases"]
+    if {[string match "set caselist*" [lindex $lines $loop]]} {
+        set lines [lreplace $lines $loop $loop "set caselist = ( $cases )"]
+    } else {
+        set lines [lreplace $lines $loop $loop "foreach case $cases"]
+    }
     if {[llength $injected] > 0} {
         set dut   [lsearch -regexp $lines {^xdut\s}]
         set words [regexp -all -inline {\S+} [lindex $lines $dut]]
@@ -124,7 +142,7 @@ proc decay_bench::figure {output name} {
 }
 
 proc decay_bench::case_value {output case word} {
-    if {![regexp -line "^case $case $word (\[-+0-9.eE\]+) mV\$" $output -> value]} {
+    if {![regexp -line "^case $case (?:code \\d+ )?$word (\[-+0-9.eE\]+) mV(?: ratio \\S+)?\$" $output -> value]} {
         error "no '$word' line of case $case"
     }
     return $value
@@ -152,16 +170,40 @@ proc decay_bench::unit_ohm {} {
     return [expr {($sheet_ohm * $unit_l + 2 * $end_ohm_um) / ($unit_w + $grow_um)}]
 }
 
-# R0 Cf of the drawn cell in us, from its params: eight units and Cf.
-proc decay_bench::drawn_unit_us {} {
+# R0 Cf of the drawn cell in us at a trim code, from its params: eight units,
+# the fixed Cf and the trim capacitor of every bit set in the code.
+proc decay_bench::drawn_unit_us {code} {
     variable params
     variable cmim_ff_um2
     set text [read_file $params]
-    if {![regexp -line {^device\s+CF\s+cap\s+w\s+(\S+)\s+l\s+(\S+)} $text -> cf_w cf_l]} {
-        error "no Cf in $params"
+    set names CF
+    foreach bit {0 1 2} {
+        if {($code >> $bit) & 1} {
+            lappend names CT$bit
+        }
     }
-    set cf_farad [expr {$cmim_ff_um2 * 1e-15 * $cf_w * $cf_l}]
+    set cf_farad 0.0
+    foreach name $names {
+        if {![regexp -line "^device\\s+$name\\s+cap\\s+w\\s+(\\S+)\\s+l\\s+(\\S+)" $text -> cf_w cf_l]} {
+            error "no $name in $params"
+        }
+        set cf_farad [expr {$cf_farad + $cmim_ff_um2 * 1e-15 * $cf_w * $cf_l}]
+    }
     return [expr {8 * [unit_ohm] * $cf_farad * 1e6}]
+}
+
+# Every 'case CASE code CODE end VALUE mV ratio RATIO' line of a run, as a
+# list of code, end and ratio.
+proc decay_bench::case_runs {output case} {
+    set runs {}
+    foreach {all code end ratio} [regexp -all -inline -line \
+            "^case $case code (\\d+) end (\[-+0-9.eE\]+) mV ratio (\[-+0-9.eE\]+)\$" $output] {
+        lappend runs [list $code $end $ratio]
+    }
+    if {[llength $runs] == 0} {
+        error "no run of case $case"
+    }
+    return $runs
 }
 
 # ------------------------------------------------------------------------------
@@ -184,13 +226,62 @@ test decay-final-1 {t1c5: the final bench's operating point and the end of the c
 # ratio is ln(20) R0 Cf / a over the reference's settling time. The switches
 # (about 0.3 % at tt) and the bank lines' own capacitance are left out of
 # this hand figure. t1c7 has bit 5 of A and bit 4 of B, one unit a path.
-test decay-settle-1 {t1c7 on ideal amplifiers: settle_ratio within 1 % of ln(20) R0 Cf / a over the reference} -body {
-    set output   [decay_bench::run cases t1c7 1]
-    set ratio    [decay_bench::figure $output settle_ratio]
-    set expected [expr {log(20.0) * [decay_bench::drawn_unit_us] / [decay_bench::reference t1c7_a] \
-                            / [decay_bench::reference t1c7_settle_us]}]
-    expr {abs($ratio / $expected - 1) <= 0.01 ? "ok" : "ratio $ratio against $expected"}
+test decay-settle-1 {t1c7 on ideal amplifiers: settle_ratio at each code run within 1 % of ln(20) R0 Cf / a over the reference} -body {
+    set output [decay_bench::run cases t1c7 1]
+    set misses {}
+    foreach run [decay_bench::case_runs $output t1c7] {
+        lassign $run code end ratio
+        set expected [expr {log(20.0) * [decay_bench::drawn_unit_us $code] / [decay_bench::reference t1c7_a] \
+                                / [decay_bench::reference t1c7_settle_us]}]
+        if {abs($ratio / $expected - 1) > 0.01} {
+            lappend misses "code $code ratio $ratio against $expected"
+        }
+    }
+    expr {[llength $misses] == 0 ? "ok" : $misses}
 } -result ok
+
+# ------------------------------------------------------------------------------
+# Trim calibration on ideal amplifiers
+# ------------------------------------------------------------------------------
+
+# On ideal amplifiers t1c1 settles with R0 Cf(code) alone, so each ratio that
+# the calibration prints is ln(20) R0 Cf / a over the reference, less the
+# share that bank A's 8-unit line takes from Cf (a sixth of its 0.37 pF,
+# about 1.4 %). A swapped trim bit moves some code by 6 % or more, and every
+# pair of neighbouring codes holds one such code for each swap.
+proc decay_bench::trim_check {output} {
+    set misses {}
+    set probed {}
+    foreach {all code ratio} [regexp -all -inline -line {^calibration code (\d+) ratio (\S+)$} $output] {
+        set expected [expr {log(20.0) * [decay_bench::drawn_unit_us $code] / [decay_bench::reference t1c1_a] \
+                                / [decay_bench::reference t1c1_settle_us]}]
+        if {abs($ratio / $expected - 1) > 0.025} {
+            lappend misses "code $code ratio $ratio against $expected"
+        }
+        dict set probed $code $ratio
+    }
+    set nearest 0
+    foreach code {1 2 3 4 5 6 7} {
+        set here [expr {log(20.0) * [decay_bench::drawn_unit_us $code] / [decay_bench::reference t1c1_a] \
+                            / [decay_bench::reference t1c1_settle_us]}]
+        set best [expr {log(20.0) * [decay_bench::drawn_unit_us $nearest] / [decay_bench::reference t1c1_a] \
+                            / [decay_bench::reference t1c1_settle_us]}]
+        if {abs($here - 0.9) < abs($best - 0.9)} {
+            set nearest $code
+        }
+    }
+    return [list [expr {[dict size $probed] >= 3}] [expr {[decay_bench::figure $output trim_code] == $nearest}] $misses]
+}
+
+test decay-trim-1 {t1c1 on ideal amplifiers: every calibration ratio within 2.5 % of ln(20) R0 Cf(code) / a, and the code kept is the one nearest 0.9} -body {
+    decay_bench::trim_check [decay_bench::run cases t1c1 1]
+} -result {1 1 {}}
+
+test decay-trim-2 {the same check fails with trim bits 0 and 1 swapped at the cell's ports} -body {
+    set patch  [file join $::root tests cases decay trim_swapped.patch]
+    lassign [decay_bench::trim_check [decay_bench::run cases t1c1 1 {} $patch]] enough nearest misses
+    expr {[llength $misses] > 0 ? "caught" : "missed"}
+} -result caught
 
 test decay-settle-2 {t1c7 on ideal amplifiers: end value is 600 mV - 100 mV b/a within 0.1 mV, final_err_mv its distance} -body {
     set output [decay_bench::run cases t1c7 1]

@@ -46,7 +46,12 @@ vb2      b2     0  dc 0
 vb1      b1     0  dc 0
 vb0      b0     0  dc 0
 
-xdut     vdd 0 vcm vin u uen a5 a4 a3 a2 a1 a0 b4 b3 b2 b1 b0 y ibias1 ibias2 decay
+* The final value does not depend on Cf, so the trim is left at code 0.
+vt2      t2     0  dc 0
+vt1      t1     0  dc 0
+vt0      t0     0  dc 0
+
+xdut     vdd 0 vcm vin u uen a5 a4 a3 a2 a1 a0 b4 b3 b2 b1 b0 t2 t1 t0 y ibias1 ibias2 decay
 cload    y      0  1p
 
 * ------------------------------------------------------------------------------

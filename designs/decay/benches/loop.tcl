@@ -129,10 +129,16 @@ lappend deck [join {
 foreach bit {5 4 3 2 1 0} {
     lappend deck "va$bit      a$bit     0  dc {vdd*bit_a$bit}"
 }
+
+# Every trim capacitor on, code 7: the largest Cf gives the integrator its
+# largest feedback factor and so its least phase margin.
+foreach bit {2 1 0} {
+    lappend deck "vt$bit      t$bit     0  dc {vdd}"
+}
 foreach bit {4 3 2 1 0} {
     lappend deck "vb$bit      b$bit     0  dc {vdd*bit_b$bit}"
 }
-lappend deck "xdut     vdd 0 vcm vin u uen a5 a4 a3 a2 a1 a0 b4 b3 b2 b1 b0 y ibias1 ibias2 decay"
+lappend deck "xdut     vdd 0 vcm vin u uen a5 a4 a3 a2 a1 a0 b4 b3 b2 b1 b0 t2 t1 t0 y ibias1 ibias2 decay"
 lappend deck "cload    y      0  1p"
 
 # Two AC runs a case, plots ac1, ac2 for the first, and so on.
