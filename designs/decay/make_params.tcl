@@ -88,24 +88,24 @@ proc string_of_units {prefix count from to} {
     }
 }
 
-# Transmission gate between END and VG, closed while GATE is high.
-proc switch_gate {name fingers end gate gate_bar} {
+# Transmission gate from END to FAR, closed while GATE is high.
+proc transmission_gate {name fingers end far gate gate_bar} {
     set nmos_w [expr {$fingers * $::switch_nmos_w}]
     set pmos_w [expr {$fingers * $::switch_pmos_w}]
-    emit [format "device  %-8s nmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s VG     b VSS" \
-              ${name}N [format %g $nmos_w] $::switch_l $fingers $end $gate]
-    emit [format "device  %-8s pmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s VG     b VDD" \
-              ${name}P [format %g $pmos_w] $::switch_l $fingers $end $gate_bar]
+    emit [format "device  %-8s nmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s %-6s b VSS" \
+              ${name}N [format %g $nmos_w] $::switch_l $fingers $end $gate $far]
+    emit [format "device  %-8s pmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s %-6s b VDD" \
+              ${name}P [format %g $pmos_w] $::switch_l $fingers $end $gate_bar $far]
 }
 
-# Transmission gate between a trim plate and INTO, closed while GATE is high.
+# A bank path's switch, at the virtual ground
+proc switch_gate {name fingers end gate gate_bar} {
+    transmission_gate $name $fingers $end VG $gate $gate_bar
+}
+
+# A trim capacitor's switch, from its plate to INTO
 proc trim_switch {name fingers plate gate gate_bar} {
-    set nmos_w [expr {$fingers * $::switch_nmos_w}]
-    set pmos_w [expr {$fingers * $::switch_pmos_w}]
-    emit [format "device  %-8s nmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s INTO   b VSS" \
-              ${name}N [format %g $nmos_w] $::switch_l $fingers $plate $gate]
-    emit [format "device  %-8s pmos  w %-6s l %-5s nf %-3s d %-6s g %-6s s INTO   b VDD" \
-              ${name}P [format %g $pmos_w] $::switch_l $fingers $plate $gate_bar]
+    transmission_gate $name $fingers $plate INTO $gate $gate_bar
 }
 
 proc inverter {name input output} {
