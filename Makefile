@@ -102,24 +102,30 @@ $(GMID_TABLES) &: omegm/gmid.tcl
 # The build sizes into build/, and sign-off holds the committed params equal
 # to that output; make size is the designer's step that renews them.
 SIZE_TABLES  := $(foreach corner,tt ss ff,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/gmid/$(corner)/$(device).tsv))
-NARROW       := $(SIZE_TABLES:build/gmid/%=build/gmid_w0.3/%)
-SIZE_INPUTS  := designs/ota/targets.tcl omegm/size_ota.tcl omegm/gmid.tcl $(SIZE_TABLES)
-OPAMP_INPUTS := designs/opamp/targets.tcl omegm/size_opamp.tcl $(SIZE_INPUTS) $(NARROW)
+FINGERS      := 0.3 1 2 10 20
+FINGER_SETS  := $(foreach finger,$(FINGERS),$(SIZE_TABLES:build/gmid/%=build/gmid_w$(finger)/%))
+SIZE_INPUTS  := omegm/stack.tcl omegm/gmid.tcl $(SIZE_TABLES) $(FINGER_SETS)
+OTA_INPUTS   := designs/ota/targets.tcl omegm/size_ota.tcl $(SIZE_INPUTS)
+OPAMP_INPUTS := designs/opamp/targets.tcl omegm/size_opamp.tcl omegm/size_ota.tcl $(SIZE_INPUTS)
 
 .PHONY: size
 
-# Narrow fingers (the amplifier's mirror and bias devices) read tables drawn
-# at a 0.3 um finger.
-$(NARROW) &: omegm/gmid.tcl
-	$(OMEGM) gmid -corner tt -corner ss -corner ff -width 0.3 -o build/gmid_w0.3 -jobs $(GMID_JOBS)
+# Each device reads the tables of the two finger widths around its own,
+# because the current per width at equal bias grows with the finger.
+define finger_rule
+$$(SIZE_TABLES:build/gmid/%=build/gmid_w$(1)/%) &: omegm/gmid.tcl
+	$$(OMEGM) gmid -corner tt -corner ss -corner ff -width $(1) -o build/gmid_w$(1) -jobs $$(GMID_JOBS)
+endef
 
-build/ota/ota.params.tcl build/ota/predicted.tsv &: $(SIZE_INPUTS)
+$(foreach finger,$(FINGERS),$(eval $(call finger_rule,$(finger))))
+
+build/ota/ota.params.tcl build/ota/predicted.tsv &: $(OTA_INPUTS)
 	$(OMEGM) size designs/ota/targets.tcl -o build/ota/ota.params.tcl -p build/ota/predicted.tsv
 
 build/opamp/opamp.params.tcl build/opamp/predicted.tsv &: $(OPAMP_INPUTS)
 	$(OMEGM) size designs/opamp/targets.tcl -o build/opamp/opamp.params.tcl -p build/opamp/predicted.tsv
 
-size: $(OPAMP_INPUTS)
+size: $(OTA_INPUTS) $(OPAMP_INPUTS)
 	$(OMEGM) size designs/ota/targets.tcl -o designs/ota/ota.params.tcl -p build/ota/predicted.tsv
 	$(OMEGM) size designs/opamp/targets.tcl -o designs/opamp/opamp.params.tcl -p build/opamp/predicted.tsv
 
@@ -210,15 +216,14 @@ rules: $(RULES_BLOCKS:%=build/gds/%.gds)
 # Headroom margin
 # ------------------------------------------------------------------------------
 
-# MB8 of the cascode bias runs in triode by design, as the drop that sets
-# VDS of the mirror.
-
 .PHONY: margin
 
-margin: build/netlist/opamp.spice
-	$(PYTHON_EXE) checker/margin.py --params designs/opamp/opamp.params.tcl --netlist build/netlist/opamp.spice \
-	    --bench designs/opamp/benches/op.sp --work build/checker/margin/opamp --pending signoff/pending \
-	    --exempt "MB8=triode by design: its drop sets VDS of the mirror M7 and M8"
+# Every MOS that is not a diode is held, the bias network included.
+margin: build/netlist/ota.spice build/netlist/opamp.spice
+	@status=0; for block in ota opamp; do \
+	    $(PYTHON_EXE) checker/margin.py --params designs/$$block/$$block.params.tcl --netlist build/netlist/$$block.spice \
+	        --bench designs/$$block/benches/op.sp --work build/checker/margin/$$block --pending signoff/pending || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Decay reference

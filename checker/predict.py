@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# predict.py  omegm's OTA prediction against ngspice
+# predict.py  omegm's amplifier prediction against ngspice
 # ==============================================================================
 
 import argparse
@@ -18,9 +18,11 @@ VDD            = 1.2
 TEMP           = 27
 OTA_TOLERANCE  = 0.30
 PAIR_TOLERANCE = 0.20
+VOLTAGE_MV     = 10.0
 PAIR_SAMPLES   = 200
 PAIR_SEED      = 1
 PAIR_MODEL     = "sg13_lv_nmos"
+MODELS         = ("sg13_lv_nmos", "sg13_lv_pmos")
 RUN_SECONDS    = 600
 
 # Figure, unit and kind of every row of the prediction file
@@ -37,12 +39,15 @@ ROWS = [
     ("pair_id_ua",       "uA",  "number"),
     ("pair_sigma_mv",    "mV",  "number"),
 ]
+# Rows of each stacked device: VDS and VDSAT in mV, as magnitudes
+STACKED  = re.compile(r"^(vds|vdsat)_([A-Za-z][A-Za-z0-9_]*)_mv$")
 HEADER   = ["figure", "value", "unit"]
 POSITIVE = {"gain_vv", "gbw_mhz", "idd_ua", "offset_3sigma_mv", "pair_w_um", "pair_l_um", "pair_id_ua",
             "pair_sigma_mv"}
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 DEVICE = re.compile(r"^\s*@n\.xdut\.(\w+)\.nsg13_lv_nmos\[ids\]\s*=\s*(\S+)\s*$", re.MULTILINE)
+BIAS   = re.compile(r"^\s*@n\.xdut\.(\w+)\.n(sg13_lv_[np]mos)\[(vds|vdss)\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 NODE   = re.compile(r"^\s*v\((g[ab]\d+)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 FAULT  = re.compile(r"^\s*(error|fatal)\b.*$|^.*\b(aborted|interrupted due to error)\b.*$",
                     re.MULTILINE | re.IGNORECASE)
@@ -75,18 +80,36 @@ def read_prediction(path):
         if len(fields) != 3:
             raise CheckError(f"{where}: garbled line, {len(fields)} tab-separated fields: {line!r}")
         name, text, unit = (field.strip() for field in fields)
-        if name not in units:
+        stacked = STACKED.match(name)
+        if name not in units and not stacked:
             raise CheckError(f"{where}: unknown figure {name!r}")
         if name in prediction:
             raise CheckError(f"{where}: figure {name} given twice")
-        if unit != units[name]:
-            raise CheckError(f"{where}: {name} has unit {unit!r}, expected {units[name]!r}")
-        prediction[name] = read_value(where, name, text, kinds[name])
+        expected = "mV" if stacked else units[name]
+        if unit != expected:
+            raise CheckError(f"{where}: {name} has unit {unit!r}, expected {expected!r}")
+        prediction[name] = read_value(where, name, text, "number" if stacked else kinds[name])
+        if stacked and prediction[name] < 0:
+            raise CheckError(f"{where}: {name} is a magnitude and cannot be negative: {text!r}")
 
     missing = [name for name, _, _ in ROWS if name not in prediction]
     if missing:
         raise CheckError(f"{path}: missing figures: {' '.join(missing)}")
+    for name in devices_of(prediction):
+        for key in ("vds", "vdsat"):
+            if f"{key}_{name}_mv" not in prediction:
+                raise CheckError(f"{path}: {name} has no row {key}_{name}_mv")
     return prediction
+
+
+def devices_of(prediction):
+    """Names of the devices with VDS or VDSAT rows, in the file's order."""
+    names = []
+    for figure in prediction:
+        match = STACKED.match(figure)
+        if match and match.group(2) not in names:
+            names.append(match.group(2))
+    return names
 
 
 def read_value(where, name, text, kind):
@@ -176,6 +199,31 @@ def read_pair(path, cell="ota"):
     return first, second
 
 
+def read_stacked(path, cell="ota"):
+    """MOS instances of the cell whose drain is not their gate: device name without the X, and model."""
+    if not os.path.isfile(path):
+        raise CheckError(f"netlist {path} not found")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = re.sub(r"\n\s*\+", " ", handle.read())
+
+    stacked, inside, found = {}, False, False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside, found = True, True
+        elif head == ".ends" and inside:
+            break
+        elif inside and head.startswith("x") and len(words) >= 6 and words[5].lower() in MODELS:
+            if words[1].lower() != words[2].lower():
+                stacked[words[0][1:].upper()] = words[5].lower()
+    if not found:
+        raise CheckError(f"netlist {path} has no subcircuit {cell}")
+    return stacked
+
+
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
@@ -261,10 +309,14 @@ def simulate_loop(netlist, bench_dir, work):
     return printed(log, ["gain_db", "gbw_mhz", "pm_deg"], "loop bench")
 
 
-def simulate_op(netlist, bench_dir, work, pair):
+def simulate_op(netlist, bench_dir, work, pair, stacked=None):
     # The kit's device subcircuit holds one PSP instance named after the model
+    stacked = stacked or {}
     probes = " ".join(f"@n.xdut.{device['name']}.nsg13_lv_nmos[ids]" for device in pair)
-    deck = bench_deck(os.path.join(bench_dir, "op.sp"), netlist, f"print {probes}")
+    extra = [f"print {probes}"]
+    extra += [f"print @n.xdut.x{name.lower()}.n{model}[vds] @n.xdut.x{name.lower()}.n{model}[vdss]"
+              for name, model in stacked.items()]
+    deck = bench_deck(os.path.join(bench_dir, "op.sp"), netlist, "\n".join(extra))
     log = run_deck(os.path.join(work, "op"), deck)
     figures = printed(log, ["idd_ua"], "op bench")
 
@@ -273,6 +325,27 @@ def simulate_op(netlist, bench_dir, work, pair):
     if missing:
         raise CheckError(f"op bench: drain current of {' '.join(missing)} not printed")
     figures["pair_id_ua"] = float(np.mean([currents[device["name"]] for device in pair])) * 1e6
+
+    # VDS and VDSAT as magnitudes in mV
+    voltages = {}
+    for name, model, key, text in BIAS.findall(log):
+        device = name[1:].upper()
+        if stacked.get(device) != model:
+            raise CheckError(f"op bench: unexpected probe of {name} as {model}")
+        try:
+            value = abs(float(text)) * 1e3
+        except ValueError:
+            raise CheckError(f"op bench: {key} of {device} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise CheckError(f"op bench: {key} of {device} = {text} is not finite")
+        figure = f"{'vds' if key == 'vds' else 'vdsat'}_{device}_mv"
+        if figure in voltages:
+            raise CheckError(f"op bench: {figure} printed twice")
+        voltages[figure] = value
+    missing = [f"{key}_{name}_mv" for name in stacked for key in ("vds", "vdsat") if f"{key}_{name}_mv" not in voltages]
+    if missing:
+        raise CheckError(f"op bench: {' '.join(missing)} not printed")
+    figures.update(voltages)
     return figures
 
 
@@ -337,6 +410,13 @@ def compare(figure, predicted, simulated, tolerance, source="ngspice"):
             "limit": f"{tolerance * 100:.0f} %", "ok": ok}
 
 
+def compare_mv(figure, predicted, simulated, tolerance=VOLTAGE_MV):
+    ok = math.isfinite(predicted) and math.isfinite(simulated) and abs(predicted - simulated) <= tolerance
+    ratio = predicted / simulated if simulated else math.inf
+    return {"figure": figure, "predicted": predicted, "reference": simulated, "source": "ngspice", "ratio": ratio,
+            "limit": f"{tolerance:g} mV", "ok": ok}
+
+
 def evaluate(prediction, simulated, pair=None):
     rows = []
     figure = lambda name: simulated.get(name, math.nan)
@@ -360,6 +440,12 @@ def evaluate(prediction, simulated, pair=None):
     rows.append({"figure": "offset_3sigma_mv", "predicted": prediction["offset_3sigma_mv"], "reference": floor,
                  "source": "3 pair_sigma", "ratio": prediction["offset_3sigma_mv"] / floor, "limit": "at least",
                  "ok": prediction["offset_3sigma_mv"] >= floor})
+
+    # VDS and VDSAT of every stacked device, each within 10 mV
+    for name in devices_of(prediction):
+        for key in ("vds", "vdsat"):
+            figure = f"{key}_{name}_mv"
+            rows.append(compare_mv(figure, prediction[figure], simulated.get(figure, math.nan)))
 
     if pair is not None:
         for key in ("model", "w_um", "l_um", "nf"):
@@ -405,6 +491,20 @@ def check(prediction_path, netlist, bench_dir, work, cell="ota"):
     except CheckError as error:
         errors.append(str(error))
         pair = None
+    try:
+        stacked = read_stacked(netlist, cell)
+    except CheckError as error:
+        errors.append(str(error))
+        stacked = {}
+
+    # Every stacked device of the netlist has its rows, and no row names another device
+    listed = devices_of(prediction)
+    unlisted = [name for name in stacked if name not in listed]
+    if unlisted:
+        errors.append(f"{prediction_path}: no VDS and VDSAT rows for the stacked devices {' '.join(unlisted)}")
+    strays = [name for name in listed if name not in stacked]
+    if strays:
+        errors.append(f"{prediction_path}: rows for {' '.join(strays)}, which are no stacked devices of {cell}")
 
     simulated = {}
     try:
@@ -413,7 +513,7 @@ def check(prediction_path, netlist, bench_dir, work, cell="ota"):
         errors.append(str(error))
     if pair is not None:
         try:
-            simulated.update(simulate_op(netlist, bench_dir, work, pair))
+            simulated.update(simulate_op(netlist, bench_dir, work, pair, stacked))
         except CheckError as error:
             errors.append(str(error))
     try:

@@ -448,8 +448,8 @@ proc omegm::gmid_command {arguments} {
 
     # Narrow fingers need tables of their own, because the narrow-width
     # effect moves VTH and VDSAT away from the wide reference's.
-    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $width] || $width < 0.15 || $width > 10} {
-        error "-width takes a finger width of 0.15 to 10 um, not '$width'"
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $width] || $width < 0.15 || $width > 20} {
+        error "-width takes a finger width of 0.15 to 20 um, not '$width'"
     }
     set omegm::gmid::width_um $width
     if {[llength $corners] == 0} { set corners $omegm::gmid::corners }

@@ -9,6 +9,7 @@ namespace eval omegm {
 source [file join $omegm::home params.tcl]
 source [file join $omegm::home netlist.tcl]
 source [file join $omegm::home gmid.tcl]
+source [file join $omegm::home stack.tcl]
 source [file join $omegm::home size_ota.tcl]
 source [file join $omegm::home size_opamp.tcl]
 source [file join $omegm::home symbol.tcl]

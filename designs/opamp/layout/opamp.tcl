@@ -5,14 +5,15 @@
 namespace eval opamp {
     # Rows from the bottom, as in the OTA. The input pair stands right under
     # the well and the folding sources right above it, so that the folding
-    # nodes F1 and F2 span three adjacent rows only. Pairs marked apart keep
-    # their two drain tracks apart, with every other track between them. The
-    # NMOS rows are too tall for the ring and the well's substrate tie alone
-    # to hold LU.b, so a tie row stands under the input pair.
+    # nodes F1 and F2 span three adjacent rows only. The cascode bias diodes
+    # MB8 and MB7 stand beside the devices they copy, M8 and M6. Pairs marked
+    # apart keep their two drain tracks apart, with every other track between
+    # them. The NMOS rows are too tall for the ring and the well's substrate
+    # tie alone to hold LU.b, so a tie row stands under the input pair.
     variable rows {
         {nmos {rest}}
-        {nmos {pair M7 M8}}
-        {nmos {pair M5 M6 apart}}
+        {nmos {pair M7 M8} {single MB8}}
+        {nmos {single M6 MB7}}
         {tie}
         {nmos {pair M1 M2 dummies split apart}}
         {pmos {pair M10 M11 apart}}
