@@ -86,6 +86,18 @@ proc omegm::stack::blend {low high share} {
     return $result
 }
 
+# The same with the current per width blended in its logarithm, as at a
+# fixed gate voltage a threshold shift moves the current exponentially.
+proc omegm::stack::blend_current {low high share} {
+    set result [blend $low $high $share]
+    if {$share != 0.0} {
+        set a [dict get $low id_w]
+        set b [dict get $high id_w]
+        dict set result id_w [expr {exp(log($a) + (log($b) - log($a)) * $share)}]
+    }
+    return $result
+}
+
 # The table VSB values a point at VSB needs: the 0.2 V one only off 0 V.
 proc omegm::stack::bulks {vsb} {
     variable grid
@@ -106,9 +118,9 @@ proc omegm::stack::at_gate {corner device vgs vds vsb} {
         foreach bulk [bulks $vsb] {
             lappend points [omegm::gmid::lookup_vgs $corner $model [dict get $device l] $drain $bulk $vgs $folder]
         }
-        lappend rows [blend [lindex $points 0] [lindex $points end] [body_share $vsb]]
+        lappend rows [blend_current [lindex $points 0] [lindex $points end] [body_share $vsb]]
     }
-    return [scaled $device [blend [lindex $rows 0] [lindex $rows end] $share] $vgs $vds $vsb]
+    return [scaled $device [blend_current [lindex $rows 0] [lindex $rows end] $share] $vgs $vds $vsb]
 }
 
 proc omegm::stack::scaled {device row vgs vds vsb} {
@@ -193,15 +205,19 @@ proc omegm::stack::at_current {corner device current vds vsb {name device}} {
     set rows {}
     foreach folder [expr {$narrow eq $wide ? [list $narrow] : [list $narrow $wide]}] {
         lassign [drain_span $corner $device $folder $vds] lower upper part
+        if {$part >= 1.0} {
+            set lower $upper
+            set part  0.0
+        }
         set drains {}
-        foreach drain [list $lower $upper] {
+        foreach drain [expr {$part > 0.0 ? [list $lower $upper] : [list $lower]}] {
             set points {}
             foreach bulk [bulks $vsb] {
                 lappend points [row_at [sweep $corner $device $drain $bulk $folder] $density $where]
             }
             lappend drains [blend [lindex $points 0] [lindex $points end] $body]
         }
-        lappend rows [blend {*}$drains $part]
+        lappend rows [blend [lindex $drains 0] [lindex $drains end] $part]
     }
     set row [blend [lindex $rows 0] [lindex $rows end] $share]
     return [scaled $device $row [dict get $row vgs] $vds $vsb]

@@ -249,7 +249,7 @@ def test_ota_params_read():
     params = margin.read_params(PARAMS)
     assert params["block"] == "ota"
     diodes = [device["name"] for device in margin.mos_devices(params) if margin.diode_connected(device)]
-    assert diodes == ["MB1", "MB3", "MB5", "MB7"]
+    assert diodes == ["M7", "MB1", "MB3", "MB5", "MB7", "MB8"]
 
 
 @pytest.mark.parametrize("params_file, message", [

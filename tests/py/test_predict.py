@@ -52,6 +52,9 @@ def write_prediction(path, values):
             value = values[name]
             text = f"{value:.6g}" if isinstance(value, float) else str(value)
             handle.write(f"{name}\t{text}\t{units[name]}\n")
+        for name, value in values.items():
+            if predict.STACKED.match(name):
+                handle.write(f"{name}\t{value:.6g}\tmV\n")
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +119,34 @@ def test_pair_size_against_netlist(key, value):
     assert not rows_by_figure(dict(MATCHED, **{key: value}))[key]["ok"]
 
 
+# A stacked device's VDS and VDSAT, each held within 10 mV of ngspice
+DEVICES = {"vds_M3_mv": 240.0, "vdsat_M3_mv": 116.0, "vds_M11_mv": 251.0, "vdsat_M11_mv": 141.0}
+
+
+@pytest.mark.parametrize("figure", ["vds_M3_mv", "vdsat_M3_mv", "vds_M11_mv", "vdsat_M11_mv"])
+@pytest.mark.parametrize("shift, ok", [(9.99, True), (10.01, False), (-9.99, True), (-10.01, False)])
+def test_device_voltage_at_10_mv(figure, shift, ok):
+    prediction = dict(MATCHED, **DEVICES)
+    prediction[figure] += shift
+    rows = rows_by_figure(prediction, dict(SIMULATED, **DEVICES))
+    assert rows[figure]["ok"] is ok
+    assert all(row["ok"] for name, row in rows.items() if name != figure)
+
+
+def test_device_voltage_not_simulated_fails():
+    simulated = dict(SIMULATED, **{name: value for name, value in DEVICES.items() if name != "vdsat_M11_mv"})
+    rows = rows_by_figure(dict(MATCHED, **DEVICES), simulated)
+    assert not rows["vdsat_M11_mv"]["ok"] and rows["vds_M11_mv"]["ok"]
+
+
+def test_stacked_devices_read_from_netlist():
+    stacked = predict.read_stacked(os.path.join(ROOT, "build", "netlist", "opamp.spice"), "opamp")
+    assert "M7" not in stacked and "MB8" not in stacked and "M5" not in stacked
+    assert stacked["M8"] == "sg13_lv_nmos" and stacked["M11"] == "sg13_lv_pmos"
+    assert sorted(stacked) == sorted(["M1", "M2", "M3", "M4", "M6", "M8", "M9", "M10", "M11", "M12", "M13",
+                                      "MB2", "MB4", "MB6"])
+
+
 @pytest.mark.parametrize("index", [0, -1])
 def test_one_failing_row_fails_the_check_in_either_place(index, tmp_path, monkeypatch):
     def rows(prediction, simulated, pair):
@@ -159,6 +190,10 @@ def test_example_file_reads():
     ("spaces.tsv",           "garbled line"),
     ("fraction_nf.tsv",      "pair_nf is not a whole number"),
     ("negative_current.tsv", "idd_ua must be positive"),
+    ("device_garbled.tsv",   "vds_M4_mv is not a number"),
+    ("device_unpaired.tsv",  "M4 has no row vdsat_M4_mv"),
+    ("device_unit.tsv",      "vdsat_M4_mv has unit 'V'"),
+    ("device_negative.tsv",  "vds_M4_mv is a magnitude and cannot be negative"),
 ])
 def test_bad_prediction_file(case, message, tmp_path):
     with pytest.raises(predict.CheckError, match=re.escape(message)):
@@ -311,6 +346,9 @@ def second(tmp_path_factory):
     assert len(inputs) == 2 and len(tails) == 1
     probes = " ".join(f"@n.xdut.{device['name']}.n{device['model']}[{key}]"
                       for device in supplied + inputs + tails for key in ("ids", "gm"))
+    stacked = [device for device in devices if device["drain"] != device["gate"]]
+    voltages = "\n".join(f"print @n.xdut.{device['name']}.n{device['model']}[vds] "
+                         f"@n.xdut.{device['name']}.n{device['model']}[vdss]" for device in stacked)
 
     deck = f"""* open loop  OTA gain from INN to OUT, loop closed at DC through an inductor
 .lib cornerMOSlv.lib mos_tt
@@ -328,6 +366,7 @@ vdrive     drive 0     dc 0 ac 1
 set num_threads=1
 op
 print {probes}
+{voltages}
 ac dec 40 1 1g
 let open_db = db(-v(out)/v(inn))
 let open_deg = cph(-v(out)/v(inn))*180/pi
@@ -346,7 +385,13 @@ meas ac low_db find open_db at=10
     w_um, l_um = predict.spice_number(pair["w"]) * 1e6, predict.spice_number(pair["l"]) * 1e6
     pair_id = sum(current(device) for device in inputs) / 2
     sigma = hand_sigma_mv(w_um, l_um, pair_id / current(pair, "gm"))
-    return {"gain_vv": 10 ** (figures["low_db"] / 20), "gbw_mhz": figures["unity_hz"] / 1e6,
+    # The inductor closes the loop at DC, so the quiescent point is the follower's
+    points = {}
+    for device in stacked:
+        name = device["name"][1:].upper()
+        points[f"vds_{name}_mv"] = abs(figures[f"@n.xdut.{device['name']}.n{device['model']}[vds]"]) * 1e3
+        points[f"vdsat_{name}_mv"] = abs(figures[f"@n.xdut.{device['name']}.n{device['model']}[vdss]"]) * 1e3
+    return {**points, "gain_vv": 10 ** (figures["low_db"] / 20), "gbw_mhz": figures["unity_hz"] / 1e6,
             "pm_deg": 180 + figures["unity_deg"],
             "idd_ua": (sum(current(device) for device in supplied) + 2e-6) * 1e6,
             "pair_id_ua": pair_id * 1e6, "tail_id_ua": current(tails[0]) * 1e6,
@@ -386,8 +431,32 @@ def test_whole_check_passes_on_second_figures(second, tmp_path):
     write_prediction(tmp_path / "predicted.tsv", second)
     status, output, last = run_check(str(tmp_path / "predicted.tsv"), tmp_path / "work")
     assert status == 0 and last == "PREDICT PASS", output
-    for figure in ("gain_vv", "gbw_mhz", "idd_ua", "pair_id_ua", "pair_sigma_mv"):
+    for figure in ("gain_vv", "gbw_mhz", "idd_ua", "pair_id_ua", "pair_sigma_mv", "vds_M4_mv", "vdsat_M8_mv"):
         assert re.search(rf"^{figure}\s.*\spass$", output, re.MULTILINE), output
+
+
+@pytest.mark.parametrize("shift", [10.5, -10.5])
+def test_whole_check_fails_with_a_vds_just_past_10_mv(second, shift, tmp_path):
+    write_prediction(tmp_path / "predicted.tsv", dict(second, vds_M4_mv=second["vds_M4_mv"] + shift))
+    status, output, last = run_check(str(tmp_path / "predicted.tsv"), tmp_path / "work")
+    assert status == 1 and last == "PREDICT FAIL"
+    assert re.search(r"^vds_M4_mv\s.*\sFAIL$", output, re.MULTILINE), output
+    assert re.search(r"^vdsat_M4_mv\s.*\spass$", output, re.MULTILINE), output
+
+
+def test_whole_check_fails_without_a_device_row(second, tmp_path):
+    figures = {name: value for name, value in second.items() if name not in ("vds_M8_mv", "vdsat_M8_mv")}
+    write_prediction(tmp_path / "predicted.tsv", figures)
+    status, output, last = run_check(str(tmp_path / "predicted.tsv"), tmp_path / "work")
+    assert status == 1 and last == "PREDICT FAIL"
+    assert "no VDS and VDSAT rows for the stacked devices M8" in output
+
+
+def test_whole_check_fails_with_a_row_of_a_diode(second, tmp_path):
+    write_prediction(tmp_path / "predicted.tsv", dict(second, vds_M7_mv=300.0, vdsat_M7_mv=140.0))
+    status, output, last = run_check(str(tmp_path / "predicted.tsv"), tmp_path / "work")
+    assert status == 1 and last == "PREDICT FAIL"
+    assert "rows for M7, which are no stacked devices of ota" in output
 
 
 def test_whole_check_fails_with_gain_doubled(second, tmp_path):
