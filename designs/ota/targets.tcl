@@ -2,18 +2,18 @@
 # targets.tcl  Design targets of the folded-cascode OTA
 # ==============================================================================
 
-block            ota
+block             ota
 
 # ------------------------------------------------------------------------------
 # Load, bias and supplies
 # ------------------------------------------------------------------------------
 
-cl_pf            5
-ibias_ua         2
-vdd_min          1.08
-vdd_nom          1.2
-vcm              0.6
-corners          {tt ss ff}
+cl_pf             5
+ibias_ua          2
+vdd_min           1.08
+vdd_nom           1.2
+vcm               0.6
+corners           {tt ss ff}
 
 # ------------------------------------------------------------------------------
 # Figures held at every corner and vdd_min, before extraction
