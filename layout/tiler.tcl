@@ -182,9 +182,6 @@ proc tiler::plan {devices rows claimed} {
     if {[string first "pmos nmos" $order] >= 0} {
         error "the floor plan puts an NMOS row above the well"
     }
-    if {[string first "pmos tie" $order] >= 0} {
-        error "the floor plan puts a substrate tie row in the well"
-    }
     set rest {nmos {} pmos {}}
     dict for {name device} $devices {
         set kind [dict get $device kind]
@@ -236,10 +233,15 @@ proc tiler::place_rows {plans widest} {
     foreach plan $plans {
         lassign $plan kind fingers width apart
 
-        # substrate tie between NMOS rows
+        # substrate tie between NMOS rows, well tie between PMOS rows
         if {$kind eq "tie"} {
-            lappend tie_y [leaf::snap [expr {$y - $row_gap + $tie_gap}]]
-            set y [leaf::snap [expr {[lindex $tie_y end] + $tie_height + $tie_gap}]]
+            set tie [leaf::snap [expr {$y - $row_gap + $tie_gap}]]
+            if {$well_y eq ""} {
+                lappend tie_y $tie
+            } else {
+                lappend ntap_y $tie
+            }
+            set y [leaf::snap [expr {$tie + $tie_height + $tie_gap}]]
             continue
         }
 

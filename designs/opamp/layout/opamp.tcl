@@ -9,7 +9,9 @@ namespace eval opamp {
     # MB8 and MB7 stand beside the devices they copy, M8 and M6. Pairs marked
     # apart keep their two drain tracks apart, with every other track between
     # them. The NMOS rows are too tall for the ring and the well's substrate
-    # tie alone to hold LU.b, so a tie row stands under the input pair.
+    # tie alone to hold LU.b, so a tie row stands under the input pair, and
+    # the 15 um fingers of the folding sources make the well too tall for its
+    # two ties to hold LU.a, so a well tie stands above them.
     variable rows {
         {nmos {rest}}
         {nmos {pair M7 M8} {single MB8}}
@@ -17,6 +19,7 @@ namespace eval opamp {
         {tie}
         {nmos {pair M1 M2 dummies split apart}}
         {pmos {pair M10 M11 apart}}
+        {tie}
         {pmos {pair M3 M4 apart} {rest}}
     }
 
