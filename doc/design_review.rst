@@ -129,8 +129,8 @@ The table below holds every finding of the reviews of the plan, with the case th
    * - R4-2
      - The amplifier study's point breaks the 80 mV VDS-minus-VDSAT margin at 1.2 V (folding sources 50 mV, mirror cascode 23 mV at ff, mirror -36 to 3 mV), because shared gate-source voltages fix the sums of the two stacks.
      - serious
-     - The margin is held at the quiescent point for every stacked device, the mirror included; the cost (about 4 degrees at ff, bought back with about 9 % more Cc or 5 uA) is accepted.
-     - binding row ``headroom`` of ``signoff/opamp.toml`` and ``make margin`` (``checker/margin.py``) at tt, ss and ff; missed (30.5 mV least) and listed in ``signoff/pending``
+     - The mirror's input cascode is removed, so that the mirror runs as a diode in moderate inversion, and the output cascode's gate sits on two diodes that copy it and the mirror; the folding sources are widened and the output device narrowed. The margin is held at the quiescent point for every stacked device, the bias network included, in both amplifiers; the cost is stated in the sizing notes of each block.
+     - ``make margin`` (``checker/margin.py``) at tt, ss and ff on the schematic (``opamp`` 90.1 mV least, M4 at ff; ``ota`` 90.9 mV least, M8 at ff), an ngspice run of the same point on the extracted netlists outside the sign-off (the same figures within 0.1 mV), and ``make predict``, which holds the sizer's VDS and VDSAT of every stacked device within 10 mV of ngspice; binding row ``headroom`` of ``signoff/opamp.toml`` listed in ``signoff/pending`` until its bench reads the extracted devices
    * - R4-3
      - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
      - serious

@@ -227,9 +227,24 @@ proc omegm::datasheet::read_limits {path} {
     set result [dict create top {} corner {} spec {}]
     set array  top
     set number 0
+    set held   ""
     foreach line [split $text \n] {
         incr number
         set line [string trim [omegm::datasheet::strip_comment $line]]
+
+        # An array may run over several lines until its brackets close
+        if {$held ne ""} {
+            append held " " $line
+            if {[omegm::datasheet::open_brackets $held] > 0} {
+                continue
+            }
+            set line  $held
+            set held  ""
+        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*\s*=\s*\[} $line] && [omegm::datasheet::open_brackets $line] > 0} {
+            set held  $line
+            set start $number
+            continue
+        }
         if {$line eq ""} {
             continue
         }
@@ -256,6 +271,9 @@ proc omegm::datasheet::read_limits {path} {
             lset entries end $entry
             dict set result $array $entries
         }
+    }
+    if {$held ne ""} {
+        error "$path:$start: array not closed by the end of the file"
     }
     if {[llength [dict get $result spec]] == 0} {
         error "$path: no \[\[spec\]\] row"
@@ -294,6 +312,22 @@ proc omegm::datasheet::strip_comment {line} {
         incr index
     }
     return $line
+}
+
+# Square brackets opened and not yet closed, outside quotes.
+proc omegm::datasheet::open_brackets {text} {
+    set depth  0
+    set quoted 0
+    foreach char [split $text ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char eq "\["} {
+            incr depth
+        } elseif {!$quoted && $char eq "\]"} {
+            incr depth -1
+        }
+    }
+    return $depth
 }
 
 proc omegm::datasheet::toml_value {path number raw} {

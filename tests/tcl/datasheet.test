@@ -336,3 +336,20 @@ foreach {name replacements deletions options pattern} {
 # ------------------------------------------------------------------------------
 
 removeDirectory datasheet_work
+
+# ------------------------------------------------------------------------------
+# Limits over several lines
+# ------------------------------------------------------------------------------
+
+source [file join $::root omegm main.tcl]
+
+test datasheet-limits-array "a list over several lines reads as one value, the row's other keys intact" -body {
+    set table [omegm::datasheet::read_limits $limits]
+    set swing [lsearch -inline -index 1 [dict get $table spec] swing]
+    list [regexp -all {attempts/ota_[123]_[a-z]+\.md} [dict get $swing out_of_reach]] [dict get $swing min]
+} -result {3 0.7}
+
+test datasheet-limits-unclosed "a list never closed fails with the line it opened on" -body {
+    list [catch {omegm::datasheet::read_limits [file join $cases limits_unclosed.toml]} message] \
+        [string match {*limits_unclosed.toml:18: array not closed by the end of the file} $message]
+} -result {1 1}

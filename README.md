@@ -9,7 +9,7 @@ The release holds the four blocks listed below. Only the OTA is built so far; th
 | Block | Cell | State |
 |---|---|---|
 | Folded-cascode OTA | `ota` | sized by `omegm size`, netlist, benches, layout, common-centroid check and three planted faults; open items in `signoff/pending` |
-| Two-stage amplifier | `opamp` | sized by `omegm size`, netlist, benches, layout, views and one planted fault; the plan's headroom rule is open in `signoff/pending` |
+| Two-stage amplifier | `opamp` | sized by `omegm size`, netlist, benches, layout, views and one planted fault; the headroom row stays in `signoff/pending` until a bench measures it on the extracted netlist |
 | Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, forward-Euler reference (`make reference`), benches and a sign-off of the schematic with one planted fault; no layout yet |
 | Gain-cell eDRAM coefficient store | `edram` | not built yet |
 
@@ -36,12 +36,12 @@ A block is built in the stages below, each reading only what the stage before it
 
 | Stage | Command | Writes |
 |---|---|---|
-| Device tables | `tclsh bin/omegm gmid` (`make gmid`) | `build/gmid/CORNER/DEVICE.tsv` for tt, ss, ff, sf and fs, and `build/gmid_w0.3/` at a 0.3 um finger for tt, ss and ff |
-| Sizing | `tclsh bin/omegm size designs/NAME/targets.tcl` (`ota`, `opamp`) | `build/NAME/NAME.params.tcl`, `build/NAME/predicted.tsv` |
+| Device tables | `tclsh bin/omegm gmid` (`make gmid`) | `build/gmid/CORNER/DEVICE.tsv` at a 5 um finger for tt, ss, ff, sf and fs, and `build/gmid_wW/` at fingers of 0.3, 1, 2, 10 and 20 um for tt, ss and ff |
+| Sizing | `tclsh bin/omegm size designs/NAME/targets.tcl` (`ota`, `opamp`) | `build/NAME/NAME.params.tcl`, `build/NAME/predicted.tsv` (figures at tt and 1.2 V, with VDS and VDSAT of every stacked device in mV as rows `vds_DEVICE_mv` and `vdsat_DEVICE_mv`) |
 | Netlist | `tclsh bin/omegm netlist designs/NAME/NAME.params.tcl` | `build/netlist/NAME.spice` |
 | Layout | Magic Tcl under `designs/NAME/layout/`, leaf cells in `layout/` | `build/mag/`, `build/gds/NAME.gds`, `build/layout/NAME.groups` |
 | Centroid check | `make centroid` (`layout/centroid.py`) | a line for each matched group |
 | Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
 
-The params file lists the block's ports and every device with its kind, total width, length, finger count and terminals, in um. A resistor (kind `res`, rppd) has the keys `w`, `l`, `p`, `n` and `b`, and a capacitor (kind `cap`, cap_cmim) the keys `w`, `l`, `p` and `n`, neither with a finger count. The OTA's params file is written by the sizer from `designs/ota/targets.tcl`. `make size` renews the committed copy, and sign-off holds it equal to the copy that the build writes under `build/`.
+The params file lists the block's ports and every device with its kind, total width, length, finger count and terminals, in um. A resistor (kind `res`, rppd) has the keys `w`, `l`, `p`, `n` and `b`, and a capacitor (kind `cap`, cap_cmim) the keys `w`, `l`, `p` and `n`, neither with a finger count. Both amplifiers' params files are written by the sizer from `designs/NAME/targets.tcl`. `make size` renews the committed copies, and sign-off holds each equal to the copy that the build writes under `build/`. The sizer solves each amplifier's quiescent point on the tables of the two finger widths around each device's own finger, and `make predict` (`checker/predict.py`) holds its gain, GBW and current within 30 %, its pair sigma within 20 % and its VDS and VDSAT of every stacked device within 10 mV of ngspice at tt and 1.2 V. The sizing of each amplifier is described in `doc/ota_sizing.md` and `doc/opamp_sizing.md`.
