@@ -68,7 +68,7 @@ pair_current_ua   {4}
 source_fingers    {6}
 pair_finger_um    {2}
 mirror_fingers    {2 4 6}
-mirror_finger_um  {1 2}
+mirror_finger_um  {2}
 l_ncas            {2 4}
 l_mirror          {4 6 8}
-vsd_source        {0.24 0.26 0.28}
+vsd_source        {0.24 0.26}

@@ -19,12 +19,12 @@ corners           {tt ss ff}
 # Figures held at every corner and vdd_min, before extraction
 # ------------------------------------------------------------------------------
 
-# The tables are at 27 C, and at 85 C the gain falls about 2.3 dB, so the
-# gain target leaves the ff, 85 C, 1.08 V crossing above 60 dB. The table
-# figures read GBW about 12 % and the 3-sigma offset about 13 % on the
-# optimistic side of ngspice, so both targets carry that margin. The
-# margins hold at the nominal supply at every corner, at 90 mV, so that
-# 80 mV hold after extraction.
+# The tables are at 27 C, and at 85 C the gain falls 2.3 to 3.7 dB with
+# the mirror's length, so the gain target leaves the ff, 85 C, 1.08 V
+# crossing above 60 dB. Against ngspice the table figures read the gain
+# about 0.8 dB low, GBW about 13 % high and the halved-length gain about
+# 0.5 dB high, and the targets carry that. The margins hold at the nominal
+# supply at every corner, at 90 mV, so that 80 mV hold after extraction.
 
 gain_db           90
 gbw_mhz           2.6
@@ -68,7 +68,7 @@ pair_current_ua   {4}
 source_fingers    {6}
 pair_finger_um    {2}
 mirror_fingers    {2 4 6}
-mirror_finger_um  {1 2}
+mirror_finger_um  {2}
 l_ncas            {2 4}
 l_mirror          {4 6 8}
-vsd_source        {0.24 0.26 0.28}
+vsd_source        {0.24 0.26}

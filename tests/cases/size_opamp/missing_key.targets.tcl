@@ -76,7 +76,7 @@ rz_width          0.5
 # ------------------------------------------------------------------------------
 
 pair_current_ua   {3}
-source_fingers    {6 8}
-sink_fingers      {10 11 12 13}
+source_fingers    {6}
+sink_fingers      {10 11 12}
 out_fingers       {2 3 4}
 gbw_aim_mhz       {5.6 5.8 6 6.2 6.4 6.6}
