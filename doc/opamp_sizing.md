@@ -71,7 +71,7 @@ The sign-off run (`signoff run signoff/opamp.toml`, the layout of this sizing) m
 | settling (stretch) | no limit | 155 to 301 ns | ss, 1.08 V longest | |
 | area (stretch) | no limit | 12525 um2 | | 11301 um2 |
 
-On the schematic with 50 fF on each folding node and 20 fF on X and O1, the loop bench gave GBW 6.36 to 6.73 MHz and a phase margin of at least 65.8 degrees (ff, 1.08 V); without that wiring GBW was 6.43 to 6.79 MHz. The extracted GBW is therefore about 4 % below the schematic, and the floor holds with 4 % to spare.
+On the schematic with 50 fF on each folding node and 20 fF on X and O1, the loop bench gave GBW 6.41 to 6.77 MHz and a phase margin of at least 65.7 degrees (ff, 1.08 V); without that wiring GBW was 6.47 to 6.83 MHz and the phase margin at least 67.6 degrees (`signoff sim` of the loop bench with `--schematic` at the nine points, outside CI). The extracted GBW is therefore about 4 % below the schematic, and the floor holds with 4 % to spare.
 
 ## 5 Prediction
 
