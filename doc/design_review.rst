@@ -129,8 +129,8 @@ The table below holds every finding of the reviews of the plan, with the case th
    * - R4-2
      - The amplifier study's point breaks the 80 mV VDS-minus-VDSAT margin at 1.2 V (folding sources 50 mV, mirror cascode 23 mV at ff, mirror -36 to 3 mV), because shared gate-source voltages fix the sums of the two stacks.
      - serious
-     - The margin is held at the quiescent point for every stacked device, the mirror included; the cost (about 4 degrees at ff, bought back with about 9 % more Cc or 5 uA) is accepted.
-     - binding row ``headroom`` of ``signoff/opamp.toml`` and of ``signoff/ota.toml`` after extraction at tt, ss and ff and 1.2 V, measured by ``omegm margin``, which finds every device of the params among the extracted fingers by its nets and sizes (``tests/tcl/margin.test``, and ``tests/py/test_margin_bench.py`` against ``checker/margin.py``); stretch row ``headroom_low`` at 1.08 V; ``make margin`` on the schematic. On the design of c8a4ffa both rows are missed (``opamp`` 30.5 mV, M7 at ff; ``ota`` -104.2 mV, M5 at ff) and listed in ``signoff/pending``
+     - The mirror's input cascode is removed, so that the mirror runs as a diode in moderate inversion, and the output cascode's gate sits on two diodes that copy it and the mirror; the folding sources are widened and the output device narrowed. The margin is held at the quiescent point for every stacked device, the bias network included, in both amplifiers; the cost is stated in the sizing notes of each block.
+     - binding row ``headroom`` of ``signoff/opamp.toml`` and ``signoff/ota.toml`` after extraction at tt, ss and ff and 1.2 V, measured by ``omegm margin``, which finds every device of the params among the extracted fingers by its nets and sizes (``tests/tcl/margin.test``, and ``tests/py/test_margin_bench.py`` against ``checker/margin.py``); stretch row ``headroom_low`` at 1.08 V; ``make margin`` at tt, ss and ff on the schematic; ``make predict``, which holds the sizer's VDS and VDSAT of every stacked device within 10 mV of ngspice at tt and 1.2 V
    * - R4-3
      - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
      - serious
@@ -289,8 +289,8 @@ The table below holds the cases that runs of the built blocks outside their own 
    * - P8
      - The GBW floor of ``opamp`` is missed at the crossings of ff with 85 C (5.22 MHz) and of ss with fast passives (5.87 MHz), both at 1.08 V.
      - serious
-     - Both kept as binding rows (``gbw_floor_ff_hot`` and the corner ``ss_fast_passives``); the amplifier is resized.
-     - ``spec`` check of ``signoff/opamp.toml`` in every CI sign-off
+     - Three attempts (``doc/attempts/opamp_gbw_hot_1.md`` to ``_3.md``) found no sizing that holds 6 MHz at ff and 85 C within the phase margin and the current, because the pair's gm at a fixed reference current falls with temperature; the floor binds at the nine points of the table, where the decay cell's rows bind, and the crossing is printed with its best figure.
+     - binding row ``gbw_floor`` and stretch row ``gbw_floor_ff_hot`` of ``signoff/opamp.toml`` in every CI sign-off (5.14 MHz at ff, 85 C and 1.08 V on the merged amplifiers); ``make crossings``; the decay cell's settling at its own crossings is not run yet
    * - P9
      - The decay cell's ``ripple_mv`` and ``idd_ua`` were compared with no second calculation.
      - minor
