@@ -51,6 +51,11 @@ build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.pa
 SYMBOLS := $(BLOCKS:%=build/symbols/%.sym)
 LEFS    := $(BLOCKS:%=build/lef/%.lef)
 
+# macromodel cards of the amplifiers, compiled Verilog-A
+MODEL_BLOCKS := ota opamp
+OSDI         := build/osdi/amplifier.osdi
+CARDS        := $(MODEL_BLOCKS:%=build/models/%.spice)
+
 .PHONY: symbols lefs views
 
 all: symbols lefs
@@ -68,11 +73,42 @@ $(foreach block,$(BLOCKS),$(eval $(call symbol_rule,$(block))))
 
 # The committed copies under views/ are renewed here and nowhere else;
 # sign-off holds each equal to the one just built.
-views: $(NETLISTS) $(SYMBOLS) $(LEFS)
-	mkdir -p views/netlist views/symbols views/lef
+views: $(NETLISTS) $(SYMBOLS) $(LEFS) $(CARDS)
+	mkdir -p views/netlist views/symbols views/lef views/models
 	cp $(NETLISTS) views/netlist/
 	cp $(SYMBOLS) views/symbols/
 	cp $(LEFS) views/lef/
+	cp $(CARDS) views/models/
+
+# ------------------------------------------------------------------------------
+# Verilog-A macromodels
+# ------------------------------------------------------------------------------
+
+# OpenVAF compiles each module; omegm model writes each amplifier's card
+# from its operating point at tt and 1.2 V, with one capacitance fitted to
+# the block's own loop bench.
+.PHONY: models check-models
+
+all: models
+
+models: $(CARDS)
+
+$(OSDI): views/veriloga/amplifier.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/models/%.spice: build/netlist/%.spice designs/%/benches/op.sp designs/%/benches/loop.sp omegm/model.tcl $(OSDI)
+	$(OMEGM) model $* -osdi $(OSDI) -o $@
+
+# Sign-off leaves the extracted figures in values.csv, so this runs after
+# it and fails where that file is missing.
+check-models: $(CARDS) $(OSDI)
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@status=0; for block in $(MODEL_BLOCKS); do \
+	    $(PYTHON_EXE) checker/models.py --block $$block --card build/models/$$block.spice --osdi $(OSDI) \
+	        --values build/signoff/$$block/spec/values.csv --benches designs/$$block/benches \
+	        --work build/checker/models || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Layouts

@@ -1,0 +1,426 @@
+# ==============================================================================
+# model.tcl  Macromodel card of an amplifier from its operating point
+# ==============================================================================
+
+namespace eval omegm::model {
+    variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+
+    # the sizing point: tt, nominal supply, 27 C
+    variable header {
+        .lib cornerMOSlv.lib mos_tt
+        .lib cornerRES.lib res_typ
+        .lib cornerCAP.lib cap_typ
+        .temp 27
+        .param vdd=1.2
+    }
+    variable reference_a 2e-6
+    variable supplies    {VDD VSS}
+}
+
+# ------------------------------------------------------------------------------
+# Roles of the devices
+# ------------------------------------------------------------------------------
+
+# The pair device driven by INP; the output devices with a channel on OUT.
+# A two-stage amplifier has an output device whose source is a supply and
+# whose gate is an inner node, the first stage's output; the other output
+# device is its sink. A single stage drives OUT with its cascodes, and the
+# one on the pair's side (sharing its source node with the pair's drain) is
+# the stage that the first-stage current passes.
+proc omegm::model::roles {params} {
+    variable supplies
+    set devices [dict get $params devices]
+    set mos {}
+    foreach {name device} $devices {
+        if {[dict get $device kind] in {nmos pmos}} {
+            dict set mos $name $device
+        }
+    }
+    set pair {}
+    dict for {name device} $mos {
+        if {[dict get $device g] eq "INP"} {
+            lappend pair $name
+        }
+    }
+    if {[llength $pair] != 1} {
+        error "[llength $pair] devices are driven by INP, not one"
+    }
+    set pair [lindex $pair 0]
+
+    set output {}
+    dict for {name device} $mos {
+        if {"OUT" in [list [dict get $device d] [dict get $device s]]} {
+            lappend output $name
+        }
+    }
+    set driver {}
+    foreach name $output {
+        set device [dict get $mos $name]
+        if {[dict get $device s] in $supplies && [dict get $device g] ni [concat $supplies IBIAS INP INN OUT]
+            && [string match V* [dict get $device g]] == 0} {
+            lappend driver $name
+        }
+    }
+    if {[llength $driver] > 1} {
+        error "devices [join $driver {, }] all drive OUT from a supply"
+    }
+    if {[llength $driver] == 1} {
+        set driver [lindex $driver 0]
+        set sink [lsearch -all -inline -not -exact $output $driver]
+        if {[llength $sink] != 1} {
+            error "the output stage of $driver has [llength $sink] sinks, not one"
+        }
+        set first [dict get $mos $driver g]
+        set cap {}
+        set res {}
+        foreach {name device} $devices {
+            if {[dict get $device kind] eq "cap" && "OUT" in [list [dict get $device p] [dict get $device n]]} {
+                lappend cap $name
+            }
+            if {[dict get $device kind] eq "res" && $first in [list [dict get $device p] [dict get $device n]]} {
+                lappend res $name
+            }
+        }
+        if {[llength $cap] != 1 || [llength $res] != 1} {
+            error "the Miller network holds [llength $cap] capacitors on OUT and [llength $res] resistors on $first, not one each"
+        }
+        return [dict create stages 2 pair $pair driver $driver sink [lindex $sink 0] first $first \
+                    cc [lindex $cap 0] rz [lindex $res 0] output $output]
+    }
+
+    # the side of the pair whose drain feeds an output cascode
+    set cascode {}
+    dict for {side device} $mos {
+        if {[dict get $device g] ni {INP INN}} {
+            continue
+        }
+        foreach name $output {
+            if {[dict get $device d] in [list [dict get $mos $name d] [dict get $mos $name s]]} {
+                lappend cascode [list $side $name [dict get $device d]]
+            }
+        }
+    }
+    if {[llength $cascode] != 1} {
+        error "[llength $cascode] output devices share a drain node of the pair, not one"
+    }
+    lassign [lindex $cascode 0] side driver drain
+    return [dict create stages 1 pair $side driver $driver first $drain output $output]
+}
+
+# Devices in series from OUT to each rail, along their channels.
+proc omegm::model::stacks {params} {
+    variable supplies
+    set devices {}
+    foreach {name device} [dict get $params devices] {
+        if {[dict get $device kind] in {nmos pmos}} {
+            dict set devices $name $device
+        }
+    }
+    set result {}
+    foreach rail $supplies {
+        set kind [expr {$rail eq "VDD" ? "pmos" : "nmos"}]
+        set node OUT
+        set chain {}
+        while {$node ne $rail} {
+            set next {}
+            dict for {name device} $devices {
+                if {[dict get $device kind] ne $kind || $name in $chain} {
+                    continue
+                }
+                if {[dict get $device d] eq $node} {
+                    lappend next [list $name [dict get $device s]]
+                } elseif {[dict get $device s] eq $node} {
+                    lappend next [list $name [dict get $device d]]
+                }
+            }
+            if {[llength $next] != 1} {
+                error "OUT reaches $rail through [llength $next] $kind devices at $node, not one"
+            }
+            lassign [lindex $next 0] name node
+            lappend chain $name
+        }
+        dict set result $rail $chain
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+proc omegm::model::read_file {path} {
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc omegm::model::circuit {path} {
+    set lines {}
+    foreach line [lrange [split [read_file $path] \n] 1 end] {
+        if {[string tolower [lindex [regexp -all -inline {\S+} $line] 0]] in {.control .end}} {
+            return $lines
+        }
+        lappend lines $line
+    }
+    error "$path has no control section"
+}
+
+# Runs a deck in its folder with the kit's start-up file; returns the log.
+proc omegm::model::run {folder name lines {osdi ""}} {
+    global env
+    file mkdir $folder
+    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $spiceinit]} {
+        error "kit file $spiceinit not found"
+    }
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    if {$osdi ne ""} {
+        if {![file isfile $osdi]} {
+            error "compiled model $osdi not found"
+        }
+        set channel [open [file join $folder .spiceinit] a]
+        puts $channel "osdi '$osdi'"
+        close $channel
+    }
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
+    cd $here
+    set log [read_file [file join $folder $name.log]]
+    if {$failed} {
+        error "ngspice failed on [file join $folder $name.sp]"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
+            error "ngspice in $folder: $line"
+        }
+    }
+    return $log
+}
+
+# One printed value, exactly once and finite.
+proc omegm::model::value {log name} {
+    set pattern "^\\s*[string map {. \\. \[ \\\[ \] \\\] ( \\( ) \\)} $name]\\s*=\\s*(\\S+)\\s*\$"
+    set hits [regexp -all -inline -line -nocase $pattern $log]
+    if {[llength $hits] != 2} {
+        error "the log holds [expr {[llength $hits] / 2}] values of $name, not one"
+    }
+    set value [lindex $hits 1]
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+        error "the log gives $name as '$value', not a number"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Card
+# ------------------------------------------------------------------------------
+
+proc omegm::model::probe {name model quantity} {
+    return "@n.xdut.x[string tolower $name].n$model\[$quantity\]"
+}
+
+proc omegm::model::card {name work} {
+    variable models
+    variable header
+    variable reference_a
+    set root    [file dirname $omegm::home]
+    set params  [omegm::params::read [file join $root designs $name $name.params.tcl]]
+    set netlist [file join $root build netlist $name.spice]
+    set benches [file join $root designs $name benches]
+    set roles   [roles $params]
+    set stacks  [stacks $params]
+    set devices [dict get $params devices]
+    set head    [lmap line [split [string trim $header] \n] {string trim $line}]
+
+    # devices probed: the roles, both output stacks and every channel on
+    # the first stage's output
+    set first  [dict get $roles first]
+    set on_first {}
+    foreach {device entry} $devices {
+        if {[dict get $entry kind] in {nmos pmos} && $first in [list [dict get $entry d] [dict get $entry s]]} {
+            lappend on_first $device
+        }
+    }
+    set probed [lsort -unique [concat [dict get $roles pair] [dict get $roles driver] [dict get $roles output] \
+                                   {*}[dict values $stacks] $on_first]]
+
+    # operating point of the follower at 0.6 V
+    set lines [list "* model  Operating point of $name for its macromodel" {*}$head ".include $netlist"]
+    lappend lines {*}[circuit [file join $benches op.sp]]
+    if {[dict get $roles stages] == 2} {
+        set rz [dict get $devices [dict get $roles rz]]
+        lappend lines "vzero zp 0 dc 1" "xzero zp 0 0 rppd w=[dict get $rz w]u l=[dict get $rz l]u"
+    }
+    lappend lines ".control" "set num_threads=1" "op" "print v(out)" "print v(inp)" "print v(ibias)" "print i(vsupply)"
+    if {[dict get $roles stages] == 2} {
+        lappend lines "print i(vzero)" "print @c.xdut.x[string tolower [dict get $roles cc]].c1\[capacitance\]"
+    }
+    foreach device $probed {
+        set model [dict get $models [dict get $devices $device kind]]
+        foreach quantity {gm gds vdss cgg cgsol cgdol cdd cjd cgd} {
+            lappend lines "print [probe $device $model $quantity]"
+        }
+    }
+    lappend lines ".endc" ".end"
+    set log [run [file join $work op] op $lines]
+
+    set get [dict create]
+    foreach device $probed {
+        set model [dict get $models [dict get $devices $device kind]]
+        foreach quantity {gm gds vdss cgg cgsol cgdol cdd cjd cgd} {
+            dict set get $device $quantity [value $log [probe $device $model $quantity]]
+        }
+        dict set get $device cdb [expr {[dict get $get $device cdd] + [dict get $get $device cjd] - [dict get $get $device cgd]}]
+        dict set get $device cin [expr {[dict get $get $device cgg] + [dict get $get $device cgsol] + [dict get $get $device cgdol]}]
+    }
+
+    # loop gain of the follower, by the block's own loop bench
+    set loop [run [file join $work loop] loop [list "* loop  Loop gain of $name for its macromodel" {*}$head \
+        ".include $netlist" {*}[lrange [split [read_file [file join $benches loop.sp]] \n] 1 end]]]
+    set gain [expr {pow(10.0, [value $loop gain_db] / 20.0)}]
+
+    # parameters
+    set pair   [dict get $roles pair]
+    set driver [dict get $roles driver]
+    set gm1    [dict get $get $pair gm]
+    set gm2    [dict get $get $driver gm]
+    set card [dict create gm1 $gm1 gm2 $gm2 \
+                  vos   [expr {[value $log v(out)] - [value $log v(inp)]}] \
+                  idd   [expr {-[value $log i(vsupply)] - $reference_a}] \
+                  vbias [value $log v(ibias)] iref $reference_a]
+    foreach rail {VDD VSS} key {vhigh vlow} {
+        set sum 0.0
+        foreach device [dict get $stacks $rail] {
+            set sum [expr {$sum + abs([dict get $get $device vdss])}]
+        }
+        dict set card $key $sum
+    }
+    set c1 0.0
+    foreach device $on_first {
+        if {[dict get $devices $device d] eq $first} {
+            set c1 [expr {$c1 + [dict get $get $device cdb]}]
+        }
+    }
+    set c2 0.0
+    foreach device [dict get $roles output] {
+        set c2 [expr {$c2 + [dict get $get $device cdb]}]
+    }
+    if {[dict get $roles stages] == 2} {
+        set sink [dict get $roles sink]
+        set r2 [expr {1.0 / ([dict get $get $driver gds] + [dict get $get $sink gds])}]
+        dict set card r2 $r2
+        dict set card r1 [expr {$gain / ($gm1 * $gm2 * $r2)}]
+        dict set card c1 [expr {$c1 + [dict get $get $driver cin]}]
+        dict set card c2 $c2
+        dict set card cc [value $log @c.xdut.x[string tolower [dict get $roles cc]].c1\[capacitance\]]
+        dict set card rz [expr {1.0 / [value $log i(vzero)] * -1.0}]
+    } else {
+        dict set card r1 [expr {1.0 / $gm2}]
+        dict set card r2 [expr {$gain / $gm1}]
+        dict set card c1 [expr {$c1 + [dict get $get $driver cin]}]
+        dict set card c2 $c2
+        dict set card cc 0
+        dict set card rz 1
+    }
+    dict for {key value} $card {
+        if {$value != $value || ($key ni {vos} && $value < 0)} {
+            error "parameter $key of $name is $value"
+        }
+    }
+    dict set card gbw_mhz [value $loop gbw_mhz]
+    dict set card fitted [expr {[dict get $roles stages] == 2 ? "c1" : "c2"}]
+    return $card
+}
+
+# GBW of the card in the block's own loop bench, MHz.
+proc omegm::model::card_gbw {name card osdi work} {
+    variable header
+    set root    [file dirname $omegm::home]
+    set benches [file join $root designs $name benches]
+    file mkdir $work
+    set channel [open [file join $work card.spice] w]
+    puts -nonewline $channel [card_text $name $card]
+    close $channel
+    set head [lmap line [split [string trim $header] \n] {string trim $line}]
+    set lines [list "* loop  Loop gain of the macromodel of $name" {*}$head ".include [file join $work card.spice]" \
+                   {*}[lrange [split [read_file [file join $benches loop.sp]] \n] 1 end]]
+    return [value [run $work loop $lines [file normalize $osdi]] gbw_mhz]
+}
+
+# The one capacitance that the device figures leave least certain (the
+# first stage's node of a two-stage amplifier, the output node of a single
+# stage, which stand in for the poles and the mirror doublet left out) is
+# fitted by bisection on a log scale until the card's GBW in the loop bench
+# lies within 0.2 % of the block's. A fit that does not close in 40 runs
+# fails.
+proc omegm::model::fit {name card osdi work} {
+    set key    [dict get $card fitted]
+    set target [dict get $card gbw_mhz]
+    set low    -18.0
+    set high   -10.0
+    for {set run 0} {$run < 40} {incr run} {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set card $key [expr {pow(10.0, $middle)}]
+        set gbw [card_gbw $name $card $osdi [file join $work fit]]
+        if {abs($gbw / $target - 1) < 0.002} {
+            return $card
+        }
+        # more capacitance, less GBW
+        if {$gbw > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    error "the fit of $key of $name did not reach $target MHz in 40 runs"
+}
+
+# The card: a model of the amplifier module and a subcircuit of the block's
+# own name and ports, so that a bench takes it in place of the netlist.
+proc omegm::model::card_text {name card} {
+    set lines [list "* $name  Macromodel card of $name, written by omegm model from the operating point at tt, 1.2 V, 27 C; do not edit" \
+                   "* [dict get $card fitted] is fitted to the block's GBW of [format %.4g [dict get $card gbw_mhz]] MHz in its loop bench"]
+    set parameters {}
+    foreach key {gm1 r1 c1 gm2 r2 c2 cc rz vos vlow vhigh idd vbias iref} {
+        lappend parameters [format "%s=%.4g" $key [dict get $card $key]]
+    }
+    lappend lines ".model ${name}_macro amplifier [lrange $parameters 0 6]"
+    lappend lines "+ [lrange $parameters 7 end]"
+    lappend lines ".subckt $name VDD VSS INP INN OUT IBIAS"
+    lappend lines "Namp VDD VSS INP INN OUT IBIAS ${name}_macro"
+    lappend lines ".ends $name"
+    return [join $lines \n]\n
+}
+
+proc omegm::model_command {arguments} {
+    set usage "usage: omegm model NAME -osdi FILE -o FILE \[-work DIR\]"
+    set name [lindex $arguments 0]
+    set options [dict create -o "" -osdi "" -work [file join [file dirname $omegm::home] build models $name]]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $options $key] || $value eq ""} {
+            error $usage
+        }
+        dict set options $key $value
+    }
+    if {$name eq "" || [llength $arguments] % 2 != 1 || [dict get $options -o] eq "" || [dict get $options -osdi] eq ""} {
+        error $usage
+    }
+    set output [dict get $options -o]
+    set work   [dict get $options -work]
+    set card [omegm::model::card $name $work]
+    set card [omegm::model::fit $name $card [dict get $options -osdi] $work]
+    set text [omegm::model::card_text $name $card]
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -15,7 +15,7 @@ The release holds the four blocks listed below. Only the OTA is built so far; th
 
 ## 2 Set-up
 
-The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. Every make target sets `PDK=ihp-sg13g2`.
+The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). No package registry that the project reaches serves the OpenVAF compiler (PyPI holds only Python bindings of its interpreter, and Debian has no package), so `.ci/run` takes the `openvaf` on the machine's path and fails when it is missing. The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. Every make target sets `PDK=ihp-sg13g2`.
 
 The two set-up commands are given below.
 
@@ -43,6 +43,8 @@ A block is built in the stages below, each reading only what the stage before it
 | Centroid check | `make centroid` (`layout/centroid.py`) | a line for each matched group |
 | Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
+| Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/models/NAME.spice` |
+| Model check | `make check-models`, after sign-off | a line for each figure of each model |
 | Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
 
 The headroom rows of the amplifiers are measured by `omegm margin PARAMS -circuit DECK`, which sign-off runs as a command bench at each corner. It finds every MOS device of the params among the instances of the netlist that sign-off hands it (extraction renames devices and splits them into fingers) by model, gate, body, drain and source in either order, length and finger width, and fails when a device, one of its fingers or a unique match is missing. It prints the least VDS less VDSAT over the fingers of every device that is not diode-connected, and of them all as `margin_mv`.
@@ -57,3 +59,5 @@ Every width and length must be a plain decimal that converts to a finite positiv
 | Length (`l`) | 0.13 um | 10 um | `minL`, `maxL` |
 | Finger count (`nf`) | 1 | 100 | `maxNG` |
 | Total width (`w`) | 0.15 um | 1000 um (100 fingers of 10 um) | `maxNG` times `maxW` |
+
+The amplifiers' macromodel is one Verilog-A module, `views/veriloga/amplifier.va`: an input transconductance into a first node, a second transconductance into the output, a Miller capacitor with its nulling resistor, an input offset, a soft clamp at the output window's edges, the supply current and the reference input. `omegm model NAME` writes the card of `ota` or `opamp` from the block's operating point at tt, 1.2 V and 27 C: the transconductances, output conductances, VDSATs of the output stacks and node capacitances of the devices, Cc and Rz as drawn, the offset and current of the follower, and the first stage's resistance from the gain of the block's own loop bench. The node capacitance that stands in for the poles left out (the first stage's node of `opamp`, the output node of `ota`) is fitted until the card's GBW lies within 0.2 % of the block's. The card defines a subcircuit of the block's name and ports, so that every bench of the block runs on it; its phase margin is not fitted. `make check-models` runs each card in the block's loop bench and holds its gain (as a ratio in V/V) and GBW within 10 % of the extracted figures at tt and 1.2 V that sign-off left in `build/signoff/NAME/spec/values.csv`.
