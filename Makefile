@@ -8,9 +8,10 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 OMEGM   := tclsh bin/omegm
 BLOCKS  := ota opamp
+CELLS   := $(BLOCKS) decay
 
-NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
-LAYOUTS  := $(BLOCKS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts test signoff clean
 
@@ -31,10 +32,10 @@ endef
 
 $(foreach block,$(BLOCKS),$(eval $(call netlist_rule,$(block))))
 
-# The decay cell has no layout yet, so it stays out of BLOCKS. Its params
-# are written by its own generator; sign-off holds the committed copy equal
-# to the one written here.
-all: build/decay/decay.params.tcl build/netlist/decay.spice
+# The decay cell's params are written by its own generator; sign-off holds
+# the committed copy equal to the one written here. Its netlist carries the
+# amplifier's subcircuit, so it follows the amplifier's params too.
+all: build/decay/decay.params.tcl
 
 build/decay/decay.params.tcl: designs/decay/make_params.tcl
 	mkdir -p $(@D)
@@ -48,8 +49,11 @@ build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.pa
 # Views
 # ------------------------------------------------------------------------------
 
-SYMBOLS := $(BLOCKS:%=build/symbols/%.sym)
-LEFS    := $(BLOCKS:%=build/lef/%.lef)
+SYMBOLS := $(CELLS:%=build/symbols/%.sym)
+LEFS    := $(CELLS:%=build/lef/%.lef)
+
+# outputs drawn on the symbol's right side, where not OUT alone
+SYMBOL_OUTPUTS_decay := -outputs Y
 
 .PHONY: symbols lefs views
 
@@ -61,10 +65,10 @@ lefs: $(LEFS)
 
 define symbol_rule
 build/symbols/$(1).sym: designs/$(1)/$(1).params.tcl omegm/params.tcl omegm/symbol.tcl
-	$$(OMEGM) symbol $$< -o $$@
+	$$(OMEGM) symbol $$< -o $$@ $$(SYMBOL_OUTPUTS_$(1))
 endef
 
-$(foreach block,$(BLOCKS),$(eval $(call symbol_rule,$(block))))
+$(foreach block,$(CELLS),$(eval $(call symbol_rule,$(block))))
 
 # The committed copies under views/ are renewed here and nowhere else;
 # sign-off holds each equal to the one just built.
@@ -133,7 +137,7 @@ test:
 	    $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/py || status=1; exit $$status
 
 signoff: all
-	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	@for block in $(CELLS); do signoff run signoff/$$block.toml || exit 1; done
 
 clean:
 	rm -rf build
@@ -196,7 +200,7 @@ datasheets:
 
 RULES_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-RULES_BLOCKS := ota opamp
+RULES_BLOCKS := ota opamp decay
 
 .PHONY: rules
 

@@ -15,6 +15,7 @@ GRID_UM = Fraction(5, 1000)
 ACTIV   = (1, 0)
 PSD     = (14, 0)
 GATPOLY = (5, 0)
+POLYRES = (128, 0)
 CONT    = (6, 0)
 METALS  = [(8, 0), (10, 0), (30, 0)]
 VIAS    = [(19, 0), (29, 0)]
@@ -32,11 +33,13 @@ class InputError(Exception):
 # Params and groups
 # ------------------------------------------------------------------------------
 
-# Resistors, capacitors and placed blocks are never matched here, so only
-# their names and what they are are kept, for the message of a group that
-# names one. A placed block's own groups are checked on its own layout.
+# Resistors are matched as whole units, by their two end nets. Capacitors
+# and placed blocks are never matched here, so only their names and what
+# they are are kept, for the message of a group that names one. A placed
+# block's own groups are checked on its own layout.
 def read_params(path):
     devices = {}
+    resistors = {}
     others = {}
     block = None
     for number, line in enumerate(read_lines(path), 1):
@@ -56,6 +59,8 @@ def read_params(path):
                     raise InputError(f"{where}: {device['kind']} line lacks one of "
                                      f"{', '.join(PASSIVES[device['kind']])}: {line.strip()}")
                 others[words[1]] = f"a {device['kind']}"
+                if device["kind"] == "res":
+                    resistors[words[1]] = (device["p"], device["n"])
                 continue
             if not all(key in device for key in ("nf", "g", "s", "d")) or not device["nf"].isdigit():
                 raise InputError(f"{where}: device line lacks nf, g, s or d: {line.strip()}")
@@ -65,12 +70,41 @@ def read_params(path):
             others[words[1]] = f"an instance of {words[2]}"
         else:
             raise InputError(f"{where}: garbled line: {line.strip()}")
-    if block is None or not devices:
-        raise InputError(f"{path}: no block line or no MOS device lines")
-    return block, devices, others
+    if block is None or not (devices or resistors):
+        raise InputError(f"{path}: no block line or no MOS or resistor device lines")
+    return block, devices, resistors, others
 
 
-def read_groups(path, block, devices, others):
+# A units group: a name, two comma-separated lists of resistor units and
+# optionally 'within UM', the stated bound where the order cannot give the
+# two sides one centroid.
+def read_units(words, where, devices, resistors, others):
+    if len(words) not in (4, 6) or (len(words) == 6 and words[4] != "within"):
+        raise InputError(f"{where}: garbled units line: {' '.join(words)}")
+    sides = [side.split(",") for side in words[2:4]]
+    for name in sides[0] + sides[1]:
+        if name in resistors:
+            continue
+        if name in devices:
+            raise InputError(f"{where}: unit {name} is a MOS device, not a resistor")
+        if name in others:
+            raise InputError(f"{where}: unit {name} is {others[name]}, not a resistor")
+        raise InputError(f"{where}: unit {name} is not in the params file")
+    names = sides[0] + sides[1]
+    if len(set(names)) != len(names) or not all(names):
+        raise InputError(f"{where}: units line names a unit twice or an empty one: {' '.join(words)}")
+    bound = GRID_UM
+    if len(words) == 6:
+        try:
+            bound = Fraction(words[5])
+        except (ValueError, ZeroDivisionError):
+            raise InputError(f"{where}: bound '{words[5]}' is not a number")
+        if bound < 0:
+            raise InputError(f"{where}: bound {words[5]} um is negative")
+    return {"name": words[1], "first": sides[0], "second": sides[1], "bound": bound, "stated": len(words) == 6}
+
+
+def read_groups(path, block, devices, resistors, others):
     groups = []
     named = None
     for number, line in enumerate(read_lines(path), 1):
@@ -79,6 +113,8 @@ def read_groups(path, block, devices, others):
             continue
         if words[0] == "block" and len(words) == 2:
             named = words[1]
+        elif words[0] == "units":
+            groups.append(read_units(words, f"{path}:{number}", devices, resistors, others))
         elif words[0] == "pair" and len(words) == 3 and words[1] != words[2]:
             for name in words[1:]:
                 if name in others:
@@ -155,6 +191,8 @@ def read_fingers(path):
         l2n.connect(metal, l2n.make_text_layer(layout.layer(*number), f"{number[0]}_{number[1]}"))
     l2n.extract_netlist()
 
+    bodies = read_bodies(layout, tops[0], l2n, poly)
+
     fingers = []
     circuit = l2n.netlist().circuit_by_name(tops[0].name)
     for device in circuit.each_device() if circuit else []:
@@ -170,7 +208,24 @@ def read_fingers(path):
                 area, x_moment, y_moment = add_moments(polygon, area, x_moment, y_moment)
         fingers.append({"kind": kind, "g": names["G"], "sd": sorted([names["S"], names["D"]]),
                         "area": area, "x": x_moment, "y": y_moment})
-    return fingers, Fraction(layout.dbu).limit_denominator(10**9)
+    return fingers, bodies, Fraction(layout.dbu).limit_denominator(10**9)
+
+
+# Each rppd body (PolyRes) with the names of the nets at its two poly ends
+# and its area and first moments in dbu. A net named by several labels
+# carries every name; an end that is not one poly piece names no net.
+def read_bodies(layout, top, l2n, poly):
+    heads = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY))).merged()
+    bodies = []
+    for polygon in db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged().each():
+        ends = []
+        for head in heads.interacting(db.Region(polygon)).each():
+            point = head.bbox().center()
+            net = l2n.probe_net(poly, db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+            ends.append(set(net.name.split(",")) if net and net.name else set())
+        area, x_moment, y_moment = add_moments(polygon, 0, 0, 0)
+        bodies.append({"ends": ends, "area": area, "x": x_moment, "y": y_moment})
+    return bodies
 
 
 # Twice the area and six times the first moments, from the shoelace sums,
@@ -236,6 +291,55 @@ def check_group(group, fingers, devices, dbu):
     return not problems
 
 
+# A body is a unit of the params when its two ends carry the unit's two
+# nets; units of one side with the same nets may take each other's bodies.
+def unit_of(body, names, resistors):
+    if len(body["ends"]) != 2:
+        return []
+    first, second = body["ends"]
+    return [name for name in names
+            if (resistors[name][0] in first and resistors[name][1] in second)
+            or (resistors[name][1] in first and resistors[name][0] in second)]
+
+
+def check_units(group, bodies, resistors, dbu):
+    sides = {"first": [], "second": []}
+    for body in bodies:
+        found = {side: unit_of(body, group[side], resistors) for side in sides}
+        if found["first"] and found["second"]:
+            raise InputError(f"units {group['name']}: {found['first'][0]} and {found['second'][0]} have the same "
+                             f"nets, so the GDS cannot tell the sides apart")
+        for side in sides:
+            if found[side]:
+                sides[side].append(body)
+
+    text = f"units {group['name']}:"
+    problems = []
+    places = {}
+    for side in sides:
+        count = len(sides[side])
+        label = f"{group[side][0]}.." if len(group[side]) > 1 else group[side][0]
+        if count == 0:
+            text += f"  {label} no units"
+            problems.append(f"{label} has no units in the GDS")
+            continue
+        places[side] = centroid(sides[side], dbu)
+        text += f"  {label} {count} units x {float(places[side][0]):.4f} y {float(places[side][1]):.4f}"
+        if count != len(group[side]):
+            problems.append(f"{label} has {count} units in the GDS, the params {len(group[side])}")
+
+    bound = group["bound"]
+    if len(places) == 2:
+        dx = places["first"][0] - places["second"][0]
+        dy = places["first"][1] - places["second"][1]
+        text += f"  difference x {float(dx):.4f} y {float(dy):.4f} um"
+        if abs(dx) > bound or abs(dy) > bound:
+            problems.append(f"off centroid by more than {float(bound):.3f} um")
+    verdict = f"within the stated {float(bound):.3f} um" if group["stated"] else "common centroid"
+    print(text + ("  " + "; ".join(problems) if problems else "  " + verdict))
+    return not problems
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -246,16 +350,20 @@ def main(arguments):
         return 2
     gds, groups_path, params_path = arguments
     try:
-        block, devices, others = read_params(params_path)
-        groups = read_groups(groups_path, block, devices, others)
-        fingers, dbu = read_fingers(gds)
-        print(f"{block}: {len(groups)} matched groups, {len(fingers)} fingers in {gds}, centroids in um")
-        misses = [group for group in groups if not check_group(group, fingers, devices, dbu)]
+        block, devices, resistors, others = read_params(params_path)
+        groups = read_groups(groups_path, block, devices, resistors, others)
+        fingers, bodies, dbu = read_fingers(gds)
+        print(f"{block}: {len(groups)} matched groups, {len(fingers)} fingers and {len(bodies)} rppd bodies "
+              f"in {gds}, centroids in um")
+        misses = [group for group in groups
+                  if not (check_units(group, bodies, resistors, dbu) if isinstance(group, dict)
+                          else check_group(group, fingers, devices, dbu))]
     except InputError as error:
         print(f"centroid.py: {error}", file=sys.stderr)
         return 2
     if misses:
-        print(f"{block}: centroid check FAILED for {', '.join(' '.join(group) for group in misses)}")
+        names = [group["name"] if isinstance(group, dict) else " ".join(group) for group in misses]
+        print(f"{block}: centroid check FAILED for {', '.join(names)}")
         return 1
     print(f"{block}: centroid check passed")
     return 0

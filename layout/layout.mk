@@ -42,6 +42,25 @@ $(eval $(call tiler_rule,ota,))
 $(eval $(call tiler_rule,opamp,$(LEAF_PASSIVE)))
 
 # ------------------------------------------------------------------------------
+# Decay cell
+# ------------------------------------------------------------------------------
+
+# The decay cell places the amplifier's layout as built, read from
+# build/mag, so the amplifier's build comes first; its floor plan writes
+# the matched groups of its resistor units beside the GDS.
+DECAY_PLAN := designs/decay/layout/decay.tcl designs/decay/layout/array.tcl layout/place.tcl \
+              $(TILER) $(LEAF_PASSIVE)
+
+build/gds/decay.gds build/layout/decay.groups &: designs/decay/decay.params.tcl designs/opamp/opamp.params.tcl \
+                                                 $(DECAY_PLAN) build/gds/opamp.gds
+	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(LAYOUT_MAGIC) designs/decay/layout/decay.tcl </dev/null
+	test -s build/gds/decay.gds
+	test -s build/layout/decay.groups
+	$(PYTHON_EXE) layout/fix_gds.py build/gds/decay.gds || { rm -f build/gds/decay.gds; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Passive leaf cells' test block
 # ------------------------------------------------------------------------------
 
@@ -81,7 +100,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 # Blocks with matched groups; each tiler writes build/layout/BLOCK.groups
 # beside its GDS.
-CENTROID_BLOCKS := ota opamp
+CENTROID_BLOCKS := ota opamp decay
 
 .PHONY: centroid
 

@@ -527,6 +527,39 @@ proc tiler::net_label {net x y {layer metal3}} {
 }
 
 # ------------------------------------------------------------------------------
+# Ties, well and guard ring
+# ------------------------------------------------------------------------------
+
+# Substrate and well ties across the well's width, the well, and the guard
+# ring at left bottom right top, each joined to its supply column; returns
+# the vias with the rails added.
+proc tiler::frame {placed columns vias well_left well_right ring} {
+    variable tie_height
+    variable tie_inset
+    variable ring_width
+    variable power
+    variable ground
+
+    lassign $ring left ring_bottom right ring_top
+    set tie_left  [leaf::snap [expr {$well_left + $tie_inset}]]
+    set tie_right [leaf::snap [expr {$well_right - $tie_inset}]]
+    set rails {}
+    foreach y [concat [list [dict get $placed ptap_y]] [dict get $placed tie_y]] {
+        leaf::tie_strip nmos $tie_left $y $tie_right [expr {$y + $tie_height}]
+        lappend rails $ground [expr {$y + $tie_height / 2.0}] $tie_height
+    }
+    leaf::nwell $well_left [dict get $placed well_y] $well_right [dict get $placed well_top]
+    foreach y [dict get $placed ntap_y] {
+        leaf::tie_strip pmos $tie_left $y $tie_right [expr {$y + $tie_height}]
+        lappend rails $power [expr {$y + $tie_height / 2.0}] $tie_height
+    }
+    leaf::guard_ring $left $ring_bottom $right $ring_top $ring_width
+    lappend rails $ground [expr {$ring_bottom + $ring_width / 2.0}] $ring_width \
+                  $ground [expr {$ring_top - $ring_width / 2.0}] $ring_width
+    return [tiler::join_rails $columns $rails $vias]
+}
+
+# ------------------------------------------------------------------------------
 # Matched groups
 # ------------------------------------------------------------------------------
 
@@ -557,13 +590,9 @@ proc tiler::write_groups {path block rows script} {
 # included, as x2 y1 y2, and vias, the strap ends on each column.
 proc tiler::build {script params_file rows beside placement} {
     variable root
-    variable tie_height
-    variable tie_inset
     variable well_margin
     variable well_to_tie
     variable ring_width
-    variable power
-    variable ground
 
     set params  [omegm::params::read [file join $root $params_file]]
     dict for {name instance} [dict get $params instances] {
@@ -599,11 +628,9 @@ proc tiler::build {script params_file rows beside placement} {
     # extents
     set well_left    [leaf::snap [expr {-$well_margin}]]
     set well_right   [leaf::snap [expr {$inner_right + $well_margin}]]
-    set well_bottom  [dict get $placed well_y]
-    set well_top     [dict get $placed well_top]
     set inside_right [expr {$well_right + $well_to_tie}]
     set inside_low   [expr {-$well_to_tie}]
-    set inside_high  [expr {$well_top + $well_to_tie}]
+    set inside_high  [expr {[dict get $placed well_top] + $well_to_tie}]
 
     # devices beside the rows
     if {$beside ne ""} {
@@ -620,23 +647,7 @@ proc tiler::build {script params_file rows beside placement} {
     set ring_bottom [leaf::snap [expr {$inside_low - $ring_width}]]
     set ring_top    [leaf::snap [expr {$inside_high + $ring_width}]]
 
-    # ties, well and guard ring
-    set tie_left  [leaf::snap [expr {$well_left + $tie_inset}]]
-    set tie_right [leaf::snap [expr {$well_right - $tie_inset}]]
-    set rails {}
-    foreach y [concat [list [dict get $placed ptap_y]] [dict get $placed tie_y]] {
-        leaf::tie_strip nmos $tie_left $y $tie_right [expr {$y + $tie_height}]
-        lappend rails $ground [expr {$y + $tie_height / 2.0}] $tie_height
-    }
-    leaf::nwell $well_left $well_bottom $well_right $well_top
-    foreach y [dict get $placed ntap_y] {
-        leaf::tie_strip pmos $tie_left $y $tie_right [expr {$y + $tie_height}]
-        lappend rails $power [expr {$y + $tie_height / 2.0}] $tie_height
-    }
-    leaf::guard_ring $left $ring_bottom $right $ring_top $ring_width
-    lappend rails $ground [expr {$ring_bottom + $ring_width / 2.0}] $ring_width \
-                  $ground [expr {$ring_top - $ring_width / 2.0}] $ring_width
-    set vias [tiler::join_rails $columns $rails $vias]
+    set vias [tiler::frame $placed $columns $vias $well_left $well_right [list $left $ring_bottom $right $ring_top]]
 
     tiler::draw_columns $columns $vias $ports $ring_bottom $ring_top
 
