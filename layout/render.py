@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX     = 800
+SIDE_PX      = 800
 MAX_BYTES    = 200 * 1024
 MARGIN_UM    = 1.5
 RULER_UM     = 4.0
@@ -82,10 +82,14 @@ def render(gds, picture, properties, box):
 
     frame = db.DBox(box.left - MARGIN_UM, box.bottom - MARGIN_UM - RULER_UM,
                     box.right + MARGIN_UM, box.top + MARGIN_UM)
-    height_px = int(round(WIDTH_PX * frame.height() / frame.width()))
+    # the longer side takes SIDE_PX, so a tall block stays under the size bar
+    if frame.width() >= frame.height():
+        width_px, height_px = SIDE_PX, int(round(SIDE_PX * frame.height() / frame.width()))
+    else:
+        width_px, height_px = int(round(SIDE_PX * frame.width() / frame.height())), SIDE_PX
     view.zoom_box(frame)
-    view.save_image(picture, WIDTH_PX, height_px)
-    return height_px
+    view.save_image(picture, width_px, height_px)
+    return width_px, height_px
 
 
 # ------------------------------------------------------------------------------
@@ -102,7 +106,7 @@ def main(arguments):
         name, box = top_cell(gds)
         if os.path.exists(picture):
             os.remove(picture)
-        height_px = render(gds, picture, properties, box)
+        width_px, height_px = render(gds, picture, properties, box)
         if not os.path.isfile(picture):
             raise InputError(f"KLayout wrote no picture to {picture}")
         size = os.path.getsize(picture)
@@ -114,7 +118,7 @@ def main(arguments):
         return 2
     print(f"cell {name}")
     print(f"bbox_um {box.left:.4f} {box.bottom:.4f} {box.right:.4f} {box.top:.4f}")
-    print(f"picture_px {WIDTH_PX} {height_px}")
+    print(f"picture_px {width_px} {height_px}")
     print(f"picture_bytes {size}")
     return 0
 

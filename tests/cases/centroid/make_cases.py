@@ -18,6 +18,10 @@ GATPOLY = (5, 0)
 CONT    = (6, 0)
 METAL1  = (8, 0)
 TEXT1   = (8, 25)
+POLYRES = (128, 0)
+
+# resistor units, um
+UNIT_PITCH = 1.0
 
 # nets of each side letter
 NETS = {
@@ -40,6 +44,25 @@ CASES = {
     "y_two_steps":    (["ABBAABBA"],     0,     0.010),
     "no_second":      (["AAAA"],         0,     0),
     "other_devices":  (["CCCC"],         0,     0),
+}
+
+
+# Units of each side letter, taken in turn, with their end nets
+UNITS = {
+    "A": [("A", "NA"), ("NA", "B")],
+    "B": [("C", "NU"), ("NU", "B")],
+}
+
+# unit rows, and the shift of the A units in x and y, um
+UNIT_CASES = {
+    "units_abba":         ("ABBA", 0,     0),
+    "units_aabb":         ("AABB", 0,     0),
+    "units_x_one_step":   ("ABBA", 0.005, 0),
+    "units_x_past_step":  ("ABBA", 0.006, 0),
+    "units_y_one_step":   ("ABBA", 0,     0.005),
+    "units_y_past_step":  ("ABBA", 0,     0.006),
+    "units_no_second":    ("AA",   0,     0),
+    "units_one_missing":  ("ABB",  0,     0),
 }
 
 
@@ -66,8 +89,40 @@ def finger(cell, layout, x, y, nets):
 
 
 # ------------------------------------------------------------------------------
+# Resistor unit
+# ------------------------------------------------------------------------------
+
+# A body of PolyRes 0.5 um wide from y to y + 10 um, centred at
+# (x + 0.25, y + 5), with a poly head at each end that reaches a labelled
+# Metal1 pad through one contact: the first net below, the second above.
+def unit(cell, layout, x, y, nets):
+    def box(layer, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(x + x1, y + y1, x + x2, y + y2))
+    box(POLYRES, 0, 0, 0.5, 10)
+    for net, low in zip(nets, (-0.6, 10)):
+        box(GATPOLY, 0, low, 0.5, low + 0.6)
+        box(CONT, 0.17, low + 0.22, 0.33, low + 0.38)
+        box(METAL1, 0.1, low + 0.15, 0.4, low + 0.45)
+        cell.shapes(layout.layer(*TEXT1)).insert(db.DText(net, db.DTrans(x + 0.25, y + low + 0.3)))
+
+
+# ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
+
+def write_units(path, row, shift_x, shift_y, swap):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("units")
+    taken = {"A": 0, "B": 0}
+    for index, side in enumerate(row):
+        drawn = {"A": "B", "B": "A"}[side] if swap else side
+        nets = UNITS[drawn][taken[drawn]]
+        taken[drawn] += 1
+        unit(cell, layout, UNIT_PITCH * index + (shift_x if side == "A" else 0),
+             shift_y if side == "A" else 0, nets)
+    layout.write(path)
+
 
 def write_case(path, rows, shift_x, shift_y, swap):
     layout = db.Layout()
@@ -88,6 +143,10 @@ def main(folder):
         write_case(os.path.join(folder, f"{name}.gds"), rows, shift_x, shift_y, False)
         if "C" not in "".join(rows):
             write_case(os.path.join(folder, f"{name}_swapped.gds"), rows, shift_x, shift_y, True)
+
+    for name, (row, shift_x, shift_y) in UNIT_CASES.items():
+        write_units(os.path.join(folder, f"{name}.gds"), row, shift_x, shift_y, False)
+        write_units(os.path.join(folder, f"{name}_swapped.gds"), row, shift_x, shift_y, True)
 
     # garbled: the first half of a good file
     with open(os.path.join(folder, "abba.gds"), "rb") as handle:

@@ -10,7 +10,7 @@ The release holds the four blocks listed below. Only the OTA is built so far; th
 |---|---|---|
 | Folded-cascode OTA | `ota` | sized by `omegm size`, netlist, benches, layout, common-centroid check and three planted faults; open items in `signoff/pending` |
 | Two-stage amplifier | `opamp` | sized by `omegm size`, netlist, benches, layout, views and one planted fault; the plan's headroom rule is open in `signoff/pending` |
-| Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, rppd coefficient banks with a T network and a bypassed line for bank B's low bits, Cf with a 3-bit trim set by a calibration in the benches, forward-Euler reference (`make reference`), `cases` and `range` benches and a sign-off of the schematic with one planted fault; no layout yet |
+| Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, rppd coefficient banks with a T network and a bypassed line for bank B's low bits, Cf with a 3-bit trim set by a calibration in the benches, forward-Euler reference (`make reference`), `cases` and `range` benches, layout with a common-centroid row of rppd units (`doc/decay_layout.md`), views and one planted fault |
 | Gain-cell eDRAM coefficient store | `edram` | not built yet |
 
 ## 2 Set-up
