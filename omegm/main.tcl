@@ -14,6 +14,7 @@ source [file join $omegm::home size_ota.tcl]
 source [file join $omegm::home size_opamp.tcl]
 source [file join $omegm::home symbol.tcl]
 source [file join $omegm::home datasheet.tcl]
+source [file join $omegm::home spice.tcl]
 source [file join $omegm::home margin.tcl]
 source [file join $omegm::home model.tcl]
 

@@ -194,31 +194,6 @@ proc omegm::margin::assign {devices instances} {
 # Deck and log
 # ------------------------------------------------------------------------------
 
-# The circuit lines of a bench deck: after its title, before its control
-# section, without .end.
-proc omegm::margin::circuit {path} {
-    if {![file isfile $path]} {
-        error "circuit deck $path not found"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set result {}
-    set ended 0
-    foreach line [lrange $lines 1 end] {
-        set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$first in {.control .end}} {
-            set ended 1
-            break
-        }
-        lappend result $line
-    }
-    if {!$ended || ![regexp -nocase -line {^\s*x\S*\s} [join $result \n]]} {
-        error "circuit deck $path has no instance before its control section"
-    }
-    return $result
-}
-
 proc omegm::margin::probe {instance model quantity} {
     return "@n.xdut.$instance.n$model\[$quantity\]"
 }
@@ -248,14 +223,9 @@ proc omegm::margin::read_log {text probes} {
     foreach {instance model} $probes {
         foreach quantity {vds vdss} {
             set name [omegm::margin::probe $instance $model $quantity]
-            set pattern "^\\s*[string map {. \\. \[ \\\[ \] \\\]} $name]\\s*=\\s*(\\S+)\\s*\$"
-            set hits [regexp -all -inline -line -nocase $pattern $text]
-            if {[llength $hits] != 2} {
-                error "log holds [expr {[llength $hits] / 2}] values of $name, not one"
-            }
-            set value [lindex $hits 1]
-            if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} {
-                error "log gives $name as '$value', not a number"
+            set value [omegm::spice::value $text $name]
+            if {abs($value) > 1e3} {
+                error "the log gives $name as '$value', not a voltage"
             }
             dict set values "$instance $quantity" $value
         }
@@ -366,36 +336,9 @@ proc omegm::margin_command {arguments} {
         }
     }
 
-    set work [dict get $options work]
-    file mkdir $work
-    set deck [file join $work margin.sp]
-    set log  [file join $work margin.log]
-    set channel [open $deck w]
-    puts -nonewline $channel [omegm::margin::deck_text [file normalize [dict get $options header]] \
-        [file normalize [dict get $options netlist]] [omegm::margin::circuit $circuit_path] $probes]
-    close $channel
-
-    # ngspice finds the kit's compiled models through the .spiceinit beside
-    # the deck, read from the folder it starts in.
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "kit file $spiceinit not found"
-    }
-    file copy -force $spiceinit [file join $work .spiceinit]
-    set env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $work
-    set failed [catch {exec ngspice -b margin.sp -o margin.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [omegm::margin::deck_text [file normalize [dict get $options header]] \
+        [file normalize [dict get $options netlist]] [omegm::spice::circuit $circuit_path] $probes]
+    set text [omegm::spice::run [dict get $options work] margin [split [string trimright $text \n] \n]]
     set margins [omegm::margin::judge $stacked $found [omegm::margin::read_log $text $probes]]
 
     set least {}

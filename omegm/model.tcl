@@ -145,82 +145,6 @@ proc omegm::model::stacks {params} {
 }
 
 # ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-proc omegm::model::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc omegm::model::circuit {path} {
-    set lines {}
-    foreach line [lrange [split [read_file $path] \n] 1 end] {
-        if {[string tolower [lindex [regexp -all -inline {\S+} $line] 0]] in {.control .end}} {
-            return $lines
-        }
-        lappend lines $line
-    }
-    error "$path has no control section"
-}
-
-# Runs a deck in its folder with the kit's start-up file; returns the log.
-proc omegm::model::run {folder name lines {osdi ""}} {
-    global env
-    file mkdir $folder
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "kit file $spiceinit not found"
-    }
-    file copy -force $spiceinit [file join $folder .spiceinit]
-    if {$osdi ne ""} {
-        if {![file isfile $osdi]} {
-            error "compiled model $osdi not found"
-        }
-        set channel [open [file join $folder .spiceinit] a]
-        puts $channel "osdi '$osdi'"
-        close $channel
-    }
-    set channel [open [file join $folder $name.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
-    cd $here
-    set log [read_file [file join $folder $name.log]]
-    if {$failed} {
-        error "ngspice failed on [file join $folder $name.sp]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
-            error "ngspice in $folder: $line"
-        }
-    }
-    return $log
-}
-
-# One printed value, exactly once and finite.
-proc omegm::model::value {log name} {
-    set pattern "^\\s*[string map {. \\. \[ \\\[ \] \\\] ( \\( ) \\)} $name]\\s*=\\s*(\\S+)\\s*\$"
-    set hits [regexp -all -inline -line -nocase $pattern $log]
-    if {[llength $hits] != 2} {
-        error "the log holds [expr {[llength $hits] / 2}] values of $name, not one"
-    }
-    set value [lindex $hits 1]
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
-        error "the log gives $name as '$value', not a number"
-    }
-    return $value
-}
-
-# ------------------------------------------------------------------------------
 # Card
 # ------------------------------------------------------------------------------
 
@@ -255,7 +179,7 @@ proc omegm::model::card {name work} {
 
     # operating point of the follower at 0.6 V
     set lines [list "* model  Operating point of $name for its macromodel" {*}$head ".include $netlist"]
-    lappend lines {*}[circuit [file join $benches op.sp]]
+    lappend lines {*}[omegm::spice::circuit [file join $benches op.sp]]
     if {[dict get $roles stages] == 2} {
         set rz [dict get $devices [dict get $roles rz]]
         lappend lines "vzero zp 0 dc 1" "xzero zp 0 0 rppd w=[dict get $rz w]u l=[dict get $rz l]u"
@@ -271,22 +195,22 @@ proc omegm::model::card {name work} {
         }
     }
     lappend lines ".endc" ".end"
-    set log [run [file join $work op] op $lines]
+    set log [omegm::spice::run [file join $work op] op $lines]
 
     set get [dict create]
     foreach device $probed {
         set model [dict get $models [dict get $devices $device kind]]
         foreach quantity {gm gds vdss cgg cgsol cgdol cdd cjd cgd} {
-            dict set get $device $quantity [value $log [probe $device $model $quantity]]
+            dict set get $device $quantity [omegm::spice::value $log [probe $device $model $quantity]]
         }
         dict set get $device cdb [expr {[dict get $get $device cdd] + [dict get $get $device cjd] - [dict get $get $device cgd]}]
         dict set get $device cin [expr {[dict get $get $device cgg] + [dict get $get $device cgsol] + [dict get $get $device cgdol]}]
     }
 
     # loop gain of the follower, by the block's own loop bench
-    set loop [run [file join $work loop] loop [list "* loop  Loop gain of $name for its macromodel" {*}$head \
-        ".include $netlist" {*}[lrange [split [read_file [file join $benches loop.sp]] \n] 1 end]]]
-    set gain [expr {pow(10.0, [value $loop gain_db] / 20.0)}]
+    set loop [omegm::spice::run [file join $work loop] loop [list "* loop  Loop gain of $name for its macromodel" {*}$head \
+        ".include $netlist" {*}[lrange [split [omegm::spice::read_file [file join $benches loop.sp]] \n] 1 end]]]
+    set gain [expr {pow(10.0, [omegm::spice::value $loop gain_db] / 20.0)}]
 
     # parameters
     set pair   [dict get $roles pair]
@@ -294,9 +218,9 @@ proc omegm::model::card {name work} {
     set gm1    [dict get $get $pair gm]
     set gm2    [dict get $get $driver gm]
     set card [dict create gm1 $gm1 gm2 $gm2 \
-                  vos   [expr {[value $log v(out)] - [value $log v(inp)]}] \
-                  idd   [expr {-[value $log i(vsupply)] - $reference_a}] \
-                  vbias [value $log v(ibias)] iref $reference_a]
+                  vos   [expr {[omegm::spice::value $log v(out)] - [omegm::spice::value $log v(inp)]}] \
+                  idd   [expr {-[omegm::spice::value $log i(vsupply)] - $reference_a}] \
+                  vbias [omegm::spice::value $log v(ibias)] iref $reference_a]
     foreach rail {VDD VSS} key {vhigh vlow} {
         set sum 0.0
         foreach device [dict get $stacks $rail] {
@@ -321,8 +245,8 @@ proc omegm::model::card {name work} {
         dict set card r1 [expr {$gain / ($gm1 * $gm2 * $r2)}]
         dict set card c1 [expr {$c1 + [dict get $get $driver cin]}]
         dict set card c2 $c2
-        dict set card cc [value $log @c.xdut.x[string tolower [dict get $roles cc]].c1\[capacitance\]]
-        dict set card rz [expr {1.0 / [value $log i(vzero)] * -1.0}]
+        dict set card cc [omegm::spice::value $log @c.xdut.x[string tolower [dict get $roles cc]].c1\[capacitance\]]
+        dict set card rz [expr {1.0 / [omegm::spice::value $log i(vzero)] * -1.0}]
     } else {
         dict set card r1 [expr {1.0 / $gm2}]
         dict set card r2 [expr {$gain / $gm1}]
@@ -336,7 +260,7 @@ proc omegm::model::card {name work} {
             error "parameter $key of $name is $value"
         }
     }
-    dict set card gbw_mhz [value $loop gbw_mhz]
+    dict set card gbw_mhz [omegm::spice::value $loop gbw_mhz]
     dict set card fitted [expr {[dict get $roles stages] == 2 ? "c1" : "c2"}]
     return $card
 }
@@ -352,8 +276,8 @@ proc omegm::model::card_gbw {name card osdi work} {
     close $channel
     set head [lmap line [split [string trim $header] \n] {string trim $line}]
     set lines [list "* loop  Loop gain of the macromodel of $name" {*}$head ".include [file join $work card.spice]" \
-                   {*}[lrange [split [read_file [file join $benches loop.sp]] \n] 1 end]]
-    return [value [run $work loop $lines [file normalize $osdi]] gbw_mhz]
+                   {*}[lrange [split [omegm::spice::read_file [file join $benches loop.sp]] \n] 1 end]]
+    return [omegm::spice::value [omegm::spice::run $work loop $lines [file normalize $osdi]] gbw_mhz]
 }
 
 # The one capacitance that the device figures leave least certain (the

@@ -130,15 +130,20 @@ test margin-pmos-sense "reads a PMOS's negative VDS and VDSAT by magnitude" -bod
 
 test margin-log-missing "fails when a probe is not in the log" -body {
     omegm::margin::read_log [lindex [split [twin_log 0.3 0.2 0.3 0.2] \n] 0] $twin_probes
-} -returnCodes error -match glob -result {log holds 0 values of @n.xdut.x0.nsg13_lv_nmos\[vdss\], not one}
+} -returnCodes error -match glob -result {the log holds 0 values of @n.xdut.x0.nsg13_lv_nmos\[vdss\], not one}
 
 test margin-log-twice "fails when a probe is printed twice" -body {
     omegm::margin::read_log "[twin_log 0.3 0.2 0.3 0.2]\n[twin_log 0.3 0.2 0.3 0.2]" $twin_probes
-} -returnCodes error -match glob -result {log holds 2 values of *}
+} -returnCodes error -match glob -result {the log holds 2 values of *}
 
 test margin-log-nan "fails on a value that is not a number" -body {
     omegm::margin::read_log [twin_log nan 0.2 0.3 0.2] $twin_probes
-} -returnCodes error -match glob -result {log gives @n.xdut.x0.nsg13_lv_nmos\[vds\] as 'nan', not a number}
+} -returnCodes error -match glob -result {the log gives @n.xdut.x0.nsg13_lv_nmos\[vds\] as 'nan', not a number}
+
+test margin-log-range "takes a value just under 1 kV and fails one just over it" -body {
+    set good [omegm::margin::read_log [twin_log 999 0.2 0.3 0.2] $twin_probes]
+    list [dict get $good "x0 vds"] [catch {omegm::margin::read_log [twin_log 1001 0.2 0.3 0.2] $twin_probes} message] $message
+} -result {999 1 {the log gives @n.xdut.x0.nsg13_lv_nmos[vds] as '1001', not a voltage}}
 
 test margin-log-error "fails on an error line of ngspice" -body {
     omegm::margin::read_log "Error: no such vector\n[twin_log 0.3 0.2 0.3 0.2]" $twin_probes

@@ -46,13 +46,13 @@ test model-stacks-open "fails where OUT reaches no rail" -body {
 # ------------------------------------------------------------------------------
 
 test model-value "reads one printed value with brackets and parentheses in its name" -body {
-    omegm::model::value "v(out) = 6.0e-01\n@c.xdut.xcc.c1\[capacitance\] = 2.4e-12" {@c.xdut.xcc.c1[capacitance]}
+    omegm::spice::value "v(out) = 6.0e-01\n@c.xdut.xcc.c1\[capacitance\] = 2.4e-12" {@c.xdut.xcc.c1[capacitance]}
 } -result 2.4e-12
 
 test model-value-missing "fails on a value the log lacks" -body {
-    omegm::model::value "v(out) = 6.0e-01" v(inp)
+    omegm::spice::value "v(out) = 6.0e-01" v(inp)
 } -returnCodes error -result {the log holds 0 values of v(inp), not one}
 
 test model-value-nan "fails on a value that is not a number" -body {
-    omegm::model::value "gain_db = nan" gain_db
+    omegm::spice::value "gain_db = nan" gain_db
 } -returnCodes error -result {the log gives gain_db as 'nan', not a number}
