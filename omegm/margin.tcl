@@ -198,7 +198,7 @@ proc omegm::margin::probe {instance model quantity} {
     return "@n.xdut.$instance.n$model\[$quantity\]"
 }
 
-proc omegm::margin::deck_text {header netlist circuit probes} {
+proc omegm::margin::deck_lines {header netlist circuit probes} {
     set lines [list "* margin  VDS and VDSAT of every stacked finger at quiescence"]
     lappend lines ".include $header" ".include $netlist" {*}$circuit
     lappend lines ".control" "set num_threads=1" "op"
@@ -208,7 +208,7 @@ proc omegm::margin::deck_text {header netlist circuit probes} {
         }
     }
     lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # The value of every probe in the log, which must appear exactly once and be
@@ -336,9 +336,9 @@ proc omegm::margin_command {arguments} {
         }
     }
 
-    set text [omegm::margin::deck_text [file normalize [dict get $options header]] \
+    set lines [omegm::margin::deck_lines [file normalize [dict get $options header]] \
         [file normalize [dict get $options netlist]] [omegm::spice::circuit $circuit_path] $probes]
-    set text [omegm::spice::run [dict get $options work] margin [split [string trimright $text \n] \n]]
+    set text [omegm::spice::run [dict get $options work] margin $lines]
     set margins [omegm::margin::judge $stacked $found [omegm::margin::read_log $text $probes]]
 
     set least {}

@@ -66,7 +66,7 @@ proc omegm::spice::run {folder name lines {osdi ""}} {
         error "ngspice failed on [file join $folder $name.sp]"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {\m(aborted|interrupted due to error)\M} $line]} {
             error "ngspice in $folder: $line"
         }
     }
