@@ -3,9 +3,13 @@
 # ==============================================================================
 
 namespace eval array {
-    # channel tracks, um
+    # Channel tracks, um. A grounded shield runs between every two rows of
+    # tracks, because a row's nets step with the input or the integrator while
+    # the summer's lines beside them sit at a high impedance; 1.5 fF of such
+    # coupling on a summer node left a tail of several us on the output.
     variable track_width    0.28
-    variable track_pitch    0.53
+    variable shield_width   0.20
+    variable track_pitch    0.98
     variable track_margin   0.25
     variable track_gap      0.30
     variable first_track    0.50
@@ -178,16 +182,23 @@ proc array::group_pairs {chains} {
     return [list $result $centre]
 }
 
-# Slot of every unit, 0 to N-1 from the left. The group's pairs stand at
-# mirrored slots, spread evenly over each half and interleaved with the other
-# groups; a unit left over in a group takes one of the slots nearest the
-# middle, so its group's centroid misses the middle by half a pitch or more.
+# Slot of every unit from the left, and the slots of the dummies inside the
+# row. The bank bits and R0 share the left part: each group's pairs stand
+# at slots mirrored about that part's middle, spread evenly over each half
+# and interleaved with the other groups; a unit left over in a group takes
+# one of the slots nearest the middle, so its group's centroid misses R0's
+# by half a pitch or more. The summer's units stand apart at the right end,
+# behind a dummy, because its lines sit at a high impedance and the banks'
+# lines step beside them: each of its chains runs out along one side of the
+# block and back along the other, the first chain outermost, so that every
+# chain shares the block's centroid and most of its units join their
+# neighbours directly.
 proc array::order {chains} {
     set by_group {}
     foreach chain $chains {
         dict lappend by_group [array::group_of [lindex $chain 0 0]] $chain
     }
-    set names [lsort [dict keys $by_group]]
+    set names [lsort [lsearch -all -inline -not -exact [dict keys $by_group] S]]
     set pairs {}
     set centres {}
     foreach group $names {
@@ -234,7 +245,34 @@ proc array::order {chains} {
         dict set slots $left  $slot
         dict set slots $right [expr {$count - 1 - $slot}]
     }
-    return [list $slots $count $centres]
+
+    # summer block behind a dummy
+    set dummies {}
+    set total $count
+    if {[dict exists $by_group S]} {
+        lappend dummies $count
+        set first [expr {$count + 1}]
+        set size  0
+        foreach chain [dict get $by_group S] {
+            if {[llength $chain] % 2 != 0} {
+                error "summer chain from [lindex $chain 0 1] has an odd unit count, which no mirror holds"
+            }
+            incr size [llength $chain]
+        }
+        set last [expr {$first + $size - 1}]
+        set k 0
+        foreach chain [dict get $by_group S] {
+            set names_s [lmap link $chain {lindex $link 0}]
+            set half [expr {[llength $names_s] / 2}]
+            for {set i 0} {$i < $half} {incr i} {
+                dict set slots [lindex $names_s $i] [expr {$first + $k}]
+                dict set slots [lindex $names_s end-$i] [expr {$last - $k}]
+                incr k
+            }
+        }
+        set total [expr {$last + 1}]
+    }
+    return [list $slots $total $centres $dummies]
 }
 
 # ------------------------------------------------------------------------------

@@ -31,6 +31,7 @@ namespace eval decay {
     variable ring_width     0.60
     variable label_inset    0.30
     variable converter_pad  0.60
+    variable input_gap      3.00
 }
 
 source [file join [file dirname [info script]] .. .. .. layout tiler.tcl]
@@ -164,20 +165,13 @@ proc decay::down_to_metal1 {x y} {
 # The x in low to high nearest wanted that keeps stub_space from every x used
 proc decay::free_x {low high wanted used} {
     variable stub_space
-    set candidates [list [expr {min($high, max($low, $wanted))}]]
-    foreach x $used {
-        lappend candidates [expr {$x - $stub_space}] [expr {$x + $stub_space}]
-    }
     set best {}
-    foreach x $candidates {
-        set x [leaf::snap $x]
-        if {$x < $low || $x > $high} {
-            continue
-        }
+    for {set x [leaf::snap $low]} {$x <= $high + 1e-9} {set x [leaf::snap [expr {$x + 0.05}]]} {
         set clear 1
         foreach other $used {
             if {abs($x - $other) < $stub_space - 1e-9} {
                 set clear 0
+                break
             }
         }
         if {$clear && ($best eq "" || abs($x - $wanted) < abs($best - $wanted))} {
@@ -196,17 +190,32 @@ proc decay::free_x {low high wanted used} {
 
 # Rows from the bottom: the bank switches' NMOS, a substrate tie, the trim
 # switches and word inverters in NMOS and PMOS, and the bank switches' PMOS,
-# so that both halves of every bank switch lie at the block's edges. Drawn
-# at the origin; returns the rows' placement, columns, vias and extents.
-proc decay::switch_block {params vg claimed} {
+# so that both halves of every bank switch lie at the block's edges. The
+# input's switches stand at one end of their rows, because an input switch
+# that is off carries the input's step up to its drain. Drawn at the
+# origin; returns the rows' placement, columns, vias and extents.
+proc decay::switch_block {params vg claimed input_nets} {
     set devices [dict get $params devices]
     set nmos {}
     set pmos {}
+    set input {}
     dict for {name device} $devices {
         set kind [dict get $device kind]
-        if {$kind in {nmos pmos} && $vg in [list [dict get $device s] [dict get $device d]]} {
+        if {$kind ni {nmos pmos}} {
+            continue
+        }
+        set ends [list [dict get $device s] [dict get $device d]]
+        if {$vg ni $ends} {
+            continue
+        }
+        if {[lsearch -all -inline -not -exact $ends $vg] in $input_nets} {
+            lappend input $name
+        } else {
             lappend $kind $name
         }
+    }
+    foreach name $input {
+        lappend [dict get $devices $name kind] $name
     }
     if {[llength $nmos] == 0 || [llength $pmos] == 0} {
         error "no transistor of a switch reaches $vg"
@@ -218,6 +227,23 @@ proc decay::switch_block {params vg claimed} {
     set placed [tiler::place_rows $plans $widest]
     set tracks [dict get $placed tracks]
     lassign [tiler::plan_columns $tracks [decay::switch_ports $params] $widest near] columns inner_right
+
+    # Where a column of the input's switch nodes stands beside one of the
+    # virtual ground's side, the columns from there on move right by
+    # input_gap, which cuts their coupling over the block's height.
+    set order [lsort -real -index 1 [lmap net [dict keys $columns] {list $net [lindex [dict get $columns $net] 0]}]]
+    set shift 0.0
+    set previous ""
+    foreach item $order {
+        set net [lindex $item 0]
+        if {$previous ne "" && ([decay::side $previous $input_nets $vg] * [decay::side $net $input_nets $vg]) < 0} {
+            set shift [expr {$shift + $decay::input_gap}]
+        }
+        lassign [dict get $columns $net] x width
+        dict set columns $net [list [leaf::snap [expr {$x + $shift}]] $width]
+        set previous $net
+    }
+    set inner_right [leaf::snap [expr {$inner_right + $shift}]]
     set vias [tiler::join_tracks $tracks $columns]
 
     set well_left  [leaf::snap [expr {-$tiler::well_margin}]]
@@ -228,6 +254,19 @@ proc decay::switch_block {params vg claimed} {
     set top    [leaf::snap [expr {[dict get $placed well_top] + $tiler::well_to_tie + $tiler::ring_width}]]
     set vias   [tiler::frame $placed $columns $vias $well_left $well_right [list $left $bottom $right $top]]
     dict create columns $columns vias $vias box [list $left $bottom $right $top]
+}
+
+# A switch block net's side: -1 for the input's switch nodes, 1 for the
+# virtual ground and the nodes that sit at it through a switch that is on,
+# 0 for the rest
+proc decay::side {net input_nets vg} {
+    if {$net in $input_nets} {
+        return -1
+    }
+    if {$net eq $vg || [regexp {^(AS|US|TS)} $net]} {
+        return 1
+    }
+    return 0
 }
 
 # Columns over their vias and out to where they leave the block; a column
@@ -331,7 +370,7 @@ proc decay::main {} {
     lassign [array::units $devices] units unit_w unit_l
     set hubs   [array::hubs $units $params]
     set chains [array::chains $units $hubs]
-    lassign [array::order $chains] slots count centres
+    lassign [array::order $chains] slots count centres inner_dummies
     set switch_nets [decay::switch_ports $params]
     set fixed {}
     dict for {name device} $devices {
@@ -366,7 +405,14 @@ proc decay::main {} {
     # Switch block at the origin
     # --------------------------------------------------------------------------
 
-    set switch [decay::switch_block $params $vg $claimed]
+    # switch nodes of the input's lines: ends of bank B's chains
+    set input_nets {}
+    foreach chain $chains {
+        if {[string match B* [array::group_of [lindex $chain 0 0]]]} {
+            lappend input_nets [lindex $chain end 2]
+        }
+    }
+    set switch [decay::switch_block $params $vg $claimed $input_nets]
     lassign [dict get $switch box] sw_left sw_bottom sw_right sw_top
     set columns [dict get $switch columns]
 
@@ -409,13 +455,17 @@ proc decay::main {} {
     dict for {name slot} $slots {
         dict set unit_x $name [leaf::snap [expr {$row_left + ($slot + 1) * $pitch + $unit_w / 2.0}]]
     }
-    set dummy_x [list [leaf::snap [expr {$row_left + $unit_w / 2.0}]] \
-                      [leaf::snap [expr {$row_left + ($count + 1) * $pitch + $unit_w / 2.0}]]]
+    set dummy_x [list [leaf::snap [expr {$row_left + $unit_w / 2.0}]]]
+    foreach slot $inner_dummies {
+        lappend dummy_x [leaf::snap [expr {$row_left + ($slot + 1) * $pitch + $unit_w / 2.0}]]
+    }
+    lappend dummy_x [leaf::snap [expr {$row_left + ($count + 1) * $pitch + $unit_w / 2.0}]]
 
     # channels: exits, spans, then tracks; a port's label goes to the lower
     # channel that holds it
     set channel {}
     set tracks  {}
+    set straps  {bottom {} top {}}
     foreach side {bottom top} {
         set nets [decay::channel_nets $ends $side $unit_x $params $trunk_nets $line_nets]
         set spans {}
@@ -429,6 +479,14 @@ proc decay::main {} {
             }
             dict set nets $net exits $exits
             set xs [dict get $info pins]
+
+            # neighbours joined at their ends need no track
+            if {[llength $exits] == 0 && [llength $xs] == 2 &&
+                abs(abs([lindex $xs 0] - [lindex $xs 1]) - $pitch) < 1e-6} {
+                dict set straps $side $net $xs
+                dict unset nets $net
+                continue
+            }
             foreach exit $exits {
                 switch -- $exit {
                     left    { lappend xs [expr {$left_outer + $label_inset}] }
@@ -645,6 +703,34 @@ proc decay::main {} {
             }
         }
     }
+    # straps between neighbours, on the terminals' own Metal1
+    set strap_low  [expr {$body_y - $leaf::res_cut_offset - $leaf::contact - $leaf::via_endline}]
+    set strap_high [expr {$body_top + $leaf::res_cut_offset + $leaf::contact + $leaf::via_endline}]
+    set strap_h    [expr {$leaf::contact + 2 * $leaf::via_endline}]
+    foreach side {bottom top} {
+        dict for {net xs} [dict get $straps $side] {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $unit_w / 2.0}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $unit_w / 2.0}]
+            set y1 [expr {$side eq "bottom" ? $strap_low : $strap_high - $strap_h}]
+            leaf::rect metal1 $x1 $y1 $x2 [expr {$y1 + $strap_h}]
+            tiler::net_label $net [leaf::snap [expr {($x1 + $x2) / 2.0}]] [leaf::snap [expr {$y1 + $strap_h / 2.0}]] metal1
+        }
+    }
+
+    # grounded shields between the rows of each channel, tied to the dummies'
+    # risers at both ends of the row
+    set shield_low  [expr {[lindex $dummy_x 0] - $unit_w / 2.0}]
+    set shield_high [expr {[lindex $dummy_x end] + $unit_w / 2.0}]
+    foreach {count first} [list $bottom_count $y_low $top_count $top_first] {
+        for {set row 0} {$row < $count - 1} {incr row} {
+            set y [leaf::snap [expr {$first + ($row + 0.5) * $array::track_pitch}]]
+            decay::horizontal metal2 $y $shield_low $shield_high $array::shield_width
+            foreach x $dummy_x {
+                decay::square via1 $x $y $leaf::via
+            }
+        }
+    }
+
     dict for {net ys} $join_y {
         if {[llength $ys] != 2} {
             error "net $net joins [llength $ys] channels"
@@ -690,10 +776,23 @@ proc decay::main {} {
         decay::horizontal metal6 $y_mid [expr {$x_top - $half}] [expr {$tx1 + $top_overlap}] $leaf::top_metal_pad
         dict lappend line_ends $p $x_top
     }
+    set line_right 0
     dict for {net xs} $line_ends {
         set y [dict get $convert_y $net]
+        set line_right [expr {max($line_right, [tcl::mathfunc::max {*}$xs] + 0.2)}]
         decay::horizontal metal4 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $array::track_width
+    }
+
+    # The lines of the input's switches step with the input while those of
+    # the integrator's sit at its virtual ground, so grounded Metal4 shields
+    # run between the lines as between the channel's rows, tied to the
+    # switch block's ground column.
+    set ground_x [lindex [dict get $columns VSS] 0]
+    for {set row 0} {$row < $bottom_count - 1} {incr row} {
+        set y [leaf::snap [expr {$y_low + ($row + 0.5) * $array::track_pitch}]]
+        decay::horizontal metal4 $y [expr {$x_convert + $converter_pad}] $line_right $array::shield_width
+        decay::square via3 $ground_x $y $leaf::via
     }
 
     # --------------------------------------------------------------------------
