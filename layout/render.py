@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-SIDE_PX      = 800
+WIDTH_PX     = 800
 MAX_BYTES    = 200 * 1024
 MARGIN_UM    = 1.5
 RULER_UM     = 4.0
@@ -71,8 +71,10 @@ def top_cell(gds):
 # ------------------------------------------------------------------------------
 
 # The ruler is drawn in the bottom left corner, so the view keeps a wider
-# margin there to avoid covering the guard ring.
-def render(gds, picture, properties, box):
+# margin there to avoid covering the guard ring. The picture is WIDTH_PX
+# wide, or WIDTH_PX high where a tall block drawn that wide would pass the
+# size bar.
+def render(gds, picture, properties, box, tall=False):
     view = lay.LayoutView()
     for key, value in VIEW_SETTINGS:
         view.set_config(key, value)
@@ -82,11 +84,10 @@ def render(gds, picture, properties, box):
 
     frame = db.DBox(box.left - MARGIN_UM, box.bottom - MARGIN_UM - RULER_UM,
                     box.right + MARGIN_UM, box.top + MARGIN_UM)
-    # the longer side takes SIDE_PX, so a tall block stays under the size bar
-    if frame.width() >= frame.height():
-        width_px, height_px = SIDE_PX, int(round(SIDE_PX * frame.height() / frame.width()))
+    if tall and frame.height() > frame.width():
+        width_px, height_px = int(round(WIDTH_PX * frame.width() / frame.height())), WIDTH_PX
     else:
-        width_px, height_px = int(round(SIDE_PX * frame.width() / frame.height())), SIDE_PX
+        width_px, height_px = WIDTH_PX, int(round(WIDTH_PX * frame.height() / frame.width()))
     view.zoom_box(frame)
     view.save_image(picture, width_px, height_px)
     return width_px, height_px
@@ -110,6 +111,9 @@ def main(arguments):
         if not os.path.isfile(picture):
             raise InputError(f"KLayout wrote no picture to {picture}")
         size = os.path.getsize(picture)
+        if size > MAX_BYTES:
+            width_px, height_px = render(gds, picture, properties, box, tall=True)
+            size = os.path.getsize(picture)
         if size > MAX_BYTES:
             os.remove(picture)
             raise InputError(f"picture of {name} takes {size} bytes, over the {MAX_BYTES} allowed")
