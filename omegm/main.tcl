@@ -17,13 +17,14 @@ source [file join $omegm::home datasheet.tcl]
 source [file join $omegm::home spice.tcl]
 source [file join $omegm::home margin.tcl]
 source [file join $omegm::home model.tcl]
+source [file join $omegm::home merge.tcl]
 
 # ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
 proc omegm::usage {} {
-    return "usage: omegm netlist PARAMS \[-o FILE\] \[-blocks DIR\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]\n       omegm margin PARAMS -circuit DECK \[-exempt NAME ...\] \[-netlist FILE\] \[-header FILE\] \[-work DIR\]\n       omegm model NAME -osdi FILE -o FILE \[-work DIR\]"
+    return "usage: omegm netlist PARAMS \[-o FILE\] \[-blocks DIR\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]\n       omegm margin PARAMS -circuit DECK \[-exempt NAME ...\] \[-netlist FILE\] \[-header FILE\] \[-work DIR\]\n       omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm merge NETLIST -o FILE"
 }
 
 proc omegm::main {argv} {
@@ -38,6 +39,7 @@ proc omegm::main {argv} {
             datasheet { omegm::datasheet_command $rest }
             margin  { omegm::margin_command $rest }
             model   { omegm::model_command $rest }
+            merge   { omegm::merge_command $rest }
             default { error [omegm::usage] }
         }
     } message]} {
