@@ -46,6 +46,22 @@ build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.pa
 	$(OMEGM) netlist $< -o $@
 
 # ------------------------------------------------------------------------------
+# Extracted decay cell
+# ------------------------------------------------------------------------------
+
+# The decay cell's benches run on Magic's extraction with the parallel
+# fingers of every device merged into one instance with m, which simulates
+# the same circuit with a fifth of the device evaluations; signoff/decay.toml
+# names the merged netlist as the one to sign off.
+all: build/merged/decay.spice
+
+build/extracted/decay.spice: build/gds/decay.gds build/netlist/decay.spice signoff/decay.toml
+	signoff extract --out build/extract/decay signoff/decay.toml decay
+
+build/merged/decay.spice: build/extracted/decay.spice omegm/merge.tcl
+	$(OMEGM) merge $< -o $@
+
+# ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 

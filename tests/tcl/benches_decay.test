@@ -460,7 +460,7 @@ proc decay_bench::loop {netlist_text arguments {drop ""}} {
 # On ideal amplifiers the summer's loop gain at low frequency is the
 # amplifier's 1e6 times the feedback factor of one half, 114.0 dB.
 test decay-loop-1 {summer on ideal amplifiers: gain_db within 0.5 dB of 20 log(1e6 / 2)} -body {
-    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM t1c7}] status output
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM SN t1c7}] status output
     if {$status} {
         return "failed: $output"
     }
@@ -468,27 +468,66 @@ test decay-loop-1 {summer on ideal amplifiers: gain_db within 0.5 dB of 20 log(1
 } -result ok
 
 test decay-loop-2 {a missing SIGNOFF_HEADER fails} -body {
-    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM t1c7} SIGNOFF_HEADER] status output
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM SN t1c7} SIGNOFF_HEADER] status output
     list $status [string match "*SIGNOFF_HEADER is not set*" $output]
 } -result {1 1}
 
 test decay-loop-3 {an instance that the cell does not hold fails} -body {
-    lassign [decay_bench::loop [decay_bench::cells 1] {XOUT t1c7}] status output
-    list $status [string match "*instance XOUT found 0 times in subcircuit decay*" $output]
+    lassign [decay_bench::loop [decay_bench::cells 1] {XOUT SN t1c7}] status output
+    list $status [string match "*instance XOUT found 0 times and its input devices 0 times in subcircuit decay*" $output]
 } -result {1 1}
 
 test decay-loop-4 {an amplifier line with a port missing fails} -body {
     set text [regsub -line {^(XSUM\s+\S+\s+\S+\s+\S+)\s+\S+} [decay_bench::cells 1] {\1}]
-    lassign [decay_bench::loop $text {XSUM t1c7}] status output
+    lassign [decay_bench::loop $text {XSUM SN t1c7}] status output
     list $status [string match "*is not an opamp with six ports*" $output]
 } -result {1 1}
 
 test decay-loop-5 {a case that the reference does not list fails} -body {
-    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM t9c9}] status output
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM SN t9c9}] status output
     list $status [string match "*not all found*" $output]
 } -result {1 1}
 
 test decay-loop-6 {an empty netlist fails} -body {
-    lassign [decay_bench::loop "" {XINT}] status output
+    lassign [decay_bench::loop "" {XINT VG}] status output
     list $status [string match "*no subcircuit decay holding instance XINT*" $output]
+} -result {1 1}
+
+# The cell with amplifiers that sense their inputs on MOS gates, and the
+# same cell with its summer flattened as an extraction names it
+proc decay_bench::gate_cells {flat} {
+    set text [read_file [file join $::root build netlist decay.spice]]
+    set standin [read_file [file join $::root tests cases decay mos_input_opamp.spice]]
+    if {![regsub -nocase {\.subckt opamp .*?\.ends opamp} $text $standin text]} {
+        error "no subcircuit opamp in the decay netlist"
+    }
+    if {$flat} {
+        set summer [read_file [file join $::root tests cases decay flat_summer.spice]]
+        if {![regsub -line -nocase {^XSUM\s.*opamp\s*$} $text $summer text]} {
+            error "no summer line in the decay netlist"
+        }
+    }
+    return $text
+}
+
+test decay-loop-7 {flattened summer: the probe at its input gates gives the loop of the instance within 0.01 dB and 0.1 deg} -body {
+    lassign [decay_bench::loop [decay_bench::gate_cells 0] {XSUM SN t1c7}] status_instance instance
+    lassign [decay_bench::loop [decay_bench::gate_cells 1] {XSUM SN t1c7}] status_flat flat
+    if {$status_instance || $status_flat} {
+        return "failed: $instance $flat"
+    }
+    set gain [expr {abs([decay_bench::figure $flat gain_db] - [decay_bench::figure $instance gain_db])}]
+    set phase [expr {abs([decay_bench::figure $flat pm_deg] - [decay_bench::figure $instance pm_deg])}]
+    expr {$gain <= 0.01 && $phase <= 0.1 && [decay_bench::figure $flat gain_db] > 100 ? "ok" : "$instance $flat"}
+} -result ok
+
+test decay-loop-8 {an input net that is not the instance's inverting input fails} -body {
+    lassign [decay_bench::loop [decay_bench::cells 1] {XSUM VG t1c7}] status output
+    list $status [string match "*has its inverting input on SN, not vg*" $output]
+} -result {1 1}
+
+test decay-loop-9 {flat input devices whose channel reaches no net of the amplifier fail} -body {
+    set text [string map {xsum_senn other_senn} [decay_bench::gate_cells 1]]
+    lassign [decay_bench::loop $text {XSUM SN t1c7}] status output
+    list $status [string match "*found 0 times and its input devices 0 times*" $output]
 } -result {1 1}

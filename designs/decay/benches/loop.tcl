@@ -3,7 +3,7 @@
 # loop.tcl  Tian-probe loop gain of one decay amplifier in place
 # ==============================================================================
 
-# Usage: tclsh designs/decay/benches/loop.tcl INSTANCE [CASE ...]
+# Usage: tclsh designs/decay/benches/loop.tcl INSTANCE INPUT [CASE ...]
 # Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_DIR set. The header gives the supply as the parameter vdd.
 
@@ -14,11 +14,12 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] < 1} {
-    fail "usage: tclsh designs/decay/benches/loop.tcl INSTANCE \[CASE ...\]"
+if {[llength $argv] < 2} {
+    fail "usage: tclsh designs/decay/benches/loop.tcl INSTANCE INPUT \[CASE ...\]"
 }
 set instance [lindex $argv 0]
-set chosen   [lrange $argv 1 end]
+set net      [string tolower [lindex $argv 1]]
+set chosen   [lrange $argv 2 end]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
@@ -30,12 +31,17 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 # ------------------------------------------------------------------------------
 
 # The loop is broken at the amplifier's inverting input, which the cell
-# joins to its summing node with no element between; the netlist copy
-# moves the input to LOOP_INN and closes the gap with the probe.
-proc probe_netlist {text instance} {
+# joins to its summing node INPUT with no element between; the netlist copy
+# moves the input to LOOP_INN and closes the gap with the probe. In a flat
+# extracted netlist the amplifier is no instance: its input devices are the
+# MOS whose gate is on INPUT and whose channel reaches a net of the
+# amplifier, named after the instance (XINT's tail becomes xint_tail).
+proc probe_netlist {text instance input} {
     set lines  [split $text \n]
+    set prefix "[string tolower $instance]_"
     set inside 0
     set found  0
+    set gates  0
     set output {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -43,26 +49,38 @@ proc probe_netlist {text instance} {
         if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "decay"} {
             set inside 1
         } elseif {$inside && $first eq ".ends"} {
-            if {$found != 1} {
-                fail "instance $instance found $found times in subcircuit decay"
+            if {$found > 1 || ($found == 0 && $gates == 0)} {
+                fail "instance $instance found $found times and its input devices $gates times in subcircuit decay"
             }
-            lappend output "VLOOP   LOOP_INN $net dc 0 ac {loop_av}"
+            lappend output "VLOOP   LOOP_INN $input dc 0 ac {loop_av}"
             lappend output "ILOOP   0 LOOP_INN dc 0 ac {loop_ai}"
             set inside 0
         } elseif {$inside && $first eq [string tolower $instance]} {
             if {[llength $words] != 8 || [string tolower [lindex $words end]] ne "opamp"} {
                 fail "instance $instance is not an opamp with six ports: $line"
             }
-            set net  [lindex $words 4]
+            if {![string equal -nocase [lindex $words 4] $input]} {
+                fail "instance $instance has its inverting input on [lindex $words 4], not $input: $line"
+            }
             set line [join [lreplace $words 4 4 LOOP_INN] " "]
             incr found
+        } elseif {$inside && [string match x* $first] && [llength $words] >= 6
+                  && [regexp {^sg13_lv_[np]mos$} [string tolower [lindex $words 5]]]
+                  && [string equal -nocase [lindex $words 2] $input]
+                  && ([string match $prefix* [string tolower [lindex $words 1]]]
+                      || [string match $prefix* [string tolower [lindex $words 3]]])} {
+            set line [join [lreplace $words 2 2 LOOP_INN] " "]
+            incr gates
         }
         lappend output $line
     }
-    if {$found != 1} {
-        fail "no subcircuit decay holding instance $instance"
+    if {$found + $gates == 0} {
+        fail "no subcircuit decay holding instance $instance or its input devices"
     }
-    return [list [join $output \n] $net]
+    if {$found > 0 && $gates > 0} {
+        fail "instance $instance found both as an instance and as flat devices"
+    }
+    return [join $output \n]
 }
 
 # ------------------------------------------------------------------------------
@@ -100,9 +118,8 @@ proc bit_of {coefficient bit} {
 # ------------------------------------------------------------------------------
 
 set channel [open $env(SIGNOFF_NETLIST)]
-lassign [probe_netlist [read $channel] $instance] netlist net
+set netlist [probe_netlist [read $channel] $instance $net]
 close $channel
-set net [string tolower $net]
 
 set cases [read_cases [file join $here reference.inc] $chosen]
 
