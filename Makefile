@@ -56,7 +56,7 @@ build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.pa
 all: build/merged/decay.spice
 
 build/extracted/decay.spice: build/gds/decay.gds build/netlist/decay.spice signoff/decay.toml
-	signoff extract --out build/extract/decay signoff/decay.toml decay
+	signoff extract -D extracted= --out build/extract/decay signoff/decay.toml decay
 
 build/merged/decay.spice: build/extracted/decay.spice omegm/merge.tcl
 	$(OMEGM) merge $< -o $@
