@@ -20,7 +20,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Each 4 Mohm summing resistor of the decay cell is a distributed RC line (about 0.74 pF); with a 250 uS OTA the summer oscillates near 0.7 MHz.
      - serious
      - Equal cap_cmim bypass capacitors across both summing resistors, chosen by a loop-gain bench of each amplifier; ``Y`` loaded with 1 pF.
-     - ``ripple`` row of the decay cell on the schematic at nine points (0.0153 mV worst, ff and 1.08 V), with bypass capacitors of 1.2 pF chosen by the summer's loop-gain run (99 to 107 degrees); after extraction not built yet
+     - ``ripple`` row of the decay cell after extraction at nine points (0.0146 mV worst, ff and 1.08 V, local sign-off run on commit 213e441), with bypass capacitors of 1.2 pF chosen by the summer's loop-gain run (99 to 107 degrees); ``range_ripple`` 0.0258 mV worst over the range words
    * - DR2
      - An off 0.15/0.13 um NMOS leaks 40 to 44 pA at ff; a 2 fF storage node holds about 20 us against 100 us.
      - serious
@@ -50,7 +50,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Worst-case rppd and cap_cmim alone give a decay settling ratio of 1.21 against the bar of 1.3; 1/2 um switches add enough to reach 1.37 at ss and -40 C.
      - serious
      - Switches sized for Ron/R of at most 2 % at ss, 1.08 V and -40 C; settling measured against the simulated final value.
-     - ``settling`` row of the decay cell on the schematic at nine points (0.746 to 1.257), switches at 1.3 % of a path's resistance at ss, 1.08 V and -40 C; the crossing run is not made yet
+     - ``settling`` row of the decay cell after extraction at nine points (0.828 to 0.981 after calibration, local sign-off run on commit 213e441), switches at 1.3 % of a path's resistance at ss, 1.08 V and -40 C; the crossing run is not made yet
    * - DR8
      - The model comparison read extracted figures before any sign-off had run, so CI failed on every clean runner.
      - serious
@@ -60,7 +60,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The decay DC budget assumed a loop gain of 40 everywhere; it is 19 at t1c7, and t1c5 loses 7.6 to 8.2 mV at 1.08 V to finite gain.
      - serious
      - A per-case budget; the integrator's OTA swing window reaches 0.85 V at 1.08 V; systematic offset of each OTA under 0.25 mV.
-     - ``final_error`` row of the decay cell on the schematic (0.139 mV worst at tt; at most 0.390 mV at any of the nine points)
+     - ``final_error`` row of the decay cell after extraction (0.568 mV worst at tt and 1.32 V; the stretch row ``final_error_corners`` 0.618 mV worst at any of the nine points, local sign-off run on commit 213e441)
    * - DR10
      - Halving a 0.13 um length leaves the model's range, and a quarter of the pair's fingers breaks ABBA unless the count divides by 8.
      - minor
@@ -95,12 +95,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The decay accuracy budget leaves out random offset. At t1c1 the integrator's offset reaches ``Y`` with a gain of 4 and the summer's with 2, so an OTA with 1.5 mV sigma gives 6.7 mV sigma at ``Y`` before any finite-gain error.
      - serious
      - The 3-sigma offset at ``Y`` is budgeted inside the 10 mV, by larger pairs or an offset trim, and checked by a 40-sample fixed-seed Monte Carlo of the worst cases. Written into the decay cell's design notes.
-     - ``final_error_mc`` row of the decay cell on the schematic (-5.73 to 7.56 mV, 40 samples at tt and 1.08 V); after extraction not built yet
+     - ``final_error_mc`` row of the decay cell after extraction (-6.07 to 6.73 mV, 40 samples at tt and 1.08 V, local sign-off run on commit 213e441)
    * - R3-1
      - With 5 to 5.5 MHz amplifiers the decay case t1c7 settles at a ratio of 1.30 to 1.32 at ss against the bar of 1.3, because the amplifiers add about 7 % and the passives 21 %.
      - serious
      - R0 Cf drawn a few percent short and amplifiers of 6 to 8 MHz; a macromodel then gave 1.25 at ss and 0.83 at ff.
-     - ``settling`` row of the decay cell on the schematic at every corner (Cf 4.76 pF; 1.257 worst at ss for t1c7); the crossing run is not made yet
+     - ``settling`` row of the decay cell after extraction at every corner, with the trim calibrated at 1.2 V and 27 C (0.828 to 0.981, local sign-off run on commit 213e441); the crossing run is not made yet
    * - R3-2
      - An ``opamp`` whose output pole lies at 2.2 times GBW keeps only 66 to 68 degrees before the first stage's own poles, and a folding pole at 10 times GBW leaves 55 degrees with Cc at bcs.
      - serious
@@ -110,12 +110,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - With 2 mV 3-sigma offset in each amplifier the decay cell's 3-sigma error at ``Y`` reaches 8.9 mV at t1c1, and 10.8 mV with the systematic parts.
      - serious
      - ``U`` switched off by ``UEN`` in every case (noise gain 3 at t1c1) and 1.5 mV 3-sigma offset for each amplifier, about 7 mV at ``Y`` in all.
-     - ``offset`` row of ``opamp`` on the schematic (about 1.8 mV at 3 sigma over 40 samples, over the 1.5 mV budget); ``final_error_mc`` row of the decay cell on the schematic (-5.73 to 7.56 mV, 40 samples), listed in ``signoff/pending`` until the layout exists
+     - ``offset`` row of ``opamp`` on the schematic (about 1.8 mV at 3 sigma over 40 samples, over the 1.5 mV budget); ``final_error_mc`` row of the decay cell after extraction (-6.07 to 6.73 mV, 40 samples, local sign-off run on commit 213e441)
    * - R3-4
      - The CI budget summed to 64 minutes against the limit of 60.
      - serious
      - Budget of 50 minutes; each fault simulates only the row it must fail; one ngspice run per Monte Carlo sample covers all 13 decay cases.
-     - minutes of each step printed by ``.ci/run`` (in place for the OTA; the other blocks not built yet)
+     - minutes of each step printed by ``.ci/run`` for the OTA, ``opamp`` and the decay cell, and the decay sign-off's minutes beside its 14-minute budget (11.6 minutes on 2 cores in the local run on commit 213e441); the store is not built yet
    * - R3-5
      - The ``pattern`` bench checked ``QB`` from row 1, which it never wrote, and never filled a column.
      - minor
@@ -135,7 +135,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - With summer bypass capacitors of 0.1 pF the summer's feedback factor falls to about 0.1, because its summing node holds about 0.9 pF of amplifier input, and t1c7 settles at 1.35 at ss.
      - serious
      - Each bypass capacitor is at least the summing node's own capacitance.
-     - ``settling`` row of the decay cell at ss on the schematic (1.257 worst) with bypass capacitors of 1.2 pF against a summing node of about 0.9 pF
+     - ``settling`` row of the decay cell at ss after extraction (0.848 to 0.981, local sign-off run on commit 213e441) with bypass capacitors of 1.2 pF against a summing node of about 0.9 pF
    * - R4-4
      - The nulling zero was placed at tt only, but Rz Cc spreads from 0.81 to 1.21, so the zero lay at 0.67 GBW at ss and 1.08 V, where the 0.1 % settling took 265 ns against 203 ns at tt.
      - minor
@@ -185,12 +185,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
      - serious
      - The code is found once at 1.2 V and 27 C on the same netlist and process corner and reused at every supply and temperature; near a midpoint between two codes both are run and the worse is reported.
-     - ``cases`` and ``range`` benches of the decay cell, which share ``designs/decay/benches/settle.inc``: the calibration runs t1c1 at 1.2 V and 27 C in the same deck and moves the temperature back by ``option temp``; on the schematic (local sign-off run of 2026-12-25) it found code 3 at tt and the midpoints of codes 0 and 1 at ss and of 6 and 7 at ff, where both codes run; ``decay-trim-1`` and ``decay-trim-2`` of ``tests/tcl/benches_decay.test`` hold every calibration ratio on ideal amplifiers within 2.5 % of R0 Cf(code) and catch two swapped trim bits
+     - ``cases`` and ``range`` benches of the decay cell, which share ``designs/decay/benches/settle.inc``: the calibration runs t1c1 at 1.2 V and 27 C in the same deck and moves the temperature back by ``option temp``; on the schematic (local sign-off run of 2026-12-25) it found code 3 at tt and the midpoints of codes 0 and 1 at ss and of 6 and 7 at ff, where both codes run; after extraction (local sign-off run on commit 213e441) it found the midpoint of codes 2 and 3 at tt, where both run, 0 at ss and 6 at ff; ``decay-trim-1`` and ``decay-trim-2`` of ``tests/tcl/benches_decay.test`` hold every calibration ratio on ideal amplifiers within 2.5 % of R0 Cf(code) and catch two swapped trim bits
    * - R6-4
      - Eight t1c1 transients at every point add about 62 % to the decay benches.
      - minor
      - A bisection finds the code in three runs; the decay sign-off's minutes are measured against section 10's budget.
-     - the bisection takes three to five t1c1 runs (three at tt, four at ss and ff on the schematic); the decay sign-off with both settling benches and ``half_cf`` took 3.7 min on 8 cores in the local run of 2026-12-25, and its minutes on 2 cores are printed by ``.ci/run``
+     - the bisection takes three to five t1c1 runs (three at tt, four at ss and ff on the schematic; three at tt and ff and four at ss after extraction); the decay sign-off after extraction with both settling benches and ``half_cf`` took 11.6 min on 2 cores in the local run on commit 213e441, against the 14-minute budget, and ``.ci/run`` prints its minutes beside that budget
    * - R6-5
      - After 1 ms of hold a 0 at ss stands 179 mV above the 0.900 V reference tap, under three times the comparator's worst 3-sigma offset.
      - minor
@@ -200,7 +200,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The amplifiers' share of the decay settling ratio at a = 31.5 was quoted as 0.21 next to a formula that gives 0.107.
      - minor
      - The measured share is given with the single-pole estimate beside it and the remainder named as untraced.
-     - ``range`` bench of the decay cell, rows ``range_settling``, ``range_final_error`` and ``range_ripple`` at nine points; on the schematic the thirteen words settled within 0.833 to 1.153 after calibration, the fastest words (a = 31.5) slowest at ss and 1.08 V
+     - ``range`` bench of the decay cell, rows ``range_settling``, ``range_final_error`` and ``range_ripple`` at nine points; on the schematic the thirteen words settled within 0.833 to 1.153 after calibration, the fastest words (a = 31.5) slowest at ss and 1.08 V; after extraction within 0.726 (w63x1 at tt, 1.32 V) to 1.073 (w63x31 at tt, 1.08 V) in the local sign-off run on commit 213e441
    * - R7-1
      - With ``H`` halved, an output offset of the cube cell at ``H`` shifts the mean of y by 2 mu o / 3 units, so a 30 mV budget lets y leave its window at 1.08 V.
      - serious

@@ -4,13 +4,13 @@ omegm is a sizing tool written in Tcl for the 1.2 V CMOS devices of the IHP SG13
 
 ## 1 Blocks
 
-The release holds the four blocks listed below. Only the OTA is built so far; the open items of every block stand in `signoff/pending`.
+The release holds the four blocks listed below. The OTA, the two-stage amplifier and the decay cell are built and signed off after extraction; the store is not built yet. The open items of every block stand in `signoff/pending`.
 
 | Block | Cell | State |
 |---|---|---|
 | Folded-cascode OTA | `ota` | sized by `omegm size`, netlist, benches, layout, common-centroid check and three planted faults; open items in `signoff/pending` |
 | Two-stage amplifier | `opamp` | sized by `omegm size`, netlist, benches, layout, views and two planted faults; the headroom row is measured on the extracted netlist |
-| Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, rppd coefficient banks with a T network and a bypassed line for bank B's low bits, Cf with a 3-bit trim set by a calibration in the benches, forward-Euler reference (`make reference`), `cases` and `range` benches, a layout built from the params (clean in DRC and LVS in local runs) and a sign-off of the schematic with one planted fault |
+| Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, rppd coefficient banks with a T network and a bypassed line for bank B's low bits, Cf with a 3-bit trim set by a calibration in the benches, forward-Euler reference (`make reference`), `cases` and `range` benches, a layout built from the params, and a sign-off of the extracted layout, its parallel fingers merged by `omegm merge`, with one planted fault |
 | Gain-cell eDRAM coefficient store | `edram` | not built yet |
 
 ## 2 Set-up
@@ -45,6 +45,7 @@ A block is built in the stages below, each reading only what the stage before it
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
 | Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/models/NAME.spice` |
 | Model check | `make check-models`, after sign-off | a line for each figure of each model |
+| Extracted decay cell | `signoff extract` and `tclsh bin/omegm merge` (`make build/merged/decay.spice`) | `build/extracted/decay.spice`, and `build/merged/decay.spice` with the parallel MOS fingers of each device joined into one device with `m`, which the decay sign-off simulates |
 | Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
 
 The headroom rows of the amplifiers are measured by `omegm margin PARAMS -circuit DECK`, which sign-off runs as a command bench at each corner. It finds every MOS device of the params among the instances of the netlist that sign-off hands it (extraction renames devices and splits them into fingers) by model, gate, body, drain and source in either order, length and finger width, and fails when a device, one of its fingers or a unique match is missing. It prints the least VDS less VDSAT over the fingers of every device that is not diode-connected, and of them all as `margin_mv`.

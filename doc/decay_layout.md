@@ -10,11 +10,11 @@ The switch block is built from the tiler's rows (`layout/tiler.tcl`): the bank s
 
 ![Layout of decay](decay_layout.png)
 
-The picture is drawn by `layout/render.py` from `build/gds/decay.gds` of commit c185e61.
+The picture is drawn by `layout/render.py` from `build/gds/decay.gds` of commit 213e441, with the margin-holding amplifiers, which are 202.6 um wide against the 126 um of the first layout. The column beside the row is partly empty between the two amplifiers.
 
 ## 2 Matched groups
 
-Every bank bit is matched against R0, and the summer's input units against its feedback units. `layout/centroid.py` finds the units in the GDS by the nets at their ends and holds each pair of centroids within one grid step (5 nm), or within the bound that a group's line states. The groups and the differences that `make centroid` measured on the GDS of commit c185e61 are given in the following table.
+Every bank bit is matched against R0, and the summer's input units against its feedback units. `layout/centroid.py` finds the units in the GDS by the nets at their ends and holds each pair of centroids within one grid step (5 nm), or within the bound that a group's line states. The groups and the differences that `make centroid` measured on the GDS of commit 213e441 are given in the following table; the run on the GDS of commit c185e61 gave the same figures.
 
 | Group | Units | Against | Difference in x | Difference in y | Bound |
 |---|---|---|---|---|---|
@@ -35,33 +35,35 @@ A bit of one unit cannot share R0's centroid in a row whose middle falls between
 
 ## 3 Area
 
-The areas of the cell and of its unit row, measured on the GDS of commit c185e61, are given in the following table.
+The areas of the cell and of its unit row are given in the following table. The cell's box was measured on the GDS of commit 213e441 with the margin-holding amplifiers; the unit row's figures were measured on the GDS of commit c185e61 and were not measured again.
 
 | Part | Size | Area |
 |---|---|---|
-| Cell, guard ring included | 240.6 x 524.2 um | 126,162 um2 |
+| Cell, guard ring included | 316.3 x 524.3 um | 165,847 um2 |
 | Unit row, 96 units and 3 dummies with their heads | 96.5 x 492.9 um | 47,585 um2 |
 | Unit row with both channels | 96.5 x 520.6 um | 50,263 um2 |
 
-The unit row takes 3.4 % more than the 46,000 um2 of resistors that the plan estimates, and 9.3 % more with its channels. The cell is 2.7 times that estimate, because the amplifiers are 126 um wide and the row is 493 um tall, and the column beside the row stays partly empty.
+The unit row takes 3.4 % more than the 46,000 um2 of resistors that the plan estimates, and 9.3 % more with its channels. The cell is 3.6 times that estimate, because the amplifiers are 202.6 um wide and the row is 493 um tall, and the column beside the row stays partly empty. On the first layout, with amplifiers 126 um wide, the cell measured 240.6 x 524.2 um (126,162 um2).
 
 ## 4 Results after extraction
 
-The rows of the specification after extraction, from the local sign-off run `taskset -c 0,1 signoff run signoff/decay.toml` on the layout of commit c185e61, are given in the following table beside the schematic figures of the local run on commit e4f84b9.
+The rows of the specification after extraction, from the local sign-off run `taskset -c 0,1 signoff run signoff/decay.toml` on commit 213e441 (the extracted netlist with its parallel fingers merged, section 6), are given in the following table beside the schematic figures of the local sign-off run of 2026-12-25 with the same margin-holding amplifiers. Every row is met; that run's verdict was FAIL only because the seven rows were still listed in `signoff/pending`, and signoff requires a row to leave that list once nothing fails under it.
 
 | Row | Limit | Schematic | After extraction | Point after extraction |
 |---|---|---|---|---|
-| `final_error` | at most 10 mV | 0.139 mV | 0.133 mV | tt, 1.08 V |
-| `settling` | 0.7 to 1.3 | 0.828 to 1.046 | 0.828 to 0.984 | tt, 1.32 V and ss, 1.08 V |
-| `ripple` | at most 1 mV | 0.0155 mV | 0.0147 mV | ff, 1.08 V |
-| `final_error_mc` | -10 to 10 mV | -8.09 to 7.42 mV | -7.46 to 7.73 mV | tt, 1.08 V, 40 samples |
-| `range_settling` | 0.7 to 1.3 | 0.833 to 1.153 | 0.728 to 1.076 | tt, 1.32 V and tt, 1.08 V |
-| `range_final_error` | at most 10 mV | 0.700 mV | 0.696 mV | ss, 1.08 V |
-| `range_ripple` | at most 1 mV | 0.0291 mV | 0.0274 mV | ss, 1.08 V |
+| `final_error` | at most 10 mV | 0.586 mV | 0.568 mV | tt, 1.32 V |
+| `settling` | 0.7 to 1.3 | 0.828 to 1.041 | 0.828 to 0.981 | tt, 1.32 V and ss, 1.08 V |
+| `ripple` | at most 1 mV | 0.0167 mV | 0.0146 mV | ff, 1.08 V |
+| `final_error_mc` | -10 to 10 mV | -6.00 to 7.21 mV | -6.07 to 6.73 mV | tt, 1.08 V, 40 samples |
+| `range_settling` | 0.7 to 1.3 | 0.833 to 1.146 | 0.726 to 1.073 | w63x1 at tt, 1.32 V and w63x31 at tt, 1.08 V |
+| `range_final_error` | at most 10 mV | 1.408 mV | 1.260 mV | ff, 1.32 V |
+| `range_ripple` | at most 1 mV | 0.0276 mV | 0.0258 mV | ss, 1.08 V |
 
-The calibration chose codes 2 and 3 at tt, 0 at ss and 6 at ff, against 3, 0 and 1, and 6 and 7 on the schematic. The planted fault `half_cf`, built with its layout, failed `spec:settling` at 0.445 (ff, 1.32 V). DRC found no error in the kit's deck, LVS matched 211 devices (after merging parallel fingers and series units) and 23 ports, the LEF held 23 pins over the layout's 240.57 by 524.24 um, and `rules/latchup.py` and `rules/wide_metal.py` passed on the GDS.
+The stretch rows after extraction: `final_error_corners` 0.618 mV (ff, 1.32 V) against 10 mV, met; `settling_tight` 0.829 to 0.940 at tt against 0.9 to 1.1, missed, as on the schematic; `current` 91.2 to 95.9 uA; `area` 165,847 um2.
 
-The extracted wiring adds 176 fF to `VG`, of which 5.7 fF couple it to `INTO` in parallel with Cf, 303 fF to `INTO` and 132 fF to the summing node `SN` (cases netlist at tt and 1.2 V).
+The calibration chose codes 2 and 3 at tt (t1c1 at 0.860 and 0.920, within a quarter step of their midpoint, so both run), 0 at ss (0.884) and 6 at ff (0.899), against 3, 0 and 1, and 6 and 7 on the schematic. The planted fault `half_cf`, built with its layout, failed `spec:settling` at 0.445 (ff, 1.32 V). DRC found no error in the kit's deck, LVS matched 209 devices and 23 ports, and the LEF held 23 pins over the layout's 316.26 by 524.24 um.
+
+The first layout's extraction, with the amplifiers of 126 um (local run on commit c185e61), added 176 fF to `VG`, of which 5.7 fF couple it to `INTO` in parallel with Cf, 303 fF to `INTO` and 132 fF to the summing node `SN` (cases netlist at tt and 1.2 V). These were not measured again on the present layout.
 
 ## 5 Coupling into the high-impedance lines
 
@@ -72,10 +74,12 @@ The range words with a large a and only the low bits of B set move the output by
 
 ## 6 Sign-off time
 
-The decay sign-off ran 64.3 minutes on 2 cores (`taskset -c 0,1`, the run of section 4): 51.3 minutes of rows and 13.1 minutes for the fault, against the 14 minutes of the plan's CI budget. With the other steps, CI on 2 cores would exceed its 60 minutes. The time goes into device evaluations: the extracted cell holds 494 transistors where the schematic holds 83 multi-finger instances, and a `cases` run on the first layout's netlist took 128 s against 26 s on the schematic (tt, 1.2 V, one core). The schematic sign-off of commit e4f84b9 had taken 11.2 minutes on 2 cores. The project's configuration sets KLU for the decay cell's simulations, because Magic leaves every rppd body as a node without a DC path, and the default solver took 2.6 times as long with those nodes. The locked table's stretch rows `current` and `settling_tight`, which carry no supply list, add three `cases` runs at the corners' own 1.2 V.
+Magic extracts every finger of a multi-finger device as a transistor of its own, so the first layout's extracted cell held 494 transistors where the schematic holds 83 multi-finger instances, and its sign-off ran 64.3 minutes on 2 cores (local run on commit c185e61: 51.3 minutes of rows and 13.1 minutes for the fault). `omegm merge` now joins the parallel fingers of the extracted netlist into one device with `m`, as LVS does, before simulation: it merged 528 MOS fingers into 103 devices (`make build/merged/decay.spice`, about 5 s). The extracted wiring stays as Magic wrote it.
+
+With the merged netlist the decay sign-off ran 11.6 minutes on 2 cores (local run on commit 213e441, `taskset -c 0,1`): 9.3 minutes of rows and 2.3 minutes for the fault, against the 14 minutes of the plan's CI budget. `.ci/run` prints the decay sign-off's minutes after extraction beside that budget. The project's configuration sets KLU for the decay cell's simulations, because Magic leaves every rppd body as a node without a DC path, and the default solver took 2.6 times as long with those nodes on the first layout. The locked table's stretch rows `current` and `settling_tight`, which carry no supply list, add three `cases` runs at the corners' own 1.2 V.
 
 ## 7 Open points
 
-- The sign-off time of section 6 does not fit CI. Merging the parallel fingers of the extracted netlist before simulation, as LVS does, or fewer benches after extraction would be needed, and neither is built.
-- `range_settling` holds with 0.028 of margin at its lower bound (w63x1 at tt, 1.32 V).
+- `range_settling` holds with 0.026 of margin at its lower bound (w63x1 at tt, 1.32 V).
 - Magic's extraction leaves each rppd body floating, so the coupling between the bodies of neighbouring units, about 12 fF for each pair in the extracted capacitances, does not reach the simulated netlist. In the bank part of the row a unit of bank A stands beside a unit of bank B, so the silicon will see coupling from the input into the integrator's lines that no run has measured.
+- The column beside the row is partly empty between the two amplifiers; the cell's area could shrink by placing the capacitors and the switch block there, which no run has tried.
