@@ -291,6 +291,19 @@ test decay-settle-2 {t1c7 on ideal amplifiers: end value is 600 mV - 100 mV b/a 
     list [expr {abs($end_mv - $ideal) <= 0.1}] [expr {abs($error - abs($end_mv - $ideal)) <= 1e-3}]
 } -result {1 1}
 
+# A source in series with Y moves the end value by its own level, so the
+# signed deviation carries the level with its sign and the error its size.
+test decay-settle-3 {t1c7 on ideal amplifiers with 3 mV added to Y and with 3 mV taken from it: final_dev_mv within 0.1 mV of each, final_err_mv its size} -body {
+    set results {}
+    foreach level {3m -3m} expected {3.0 -3.0} {
+        set output    [decay_bench::run cases t1c7 1 [list "voffset y y_cell dc $level"]]
+        set deviation [decay_bench::figure $output final_dev_mv]
+        set error     [decay_bench::figure $output final_err_mv]
+        lappend results [expr {abs($deviation - $expected) <= 0.1}] [expr {abs($error - abs($deviation)) <= 1e-6}]
+    }
+    set results
+} -result {1 1 1 1}
+
 # ------------------------------------------------------------------------------
 # Supply current against single amplifiers
 # ------------------------------------------------------------------------------

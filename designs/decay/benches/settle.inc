@@ -104,6 +104,7 @@ foreach case t1c1 $caselist
   let runs = 0
   let more = 1
   let worst_err = -1
+  let worst_dev = 0
   let worst_ratio = 1
   let worst_ripple = -1
   let worst_idd = -1
@@ -162,11 +163,13 @@ foreach case t1c1 $caselist
       let most = 1e-6*unit_us/(50*a)
       tran $&most $&stop 0 $&most
 
-      * end value and error against the ideal final value
+      * end value, its signed deviation and its error against the ideal
+      * final value
       let samples = length(time)
       let y_end = v(y)[samples - 1]
       let y_start = v(y)[0]
-      let final_err_mv = abs(1000*y_end - {$case}_final_mv)
+      let final_dev_mv = 1000*y_end - {$case}_final_mv
+      let final_err_mv = abs(final_dev_mv)
 
       * last time outside 5 % of the simulated step, interpolated
       let excess = abs(v(y) - y_end) - band*abs(y_end - y_start)
@@ -203,6 +206,7 @@ foreach case t1c1 $caselist
         echo "case $case code $&code end $&y_end_mv mV ratio $&settle_ratio"
         if final_err_mv gt worst_err
           let worst_err = final_err_mv
+          let worst_dev = final_dev_mv
         end
         if abs(settle_ratio - 1) gt abs(worst_ratio - 1)
           let worst_ratio = settle_ratio
@@ -261,10 +265,12 @@ foreach case t1c1 $caselist
       echo "Error: no trim code, so no figure of $case"
     else
       let final_err_mv = worst_err
+      let final_dev_mv = worst_dev
       let settle_ratio = worst_ratio
       let ripple_mv = worst_ripple
       let idd_ua = worst_idd
       echo "final_err_mv = $&final_err_mv"
+      echo "final_dev_mv = $&final_dev_mv"
       echo "settle_ratio = $&settle_ratio"
       echo "ripple_mv = $&ripple_mv"
       echo "idd_ua = $&idd_ua"

@@ -10,4 +10,4 @@ Every bit of both banks is built from 250 kohm rppd units. Bank B's bit 0 is a T
 
 ## 3 Calibration
 
-The settling benches share `benches/settle.inc`. It first runs t1c1 at 1.2 V and 27 C on the same netlist and process corner, finds by bisection the first code whose ratio reaches 0.90 and measures its lower neighbour, and keeps the code nearer 0.90. Where 0.90 lies within a quarter step of the midpoint of the two, both codes are run and the worse figure of each case is printed. The bench then returns to the run's own supply and temperature and runs its cases, and it prints `trim_code` (and `trim_code_other`).
+The settling benches share `benches/settle.inc`. It first runs t1c1 at 1.2 V and 27 C on the same netlist and process corner, finds by bisection the first code whose ratio reaches 0.90 and measures its lower neighbour, and keeps the code nearer 0.90. Where 0.90 lies within a quarter step of the midpoint of the two, both codes are run and the worse figure of each case is printed. The bench then returns to the run's own supply and temperature and runs its cases, and it prints `trim_code` (and `trim_code_other`). For every case it prints `final_dev_mv`, the signed deviation of the final value from its ideal, beside its size `final_err_mv`.
