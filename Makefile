@@ -71,10 +71,13 @@ LEFS    := $(CELLS:%=build/lef/%.lef)
 # outputs drawn on the symbol's right side, where not OUT alone
 SYMBOL_OUTPUTS_decay := -outputs Y
 
-# macromodel cards of the amplifiers, compiled Verilog-A
-MODEL_BLOCKS := ota opamp
-OSDI         := build/osdi/amplifier.osdi
-CARDS        := $(MODEL_BLOCKS:%=build/models/%.spice)
+# macromodel cards and the compiled Verilog-A module of each
+MODEL_BLOCKS     := ota opamp decay
+MODEL_OSDI_ota   := build/osdi/amplifier.osdi
+MODEL_OSDI_opamp := build/osdi/amplifier.osdi
+MODEL_OSDI_decay := build/osdi/decay.osdi
+CARDS            := $(MODEL_BLOCKS:%=build/models/%.spice)
+OSDIS            := $(sort $(foreach block,$(MODEL_BLOCKS),$(MODEL_OSDI_$(block))))
 
 .PHONY: symbols lefs views
 
@@ -106,29 +109,33 @@ views: $(NETLISTS) $(SYMBOLS) $(LEFS) $(CARDS)
 
 # OpenVAF compiles each module; omegm model writes each amplifier's card
 # from its operating point at tt and 1.2 V, with one capacitance fitted to
-# the block's own loop bench.
+# the block's own loop bench, and the decay cell's card from its own
+# operating point and the card of its amplifier.
 .PHONY: models check-models
 
 all: models
 
-models: $(CARDS)
+models: $(CARDS) $(OSDIS)
 
-$(OSDI): views/veriloga/amplifier.va
+build/osdi/%.osdi: views/veriloga/%.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-build/models/%.spice: build/netlist/%.spice designs/%/benches/op.sp designs/%/benches/loop.sp omegm/model.tcl $(OSDI)
-	$(OMEGM) model $* -osdi $(OSDI) -o $@
+build/models/ota.spice build/models/opamp.spice: build/models/%.spice: build/netlist/%.spice designs/%/benches/op.sp \
+    designs/%/benches/loop.sp omegm/model.tcl build/osdi/amplifier.osdi
+	$(OMEGM) model $* -osdi build/osdi/amplifier.osdi -o $@
+
+build/models/decay.spice: build/netlist/decay.spice designs/decay/decay.params.tcl build/models/opamp.spice omegm/model.tcl
+	$(OMEGM) model decay -amplifier build/models/opamp.spice -o $@
 
 # Sign-off leaves the extracted figures in values.csv, so this runs after
 # it and fails where that file is missing.
-check-models: $(CARDS) $(OSDI)
+check-models: $(CARDS) $(OSDIS)
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
-	@status=0; for block in $(MODEL_BLOCKS); do \
-	    $(PYTHON_EXE) checker/models.py --block $$block --card build/models/$$block.spice --osdi $(OSDI) \
-	        --values build/signoff/$$block/spec/values.csv --benches designs/$$block/benches \
-	        --work build/checker/models || status=1; \
-	done; exit $$status
+	@status=0; $(foreach block,$(MODEL_BLOCKS),\
+	    $(PYTHON_EXE) checker/models.py --block $(block) --card build/models/$(block).spice \
+	        --osdi $(MODEL_OSDI_$(block)) --values build/signoff/$(block)/spec/values.csv \
+	        --benches designs/$(block)/benches --work build/checker/models || status=1;) exit $$status
 
 # ------------------------------------------------------------------------------
 # Layouts

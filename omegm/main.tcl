@@ -24,7 +24,7 @@ source [file join $omegm::home merge.tcl]
 # ------------------------------------------------------------------------------
 
 proc omegm::usage {} {
-    return "usage: omegm netlist PARAMS \[-o FILE\] \[-blocks DIR\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]\n       omegm margin PARAMS -circuit DECK \[-exempt NAME ...\] \[-netlist FILE\] \[-header FILE\] \[-work DIR\]\n       omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm merge NETLIST -o FILE"
+    return "usage: omegm netlist PARAMS \[-o FILE\] \[-blocks DIR\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]\n       omegm margin PARAMS -circuit DECK \[-exempt NAME ...\] \[-netlist FILE\] \[-header FILE\] \[-work DIR\]\n       omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm model decay -amplifier CARD -o FILE \[-work DIR\]\n       omegm merge NETLIST -o FILE"
 }
 
 proc omegm::main {argv} {

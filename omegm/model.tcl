@@ -1,5 +1,5 @@
 # ==============================================================================
-# model.tcl  Macromodel card of an amplifier from its operating point
+# model.tcl  Macromodel cards of the amplifiers and the decay cell
 # ==============================================================================
 
 namespace eval omegm::model {
@@ -325,24 +325,176 @@ proc omegm::model::card_text {name card} {
     return [join $lines \n]\n
 }
 
+# ------------------------------------------------------------------------------
+# Decay cell
+# ------------------------------------------------------------------------------
+
+# The figures of an amplifier card that the decay model takes: its DC gain,
+# its unity-gain frequency from the Miller capacitor (gm1 / 2 pi Cc), its
+# offset and its output window.
+proc omegm::model::amplifier {path} {
+    set text [omegm::spice::read_file $path]
+    set values {}
+    foreach key {gm1 r1 gm2 r2 cc vos vlow vhigh} {
+        set hits [regexp -all -inline -nocase "\\s$key=(\\S+)" $text]
+        if {[llength $hits] != 2} {
+            error "$path gives $key [expr {[llength $hits] / 2}] times, not once"
+        }
+        set value [lindex $hits 1]
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "$path gives $key as '$value', not a number"
+        }
+        if {$key ne "vos" && $value <= 0} {
+            error "$path gives $key as $value, not a positive figure"
+        }
+        dict set values $key $value
+    }
+    set pi [expr {acos(-1.0)}]
+    return [dict create \
+                gain  [expr {[dict get $values gm1] * [dict get $values r1] * [dict get $values gm2] * [dict get $values r2]}] \
+                gbw   [expr {[dict get $values gm1] / (2 * $pi * [dict get $values cc])}] \
+                vos   [dict get $values vos] \
+                vlow  [dict get $values vlow] \
+                vhigh [dict get $values vhigh]]
+}
+
+# The one rppd unit that every resistor of the cell is built from.
+proc omegm::model::unit {params} {
+    set sizes {}
+    foreach {name device} [dict get $params devices] {
+        if {[dict get $device kind] eq "res"} {
+            lappend sizes [list [dict get $device w] [dict get $device l]]
+        }
+    }
+    set sizes [lsort -unique $sizes]
+    if {[llength $sizes] != 1} {
+        error "the resistors come in [llength $sizes] sizes, not one unit"
+    }
+    return [lindex $sizes 0]
+}
+
+# The decay cell's card at tt, 1.2 V and 27 C: the rppd unit's resistance
+# and capacitance, the capacitors as drawn, the supply current and the
+# references' inputs at rest; the amplifiers' figures come from their card.
+proc omegm::model::decay_card {params netlist amplifier work} {
+    variable header
+    variable reference_a
+    set head    [lmap line [split [string trim $header] \n] {string trim $line}]
+    set devices [dict get $params devices]
+    lassign [unit $params] unit_w unit_l
+    set capacitors {cf CF ct0 CT0 ct1 CT1 ct2 CT2}
+    foreach {key name} $capacitors {
+        if {![dict exists $devices $name] || [dict get $devices $name kind] ne "cap"} {
+            error "the decay params hold no capacitor $name"
+        }
+    }
+
+    # at rest: VIN and U at VCM, the word of t1c1 (a = 1, b = 2), code 0
+    set nets {VDD vdd VSS 0 VCM vcm VIN vin U u UEN uen Y y IBIAS1 ibias1 IBIAS2 ibias2 A[1] high B[2] high}
+    set instance xdut
+    foreach port [dict get $params ports] {
+        if {[dict exists $nets $port]} {
+            append instance " " [dict get $nets $port]
+        } elseif {[regexp {^[ABT]\[[0-9]+\]$} $port]} {
+            append instance " 0"
+        } else {
+            error "the decay cell has a port $port that its macromodel lacks"
+        }
+    }
+    set lines [list "* model  Operating point of decay for its macromodel" {*}$head ".include $netlist" \
+                   "vsupply  vdd    0       dc 1.2" \
+                   "vcommon  vcm    0       dc 0.6" \
+                   "vinput   vin    0       dc 0.6" \
+                   "vaux     u      0       dc 0.6" \
+                   "venable  uen    0       dc 0" \
+                   "vword    high   0       dc 1.2" \
+                   "iref1    vdd    ibias1  dc $reference_a" \
+                   "iref2    vdd    ibias2  dc $reference_a" \
+                   "$instance decay" \
+                   "cload    y      0       1p" \
+                   "vunit    up     0       dc 1" \
+                   "xunit    up     0       0  rppd w=${unit_w}u l=${unit_l}u" \
+                   "vshunt   us     0       dc 0 ac 1" \
+                   "xshunt   us     us      0  rppd w=${unit_w}u l=${unit_l}u"]
+    lappend lines ".control" "set num_threads=1" "op" "print v(ibias1)" "print v(ibias2)" \
+        "print i(vsupply)" "print i(vunit)"
+    foreach {key name} $capacitors {
+        lappend lines "print @c.xdut.x[string tolower $name].c1\[capacitance\]"
+    }
+
+    # the unit's capacitance to the substrate, both ends driven
+    lappend lines "ac lin 1 1k 1k" "let cunit = -imag(i(vshunt))/(2*pi*1e3)" "print cunit" ".endc" ".end"
+    set log [omegm::spice::run [file join $work op] op $lines]
+
+    set card [dict create ru [expr {-1.0 / [omegm::spice::value $log i(vunit)]}] cu [omegm::spice::value $log cunit]]
+    foreach {key name} $capacitors {
+        dict set card $key [omegm::spice::value $log @c.xdut.x[string tolower $name].c1\[capacitance\]]
+    }
+    set card [dict merge $card [omegm::model::amplifier $amplifier]]
+    dict set card idd   [expr {-[omegm::spice::value $log i(vsupply)] - 2 * $reference_a}]
+    dict set card vbias [expr {([omegm::spice::value $log v(ibias1)] + [omegm::spice::value $log v(ibias2)]) / 2}]
+    dict set card iref  $reference_a
+    dict for {key value} $card {
+        if {$value != $value || ($key ne "vos" && $value <= 0)} {
+            error "parameter $key of decay is $value"
+        }
+    }
+    dict set card ports [dict get $params ports]
+    return $card
+}
+
+proc omegm::model::decay_text {card amplifier} {
+    set lines [list "* decay  Macromodel card of decay, written by omegm model from the operating point at tt, 1.2 V, 27 C; do not edit" \
+                   "* gbw (gm1 / 2 pi cc), gain, vos, vlow and vhigh come from the amplifier card [file tail $amplifier]"]
+    set parameters {}
+    foreach key {ru cu cf ct0 ct1 ct2 gbw gain vos vlow vhigh idd vbias iref} {
+        lappend parameters [format "%s=%.4g" $key [dict get $card $key]]
+    }
+    set ports [join [dict get $card ports]]
+    lappend lines ".model decay_macro decay [lrange $parameters 0 6]"
+    lappend lines "+ [lrange $parameters 7 end]"
+    lappend lines ".subckt decay $ports"
+    lappend lines "Ncell $ports decay_macro"
+    lappend lines ".ends decay"
+    return [join $lines \n]\n
+}
+
 proc omegm::model_command {arguments} {
-    set usage "usage: omegm model NAME -osdi FILE -o FILE \[-work DIR\]"
+    set usage "usage: omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm model decay -amplifier CARD -o FILE \[-work DIR\]"
     set name [lindex $arguments 0]
-    set options [dict create -o "" -osdi "" -work [file join [file dirname $omegm::home] build models $name]]
+    set options [dict create -o "" -osdi "" -amplifier "" -work [file join [file dirname $omegm::home] build models $name]]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key] || $value eq ""} {
             error $usage
         }
         dict set options $key $value
     }
-    if {$name eq "" || [llength $arguments] % 2 != 1 || [dict get $options -o] eq "" || [dict get $options -osdi] eq ""} {
+    if {$name eq "" || [llength $arguments] % 2 != 1 || [dict get $options -o] eq ""} {
         error $usage
     }
+
+    # the decay cell takes an amplifier card, an amplifier a compiled model
+    if {$name eq "decay"} {
+        if {[dict get $options -amplifier] eq "" || [dict get $options -osdi] ne ""} {
+            error $usage
+        }
+    } elseif {[dict get $options -osdi] eq "" || [dict get $options -amplifier] ne ""} {
+        error $usage
+    }
+
     set output [dict get $options -o]
     set work   [dict get $options -work]
-    set card [omegm::model::card $name $work]
-    set card [omegm::model::fit $name $card [dict get $options -osdi] $work]
-    set text [omegm::model::card_text $name $card]
+    set root   [file dirname $omegm::home]
+    if {$name eq "decay"} {
+        set amplifier [dict get $options -amplifier]
+        set params  [omegm::params::read [file join $root designs decay decay.params.tcl]]
+        set netlist [file join $root build netlist decay.spice]
+        set text [omegm::model::decay_text [omegm::model::decay_card $params $netlist $amplifier $work] $amplifier]
+    } else {
+        set card [omegm::model::card $name $work]
+        set card [omegm::model::fit $name $card [dict get $options -osdi] $work]
+        set text [omegm::model::card_text $name $card]
+    }
     file mkdir [file dirname $output]
     set channel [open $output w]
     puts -nonewline $channel $text
