@@ -12,10 +12,12 @@ import shutil
 import subprocess
 import sys
 
-PDK         = "ihp-sg13g2"
-TOLERANCE   = 0.10
-POINT       = "tt vdd=1.2"
-RUN_SECONDS = 600
+PDK        = "ihp-sg13g2"
+ROOT       = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOLERANCE  = 0.10
+POINT      = "tt vdd=1.2"
+STEP_LIMIT = 100000
+COMMON_MV  = 600.0
 
 # The model's run at the sizing point: tt, 1.2 V, 27 C
 HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
@@ -25,8 +27,15 @@ HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cor
 # and whether it is compared as a ratio of voltages (a figure in dB)
 AMPLIFIER = [("gain", "gain_db", True), ("gbw", "gbw_mhz", False)]
 
-PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
-FAULT   = re.compile(r"^\s*(error|fatal)\b.*$", re.MULTILINE | re.IGNORECASE)
+# Figures of the decay cell, one a case: the row of values.csv and the
+# cases bench's printed name
+DECAY = [("final_deviation", "final_dev_mv"), ("settling", "settle_ratio")]
+
+PRINTED     = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+FAULT       = re.compile(r"^\s*(error|fatal)\b.*$", re.MULTILINE | re.IGNORECASE)
+INTERRUPTED = re.compile(r"simulation interrupted", re.IGNORECASE)
+CASE_RUN    = re.compile(r"^case (\S+) code \d+ end \S+ mV ratio \S+\s*$", re.MULTILINE)
+WORD        = re.compile(r"^\.param\s+(\w+)_a=(\S+)\s+\1_b=(\S+)\s+\1_final_mv=(\S+)", re.MULTILINE)
 
 
 class CheckError(Exception):
@@ -37,9 +46,9 @@ class CheckError(Exception):
 # Sign-off figures
 # ------------------------------------------------------------------------------
 
-def read_values(path, rows, point=POINT):
-    """The value of each named row at the point, from sign-off's values.csv of
-    the extracted layout; every row must be there exactly once."""
+def read_rows(path, rows, point=POINT):
+    """Every value of each named row at the point, in the file's order, from
+    sign-off's values.csv of the extracted layout; every row must be there."""
     if not os.path.isfile(path):
         raise CheckError(f"{path} not found: run signoff on the block first")
     with open(path, newline="", errors="replace") as handle:
@@ -48,18 +57,28 @@ def read_values(path, rows, point=POINT):
             raise CheckError(f"{path}: header {reader.fieldnames} lacks row, where, value or netlist")
         found = {}
         for number, record in enumerate(reader, 2):
+            if None in record or None in record.values():
+                raise CheckError(f"{path}:{number}: the line's fields do not match the header")
             if record["row"] not in rows or record["where"] != point:
                 continue
             if record["netlist"] != "layout":
                 raise CheckError(f"{path}:{number}: row {record['row']} is from the {record['netlist']}, "
                                  "not the extracted layout")
-            if record["row"] in found:
-                raise CheckError(f"{path}:{number}: row {record['row']} at {point} given twice")
-            found[record["row"]] = finite(record["value"], f"{path}:{number}: row {record['row']}")
+            found.setdefault(record["row"], []).append(
+                finite(record["value"], f"{path}:{number}: row {record['row']}"))
     missing = [row for row in rows if row not in found]
     if missing:
         raise CheckError(f"{path}: no value of {', '.join(missing)} at {point}")
     return found
+
+
+def read_values(path, rows, point=POINT):
+    """The one value of each named row at the point."""
+    found = read_rows(path, rows, point)
+    for row, values in found.items():
+        if len(values) != 1:
+            raise CheckError(f"{path}: row {row} at {point} given {len(values)} times")
+    return {row: values[0] for row, values in found.items()}
 
 
 def finite(text, where):
@@ -91,9 +110,10 @@ def compare(model, block, in_db, tolerance=TOLERANCE):
 # ngspice
 # ------------------------------------------------------------------------------
 
-def run_bench(bench, card, osdi, folder):
+def run_deck(bench, card, osdi, folder, step_limit=STEP_LIMIT):
     """Runs a bench deck of the block with the card in place of its netlist;
-    returns every figure it prints."""
+    returns the log. Every analysis stops after step_limit points, and a run
+    so stopped fails."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
@@ -104,55 +124,160 @@ def run_bench(bench, card, osdi, folder):
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice not found")
 
+    with open(bench) as handle:
+        lines = handle.read().splitlines()
+    control = [number for number, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise CheckError(f"bench {bench} has {len(control)} control sections, not one")
+    lines.insert(control[0] + 1, f"stop after {step_limit}")
+    deck = lines[:1] + HEADER + [f".include {os.path.abspath(card)}"] + lines[1:]
+
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     with open(spiceinit) as handle:
         init = handle.read()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(init + f"\nosdi '{os.path.abspath(osdi)}'\n")
-    with open(bench) as handle:
-        lines = handle.read().splitlines()
-    deck = lines[:1] + HEADER + [f".include {os.path.abspath(card)}"] + lines[1:]
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
 
-    environment = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, errors="replace", timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice in {folder} ran past {RUN_SECONDS} s and was stopped") from None
+    # the decks read the project's files through $ROOT, as under signoff
+    environment = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1", ROOT=ROOT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True, errors="replace")
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
+    if INTERRUPTED.search(log):
+        raise CheckError(f"ngspice in {folder} reached {step_limit} points in one analysis and was stopped")
     faults = [match.group(0).strip() for match in FAULT.finditer(log)]
     if result.returncode != 0 or faults:
         raise CheckError(f"ngspice in {folder} failed: {faults[0] if faults else 'exit ' + str(result.returncode)}")
+    return log
+
+
+def printed(log, folder):
+    """Every figure printed as 'name = number', in order."""
     figures = {}
     for name, text in PRINTED.findall(log):
-        if name in figures:
-            raise CheckError(f"{folder}: {name} printed twice")
-        figures[name] = finite(text, f"{folder}: {name}")
+        figures.setdefault(name, []).append(finite(text, f"{folder}: {name}"))
+    return figures
+
+
+def run_bench(bench, card, osdi, folder, step_limit=STEP_LIMIT):
+    """The figures of a bench that prints each of them once."""
+    figures = {}
+    for name, values in printed(run_deck(bench, card, osdi, folder, step_limit), folder).items():
+        if len(values) != 1:
+            raise CheckError(f"{folder}: {name} printed {len(values)} times")
+        figures[name] = values[0]
     return figures
 
 
 # ------------------------------------------------------------------------------
-# Command
+# Amplifiers
 # ------------------------------------------------------------------------------
 
 def check_amplifier(block, card, osdi, values, benches, work):
     reference = read_values(values, [row for row, _, _ in AMPLIFIER])
     figures = run_bench(os.path.join(benches, "loop.sp"), card, osdi, os.path.join(work, block, "loop"))
     ok = True
-    for row, printed, in_db in AMPLIFIER:
-        if printed not in figures:
-            raise CheckError(f"the loop bench of {block}'s model printed no {printed}")
-        error, passed = compare(figures[printed], reference[row], in_db)
+    for row, name, in_db in AMPLIFIER:
+        if name not in figures:
+            raise CheckError(f"the loop bench of {block}'s model printed no {name}")
+        error, passed = compare(figures[name], reference[row], in_db)
         ok = ok and passed
-        print(f"{block:<6} {row:<6} model {figures[printed]:>10.4g}  extracted {reference[row]:>10.4g}  "
+        print(f"{block:<6} {row:<6} model {figures[name]:>10.4g}  extracted {reference[row]:>10.4g}  "
               f"error {100 * error:+6.2f} %  {'pass' if passed else 'FAIL'}")
     return ok
 
+
+# ------------------------------------------------------------------------------
+# Decay cell
+# ------------------------------------------------------------------------------
+
+def read_words(path):
+    """Each case's a, b and ideal final value in mV, from the reference."""
+    if not os.path.isfile(path):
+        raise CheckError(f"reference {path} not found")
+    with open(path) as handle:
+        text = handle.read()
+    words = {}
+    for name, a, b, final in WORD.findall(text):
+        words[name] = tuple(finite(value, f"{path}: {name}") for value in (a, b, final))
+    return words
+
+
+def run_decay(card, osdi, benches, work, step_limit=STEP_LIMIT):
+    """The model's figures in the cases bench: the case names in their order,
+    the trim code that its calibration kept and, for each figure of DECAY,
+    its value for each case."""
+    folder = os.path.join(work, "decay", "cases")
+    log = run_deck(os.path.join(benches, "cases.sp"), card, osdi, folder, step_limit)
+    cases = []
+    for name in CASE_RUN.findall(log):
+        if name not in cases:
+            cases.append(name)
+    figures = printed(log, folder)
+    result = {"cases": cases, "trim_code": figures.get("trim_code", [])}
+    for _, name in DECAY:
+        values = figures.get(name, [])
+        if len(values) != len(cases) or not cases:
+            raise CheckError(f"{folder}: {len(values)} values of {name} for {len(cases)} cases")
+        result[name] = values
+    return result
+
+
+def distinct(cases, words):
+    """The cases whose word no earlier case holds. values.csv keeps each
+    distinct value of a row once, so a case that repeats an earlier word
+    (t2c1 and t2c3 repeat t1c1 and t1c2) has no value of its own there."""
+    kept, seen = [], set()
+    for name in cases:
+        if name not in words:
+            raise CheckError(f"case {name} is not in the reference")
+        word = words[name][:2]
+        if word not in seen:
+            seen.add(word)
+            kept.append(name)
+    return kept
+
+
+def judge_decay(model, reference, words, tolerance=TOLERANCE):
+    """Compares the model's final value (as y, its distance from VCM) and
+    settling ratio of every case with the block's; returns one line a
+    comparison and whether all passed."""
+    kept = distinct(model["cases"], words)
+    index = {name: number for number, name in enumerate(model["cases"])}
+    for row, _ in DECAY:
+        if len(reference[row]) != len(kept):
+            raise CheckError(f"values.csv holds {len(reference[row])} values of {row} at {POINT}, "
+                             f"not one for each of the {len(kept)} distinct words")
+    lines, ok = [], True
+    for position, name in enumerate(kept):
+        final = words[name][2]
+        pairs = [("final", model["final_dev_mv"][index[name]] + final - COMMON_MV,
+                  reference["final_deviation"][position] + final - COMMON_MV, "mV"),
+                 ("settling", model["settle_ratio"][index[name]], reference["settling"][position], "")]
+        for what, ours, theirs, unit in pairs:
+            error, passed = compare(ours, theirs, in_db=False, tolerance=tolerance)
+            ok = ok and passed
+            lines.append(f"decay  {name:<5} {what:<8} model {ours:>10.5g}  extracted {theirs:>10.5g} {unit:<2}  "
+                         f"error {100 * error:+6.2f} %  {'pass' if passed else 'FAIL'}")
+    return lines, ok
+
+
+def check_decay(card, osdi, values, benches, work):
+    reference = read_rows(values, [row for row, _ in DECAY])
+    words = read_words(os.path.join(benches, "reference.inc"))
+    lines, ok = judge_decay(run_decay(card, osdi, benches, work), reference, words)
+    print("\n".join(lines))
+    return ok
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compiled macromodels against sign-off's extracted figures")
@@ -164,8 +289,11 @@ def main(argv=None):
     parser.add_argument("--work", required=True)
     options = parser.parse_args(argv)
     try:
-        ok = check_amplifier(options.block, options.card, options.osdi, options.values, options.benches,
-                             options.work)
+        if options.block == "decay":
+            ok = check_decay(options.card, options.osdi, options.values, options.benches, options.work)
+        else:
+            ok = check_amplifier(options.block, options.card, options.osdi, options.values, options.benches,
+                                 options.work)
     except CheckError as error:
         print(f"error: {error}")
         print("MODELS FAIL")

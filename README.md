@@ -43,7 +43,7 @@ A block is built in the stages below, each reading only what the stage before it
 | Centroid check | `make centroid` (`layout/centroid.py`) | a line for each matched group |
 | Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
-| Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/models/NAME.spice` |
+| Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/osdi/decay.osdi`, `build/models/NAME.spice` |
 | Model check | `make check-models`, after sign-off | a line for each figure of each model |
 | Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
 
@@ -61,3 +61,7 @@ Every width and length must be a plain decimal that converts to a finite positiv
 | Total width (`w`) | 0.15 um | 1000 um (100 fingers of 10 um) | `maxNG` times `maxW` |
 
 The amplifiers' macromodel is one Verilog-A module, `views/veriloga/amplifier.va`: an input transconductance into a first node, a second transconductance into the output, a Miller capacitor with its nulling resistor, an input offset, a soft clamp at the output window's edges, the supply current and the reference input. `omegm model NAME` writes the card of `ota` or `opamp` from the block's operating point at tt, 1.2 V and 27 C: the transconductances, output conductances, VDSATs of the output stacks and node capacitances of the devices, Cc and Rz as drawn, the offset and current of the follower, and the first stage's resistance from the gain of the block's own loop bench. The node capacitance that stands in for the poles left out (the first stage's node of `opamp`, the output node of `ota`) is fitted until the card's GBW lies within 0.2 % of the block's. The card defines a subcircuit of the block's name and ports, so that every bench of the block runs on it; its phase margin is not fitted. `make check-models` runs each card in the block's loop bench and holds its gain (as a ratio in V/V) and GBW within 10 % of the extracted figures at tt and 1.2 V that sign-off left in `build/signoff/NAME/spec/values.csv`.
+
+The decay cell's model, `views/veriloga/decay.va`, solves the cell's equation R0 Cf (Y - VCM)' = -a (Y - VCM) + b (VIN - VCM), with a = na/2 and b = nb/2 decoded from the words `A[5:0]` and `B[4:0]` and Cf from the trim word `T[2:0]` (3.55 pF plus 0.32, 0.64 and 1.28 pF). Each string of bank A that is switched on lowers Cf by a sixth of its own capacitance. Both amplifiers have one pole at their unity-gain frequency, a finite gain and an offset, and their outputs are held softly inside the amplifier's output window. The auxiliary input `U` passes 1/R0 while `UEN` is high, and bank B's T network loads `VIN` as drawn. `omegm model decay -amplifier CARD` writes the card from the cell's operating point at tt, 1.2 V and 27 C (the rppd unit's resistance, its capacitance from an AC run, the capacitors as drawn, the supply current and the references' inputs) and takes the amplifier's gain gm1 r1 gm2 r2, its unity-gain frequency gm1 / (2 pi Cc), its offset and its window from the card of `opamp`.
+
+`make check-models` runs the decay card in the `cases` bench, calibration included, and holds the final value of every case (as its distance from VCM) and its settling ratio within 10 % of the extracted figures of the rows `final_deviation` and `settling` at tt and 1.2 V. `final_deviation` is a stretch row without a limit that keeps the sign that `final_error` drops. Sign-off keeps each distinct value of a row once, so the cases that repeat an earlier word (t2c1 and t2c3) have no value of their own, and the check fails when the count of values is not the count of distinct words. Every ngspice run of the check stops an analysis after 100,000 points and then fails. In a local `signoff sim` of the `cases` bench on the merged extraction of the layout of 6860bab at tt and 1.2 V, the model's final values lay within 0.21 % of the block's and its settling ratios 3.4 to 6.0 % above them. The block's calibration fell near the midpoint of codes 2 and 3 and so printed the worse code 2, while the model's calibration kept code 3, and one code moves the ratio by about 7 %.
