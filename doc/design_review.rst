@@ -55,7 +55,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The model comparison read extracted figures before any sign-off had run, so CI failed on every clean runner.
      - serious
      - ``make check-models`` runs after sign-off and fails when ``spec/values.csv`` is missing.
-     - ``make check-models`` after the sign-off steps of ``.ci/run``, for the cards of ``ota`` and ``opamp``; ``tests/py/test_models.py`` (a missing, garbled or schematic values file fails, figures 9 % off pass and 11 % off fail in both directions); the decay cell's and the store's models are not built yet
+     - ``make check-models`` after the sign-off steps of ``.ci/run``, for the cards of ``ota``, ``opamp`` and ``decay`` (the decay card in the ``cases`` bench, each case's final value and settling ratio); ``tests/py/test_models.py`` (a missing, garbled or schematic values file fails, figures 9 % off pass and 11 % off fail in both directions, for the amplifiers' gain and GBW and for the decay cell's final value and settling); the store's model is not built yet
    * - DR9
      - The decay DC budget assumed a loop gain of 40 everywhere; it is 19 at t1c7, and t1c5 loses 7.6 to 8.2 mV at 1.08 V to finite gain.
      - serious
