@@ -90,6 +90,10 @@ end
 
 let final_dev_mv = worst_mv
 echo "final_dev_mv = $&final_dev_mv"
+
+* the sample's figure for the datasheet's histogram
+set wr_vecnames
+wrdata final_dev.dat final_dev_mv
 .endc
 
 .end

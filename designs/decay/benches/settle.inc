@@ -49,6 +49,10 @@ btemp    tsense 0  v=temper
 .control
 set num_threads=1
 
+* data files with a header of vector names
+set wr_singlescale
+set wr_vecnames
+
 * The run's own supply and temperature, kept in the constants plot. The
 * operating point that reads the temperature is solved with t1c1's word set,
 * because the next transient starts its own from this one, and from an open
@@ -201,6 +205,9 @@ foreach case t1c1 $caselist
         end
       else
         echo "case $case code $&code end $&y_end_mv mV ratio $&settle_ratio"
+
+        * step response for the datasheet
+        wrdata step_{$case}_code_{$&code}.dat v(y)
         if final_err_mv gt worst_err
           let worst_err = final_err_mv
         end

@@ -19,6 +19,10 @@ set num_threads=1
 op
 let offset_mv = (v(out) - v(inp))*1e3
 print offset_mv
+
+* the sample's figure for the datasheet's histogram
+set wr_vecnames
+wrdata offset.dat offset_mv
 .endc
 
 .end

@@ -36,6 +36,12 @@ let t = (tv*return_share + return_share - 1)/(tv*(1 - return_share) + 2 - return
 
 let loop_db = vdb(t)
 let loop_deg = cph(t)*180/pi
+
+* Bode data for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loop_db loop_deg
+
 let gain_db = loop_db[0]
 meas ac unity_hz when loop_db=0 fall=1
 meas ac unity_deg find loop_deg when loop_db=0 fall=1
