@@ -241,13 +241,22 @@ crossings: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice b
 .PHONY: datasheets
 
 # Each datasheet is written from the block's last sign-off run, so CI makes
-# them after signoff run.
-# The datasheet writer describes the OTA only so far.
-DATASHEET_BLOCKS := ota
+# them after signoff run. A block whose inputs are missing fails with its
+# name, and the other blocks are still written.
+DATASHEET_BLOCKS := ota opamp decay
 
 datasheets:
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@command -v gnuplot >/dev/null || { echo "gnuplot is missing (Debian package gnuplot-nox); it draws the datasheets' plots" >&2; exit 1; }
 	@status=0; for block in $(DATASHEET_BLOCKS); do \
+	    missing=""; \
+	    for input in build/signoff/$$block/report.json build/signoff/$$block/spec/values.csv \
+	                 build/gds/$$block.gds designs/$$block/datasheet.toml; do \
+	        test -f $$input || missing="$$missing $$input"; \
+	    done; \
+	    if [ -n "$$missing" ]; then \
+	        echo "datasheet of $$block not written, missing:$$missing" >&2; status=1; continue; \
+	    fi; \
 	    $(OMEGM) datasheet $$block -report build/signoff/$$block -o doc/$$block.md \
 	        -picture doc/$${block}_layout.png || status=1; \
 	done; exit $$status

@@ -42,58 +42,6 @@ namespace eval omegm::datasheet {
 }
 
 # ------------------------------------------------------------------------------
-# Block descriptions
-# ------------------------------------------------------------------------------
-
-# What the params file cannot say: the title, each port's direction and use,
-# and a sentence on the topology built from the params.
-namespace eval omegm::datasheet {
-    variable blocks {
-        ota {
-            title    "Folded-cascode OTA"
-            topology omegm::datasheet::topology_ota
-            ports {
-                VDD   {supply "Positive supply, 1.08 to 1.32 V"}
-                VSS   {supply "Ground"}
-                INP   {input  "Non-inverting input, common mode 0.6 V"}
-                INN   {input  "Inverting input, common mode 0.6 V"}
-                OUT   {output "Single-ended output"}
-                IBIAS {input  "2 uA reference current, sunk into the block"}
-            }
-        }
-    }
-}
-
-proc omegm::datasheet::topology_ota {params} {
-    set pair {}
-    dict for {name device} [dict get $params devices] {
-        if {[dict get $device kind] in {nmos pmos} && [dict get $device g] in {INP INN}} {
-            lappend pair $name
-        }
-    }
-    if {[llength $pair] != 2} {
-        error "the ota description expects two devices gated by INP and INN, the params file has [llength $pair]"
-    }
-    lassign $pair first second
-    set one [dict get $params devices $first]
-    set two [dict get $params devices $second]
-    foreach key {kind w l nf} {
-        if {[dict get $one $key] ne [dict get $two $key]} {
-            error "the input pair $first and $second differ in $key"
-        }
-    }
-    if {[dict get $one kind] ne "nmos"} {
-        error "the ota description expects an NMOS input pair, $first is [dict get $one kind]"
-    }
-    set size "[dict get $one w]/[dict get $one l] um in [dict get $one nf] fingers"
-    return [join [list \
-        "`ota` is a single-ended folded-cascode OTA built from the IHP SG13G2 1.2 V devices." \
-        "An NMOS input pair ($first and $second, each $size) with an NMOS tail folds into PMOS current sources and PMOS cascodes," \
-        "and a low-voltage NMOS cascode mirror turns the two branches into one output." \
-        "The block's own bias network mirrors the reference current into the tail, the folding sources and the two cascode bias voltages."] " "]
-}
-
-# ------------------------------------------------------------------------------
 # Numbers and text
 # ------------------------------------------------------------------------------
 
@@ -216,16 +164,18 @@ proc omegm::datasheet::read_text {path what} {
 }
 
 # ------------------------------------------------------------------------------
-# Specification table
+# Configuration and description
 # ------------------------------------------------------------------------------
 
-# Reads the subset of TOML that a limits file uses: top-level keys, [[corner]]
-# and [[spec]] arrays, and one-line strings, numbers, booleans, arrays and
-# inline tables. Arrays and inline tables are kept as their text.
-proc omegm::datasheet::read_limits {path} {
-    set text [omegm::datasheet::read_text $path "limits file"]
-    set result [dict create top {} corner {} spec {}]
-    set array  top
+# Reads the subset of TOML that the project's configurations use: top-level
+# keys, [table] and [[array]] headers, and one-line strings, numbers,
+# booleans, arrays (over several lines too) and inline tables. Arrays and
+# inline tables are kept as their text.
+proc omegm::datasheet::read_toml {path what} {
+    set text [omegm::datasheet::read_text $path $what]
+    set result [dict create top {} tables {} arrays {}]
+    set place  top
+    set name   ""
     set number 0
     set held   ""
     foreach line [split $text \n] {
@@ -248,45 +198,105 @@ proc omegm::datasheet::read_limits {path} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> array]} {
-            if {$array ni {corner spec}} {
-                error "$path:$number: unexpected table \[\[$array\]\]"
+        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
+            set place arrays
+            set entries [expr {[dict exists $result arrays $name] ? [dict get $result arrays $name] : {}}]
+            dict set result arrays $name [linsert $entries end {}]
+            continue
+        }
+        if {[regexp {^\[([A-Za-z_]+)\]$} $line -> name]} {
+            if {[dict exists $result tables $name]} {
+                error "$path:$number: table \[$name\] given twice"
             }
-            dict lappend result $array {}
+            set place tables
+            dict set result tables $name {}
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key raw]} {
             error "$path:$number: garbled line: $line"
         }
         set value [omegm::datasheet::toml_value $path $number $raw]
-        if {$array eq "top"} {
-            dict set result top $key $value
-        } else {
-            set entries [dict get $result $array]
-            set entry [lindex $entries end]
-            if {[dict exists $entry $key]} {
-                error "$path:$number: key $key given twice"
+        switch -- $place {
+            top {
+                set entry [dict get $result top]
             }
-            dict set entry $key $value
-            lset entries end $entry
-            dict set result $array $entries
+            tables {
+                set entry [dict get $result tables $name]
+            }
+            arrays {
+                set entries [dict get $result arrays $name]
+                set entry [lindex $entries end]
+            }
+        }
+        if {[dict exists $entry $key]} {
+            error "$path:$number: key $key given twice"
+        }
+        dict set entry $key $value
+        switch -- $place {
+            top {
+                dict set result top $entry
+            }
+            tables {
+                dict set result tables $name $entry
+            }
+            arrays {
+                lset entries end $entry
+                dict set result arrays $name $entries
+            }
         }
     }
     if {$held ne ""} {
         error "$path:$start: array not closed by the end of the file"
     }
+    return $result
+}
+
+proc omegm::datasheet::toml_array {toml name} {
+    if {[dict exists $toml arrays $name]} {
+        return [dict get $toml arrays $name]
+    }
+    return {}
+}
+
+# The strings of an array kept as its text, each one-line and unescaped
+proc omegm::datasheet::string_list {path key text} {
+    set inner [string trim [string range [string trim $text] 1 end-1]]
+    set strings {}
+    foreach {whole content} [regexp -all -inline {"([^"\\]*)"} $inner] {
+        lappend strings $content
+    }
+    regsub -all {"[^"\\]*"} $inner "" rest
+    if {[string index [string trim $text] 0] ne "\[" || [string trim [string map {, ""} $rest]] ne ""} {
+        error "$path: $key is not a list of plain strings: $text"
+    }
+    return $strings
+}
+
+# A block's sign-off configuration with the files that it includes, included
+# rows first as the run's own table lists them. Paths are taken from the
+# project's root, as signoff takes them.
+proc omegm::datasheet::read_config {path root} {
+    set result [dict create corner {} spec {} bench {} cell {}]
+    omegm::datasheet::read_config_file $path $root result {}
+
     if {[llength [dict get $result spec]] == 0} {
         error "$path: no \[\[spec\]\] row"
     }
+    set names {}
     foreach spec [dict get $result spec] {
         foreach key {name figure} {
             if {![dict exists $spec $key]} {
                 error "$path: a \[\[spec\]\] row lacks its $key"
             }
         }
+        set name [dict get $spec name]
+        if {$name in $names} {
+            error "$path: row $name given twice"
+        }
+        lappend names $name
         foreach key {min max samples} {
             if {[dict exists $spec $key] && ![omegm::datasheet::is_number [dict get $spec $key]]} {
-                error "$path: row [dict get $spec name] has $key '[dict get $spec $key]', not a number"
+                error "$path: row $name has $key '[dict get $spec $key]', not a number"
             }
         }
     }
@@ -298,6 +308,153 @@ proc omegm::datasheet::read_limits {path} {
         }
     }
     return $result
+}
+
+proc omegm::datasheet::read_config_file {path root resultVar chain} {
+    upvar 1 $resultVar result
+    if {[file normalize $path] in $chain} {
+        error "$path includes itself"
+    }
+    lappend chain [file normalize $path]
+    set toml [omegm::datasheet::read_toml $path "configuration"]
+
+    set includes {}
+    if {[dict exists $toml top include]} {
+        set include [dict get $toml top include]
+        if {[string index $include 0] eq "\["} {
+            set includes [omegm::datasheet::string_list $path include $include]
+        } else {
+            set includes [list $include]
+        }
+    }
+    foreach include $includes {
+        set included [expr {[file pathtype $include] eq "absolute" ? $include : [file join $root $include]}]
+        omegm::datasheet::read_config_file $included $root result $chain
+    }
+    foreach array {corner spec bench cell} {
+        dict lappend result $array {*}[omegm::datasheet::toml_array $toml $array]
+    }
+}
+
+# The words of a datasheet that no run can give: the title, a description
+# of the circuit, each port's direction and use, and the plots to draw.
+proc omegm::datasheet::read_description {path ports} {
+    set plot_kinds $omegm::plot::kinds
+    set toml [omegm::datasheet::read_toml $path "description"]
+    foreach key {title description} {
+        if {![dict exists $toml top $key]} {
+            error "$path has no $key"
+        }
+    }
+
+    # A key or table of no meaning here is more likely a typing error
+    omegm::datasheet::known_keys $path "the file" [dict get $toml top] {title description}
+    if {[dict size [dict get $toml tables]] > 0} {
+        error "$path has the table \[[lindex [dict keys [dict get $toml tables]] 0]\], which a description does not take"
+    }
+    foreach name [dict keys [dict get $toml arrays]] {
+        if {$name ni {port plot}} {
+            error "$path has the table \[\[$name\]\], which a description does not take"
+        }
+    }
+    set text [join [omegm::datasheet::string_list $path description [dict get $toml top description]] " "]
+    if {[string trim $text] eq ""} {
+        error "$path: its description is empty"
+    }
+
+    # ports, a bus given as NAME[HIGH:LOW]
+    set port_rows {}
+    set covered   {}
+    foreach port [omegm::datasheet::toml_array $toml port] {
+        foreach key {name direction use} {
+            if {![dict exists $port $key]} {
+                error "$path: a \[\[port\]\] lacks its $key"
+            }
+        }
+        omegm::datasheet::known_keys $path "port [dict get $port name]" $port {name direction use}
+        set name [dict get $port name]
+        if {[dict get $port direction] ni {supply input output inout}} {
+            error "$path: port $name has direction '[dict get $port direction]', not supply, input, output or inout"
+        }
+        set members [omegm::datasheet::bus_members $name]
+        foreach member $members {
+            if {$member in $covered} {
+                error "$path: port $member is described twice"
+            }
+            lappend covered $member
+        }
+        lappend port_rows [dict create name $name direction [dict get $port direction] use [dict get $port use] \
+                               members $members]
+    }
+    set missing [lmap port $ports {expr {$port in $covered ? [continue] : $port}}]
+    set extra   [lmap port $covered {expr {$port in $ports ? [continue] : $port}}]
+    if {[llength $missing] > 0} {
+        error "$path describes no port [join $missing {, }] of the block"
+    }
+    if {[llength $extra] > 0} {
+        error "$path describes [join $extra {, }], which the block does not have"
+    }
+
+    set plots {}
+    foreach plot [omegm::datasheet::toml_array $toml plot] {
+        foreach key {name kind data title} {
+            if {![dict exists $plot $key]} {
+                error "$path: a \[\[plot\]\] lacks its $key"
+            }
+        }
+        set kind [dict get $plot kind]
+        if {![dict exists $plot_kinds $kind]} {
+            error "$path: plot [dict get $plot name] has kind '$kind', not one of [join [dict keys $plot_kinds] {, }]"
+        }
+        foreach key [dict get $plot_kinds $kind] {
+            if {![dict exists $plot $key]} {
+                error "$path: plot [dict get $plot name] of kind $kind lacks its $key"
+            }
+        }
+        omegm::datasheet::known_keys $path "plot [dict get $plot name]" $plot \
+            [concat {name kind data title} [dict get $plot_kinds $kind]]
+        if {![regexp {^[a-z][a-z0-9_]*$} [dict get $plot name]]} {
+            error "$path: plot name '[dict get $plot name]' is not lower-case letters, digits and underscores"
+        }
+        if {[dict get $plot name] in [lmap other $plots {dict get $other name}]} {
+            error "$path: plot [dict get $plot name] given twice"
+        }
+        lappend plots $plot
+    }
+    return [dict create path $path title [dict get $toml top title] text $text ports $port_rows plots $plots]
+}
+
+proc omegm::datasheet::known_keys {path owner entry keys} {
+    foreach key [dict keys $entry] {
+        if {$key ni $keys} {
+            error "$path: $owner has the key $key, which is not one of [join $keys {, }]"
+        }
+    }
+}
+
+proc omegm::datasheet::outputs {description} {
+    set outputs {}
+    foreach port [dict get $description ports] {
+        if {[dict get $port direction] eq "output"} {
+            lappend outputs {*}[dict get $port members]
+        }
+    }
+    return $outputs
+}
+
+proc omegm::datasheet::bus_members {name} {
+    if {[regexp {^([A-Za-z][A-Za-z0-9_]*)\[([0-9]+):([0-9]+)\]$} $name -> stem high low]} {
+        set step [expr {$high >= $low ? -1 : 1}]
+        set members {}
+        for {set index $high} {1} {incr index $step} {
+            lappend members "$stem\[$index\]"
+            if {$index == $low} {
+                break
+            }
+        }
+        return $members
+    }
+    return [list $name]
 }
 
 proc omegm::datasheet::strip_comment {line} {
@@ -533,7 +690,7 @@ proc omegm::datasheet::parse_point {where corners} {
 
 # The worst of a one-sided row is its least or greatest value; of a two-sided
 # row, the value nearest a limit; of a statistic, the report's own figure.
-proc omegm::datasheet::row_figures {report values spec corners} {
+proc omegm::datasheet::row_figures {report values spec corners typical_corner} {
     set path [dict get $report path]
     set name [dict get $spec name]
 
@@ -623,6 +780,15 @@ proc omegm::datasheet::row_figures {report values spec corners} {
         }
     }
 
+    # the values at the typical corner's own supply and temperature
+    set typical {}
+    foreach point $points {
+        set parsed [omegm::datasheet::parse_point [dict get $point where] $corners]
+        if {[omegm::datasheet::at_typical $parsed $typical_corner]} {
+            lappend typical [dict get $point value]
+        }
+    }
+
     set pending ""
     if {!$stretch && [dict exists $item pending]} {
         set pending [dict get $item pending]
@@ -630,8 +796,35 @@ proc omegm::datasheet::row_figures {report values spec corners} {
     set netlists [lsort -unique [lmap point $points {dict get $point netlist}]]
     return [dict create name $name spec $spec stretch $stretch status $status \
                 worst [dict get $worst value] point [omegm::datasheet::parse_point [dict get $worst where] $corners] \
-                least $least greatest $greatest unit $unit points $points netlists $netlists \
+                least $least greatest $greatest typical $typical unit $unit points $points netlists $netlists \
                 pending $pending]
+}
+
+# The typical corner is the one of process tt, at its own supply and
+# temperature; a statistic's values are never typical ones.
+proc omegm::datasheet::typical_corner {path corners} {
+    set found {}
+    dict for {name corner} $corners {
+        if {[dict exists $corner process] && [dict get $corner process] eq "tt"} {
+            lappend found $corner
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path defines [llength $found] corners of process tt, so no typical corner"
+    }
+    return [lindex $found 0]
+}
+
+proc omegm::datasheet::at_typical {point corner} {
+    if {[dict get $point corner] ne [dict get $corner name] || [dict get $point extra] ne ""} {
+        return 0
+    }
+    foreach key {vdd temp} {
+        if {[dict get $point $key] != [dict get $corner $key]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # ------------------------------------------------------------------------------
@@ -645,8 +838,8 @@ proc omegm::datasheet::read_decks {folder outputs} {
     foreach path [lsort [glob -nocomplain -types f -directory [file join $folder spec] */*/run.sp]] {
         set point [file tail [file dirname $path]]
         set bench [file tail [file dirname [file dirname $path]]]
-        set deck [dict create path $path bench $bench point $point sample "" seed "" \
-                      corner "" mos "" res "" cap "" loads {}]
+        set deck [dict create path $path folder [file dirname $path] bench $bench point $point sample "" seed "" \
+                      corner "" vdd "" temp "" mos "" res "" cap "" loads {}]
         if {[regexp {_sample_([0-9]+)$} $point -> sample]} {
             dict set deck sample $sample
         }
@@ -655,6 +848,10 @@ proc omegm::datasheet::read_decks {folder outputs} {
             error "$path does not open with signoff's '* run at' title"
         }
         dict set deck corner $corner
+        if {[regexp {^\* run at [A-Za-z0-9_]+, ([-+0-9.eE]+) V, ([-+0-9.eE]+) C} [lindex $lines 0] -> vdd temp]} {
+            dict set deck vdd  $vdd
+            dict set deck temp $temp
+        }
         foreach line $lines {
             set line [string trim $line]
             if {[string tolower $line] eq ".control"} {
@@ -769,15 +966,34 @@ proc omegm::datasheet::render {gds picture} {
 proc omegm::datasheet::section_description {block description params params_path params_hash} {
     set lines {}
     lappend lines "## 1 Description" ""
-    lappend lines [[dict get $description topology] $params] ""
+    lappend lines [dict get $description text] ""
 
     lappend lines "The ports are given in the following table." ""
     set rows {}
-    foreach port [dict get $params ports] {
-        lassign [dict get $description ports $port] direction use
-        lappend rows [list "`$port`" $direction $use]
+    foreach port [dict get $description ports] {
+        lappend rows [list "`[dict get $port name]`" [dict get $port direction] [dict get $port use]]
     }
     lappend lines [omegm::datasheet::table {Port Direction Use} $rows] ""
+
+    # placed blocks, each with its own datasheet
+    set instances [dict get $params instances]
+    if {[dict size $instances] > 0} {
+        set rows {}
+        set placed {}
+        dict for {name instance} $instances {
+            set child [dict get $instance block]
+            set connections [lmap {port net} [dict get $instance map] {string cat $port " " $net}]
+            lappend rows [list $name "`$child`" [join $connections {, }]]
+            if {$child ni $placed} {
+                lappend placed $child
+            }
+        }
+        set links [lmap child $placed {string cat "\[`$child`\](" $child ".md)"}]
+        lappend lines "The block places [dict size $instances] [expr {[dict size $instances] == 1 ? "instance" : "instances"}]\
+            of other blocks of the project, given in the following table with the nets on their ports. Each placed block\
+            is described in its own datasheet, [omegm::datasheet::spoken_list $links]." ""
+        lappend lines [omegm::datasheet::table {Instance Block Connections} $rows] ""
+    }
 
     set devices [dict get $params devices]
     set counts [dict create]
@@ -797,8 +1013,14 @@ proc omegm::datasheet::section_description {block description params params_path
     dict for {model count} $counts {
         lappend parts "$count $model"
     }
-    set text "The block contains [dict size $devices] devices ([omegm::datasheet::spoken_list $parts]),\
-        sized as in the params file that the run read (`$params_path`, sha256 [string range $params_hash 0 11])."
+    set own [expr {[dict size $instances] > 0 ? "Besides its placed blocks, the block" : "The block"}]
+    set read "the params file that the run read (`$params_path`, sha256 [string range $params_hash 0 11])"
+    if {[dict size $devices] == 0} {
+        set text "$own contains no device, as $read gives it."
+    } else {
+        set text "$own contains [dict size $devices] devices ([omegm::datasheet::spoken_list $parts]),\
+            sized as in $read."
+    }
     if {[llength $mos_rows] > 0} {
         set whose [expr {[llength $passive_rows] > 0 ? "The MOS devices'" : "Their"}]
         append text " $whose sizes and connections are given in the following table, W being the total width of\
@@ -838,7 +1060,7 @@ proc omegm::datasheet::passive_row {name device} {
     return [list $name $kind [dict get $device model] $width $length [join $terminals {, }] $nominal]
 }
 
-proc omegm::datasheet::section_electrical {rows run} {
+proc omegm::datasheet::section_electrical {rows run typical_corner} {
     set lines {}
     lappend lines "## 2 Electrical characteristics" ""
 
@@ -849,6 +1071,8 @@ proc omegm::datasheet::section_electrical {rows run} {
         set measured "measured on the netlists named in section 3"
     }
     lappend lines "The following table holds every row of the specification with the figures that $run $measured.\
+        Typical is the figure at the typical corner, [dict get $typical_corner name] at\
+        [dict get $typical_corner vdd] V and [dict get $typical_corner temp] C, and n/a for a row not measured there.\
         Worst is the figure that the run held against the limit, found at the corner, supply and temperature given.\
         Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off." ""
 
@@ -869,14 +1093,22 @@ proc omegm::datasheet::section_electrical {rows run} {
             set temp   [dict get $point temp]
         }
         set about [expr {[dict exists $spec about] ? [dict get $spec about] : [dict get $row name]}]
-        lappend table [list "`[dict get $row name]`" $about [omegm::datasheet::limit_text $spec] \
+        set typical [lsort -real -unique [dict get $row typical]]
+        if {[llength $typical] == 0} {
+            set typical "n/a"
+        } elseif {[llength $typical] == 1} {
+            set typical [omegm::datasheet::figure $typical]
+        } else {
+            set typical "[omegm::datasheet::figure [lindex $typical 0]] to [omegm::datasheet::figure [lindex $typical end]]"
+        }
+        lappend table [list "`[dict get $row name]`" $about [omegm::datasheet::limit_text $spec] $typical \
                            [omegm::datasheet::figure [dict get $row worst]] \
                            [omegm::datasheet::figure [dict get $row least]] \
                            [omegm::datasheet::figure [dict get $row greatest]] \
                            [dict get $row unit] $corner $supply $temp [dict get $row status]]
     }
     lappend lines [omegm::datasheet::table \
-        {Row Parameter Limit Worst Least Greatest Unit Corner {Supply (V)} {Temperature (C)} Status} $table] ""
+        {Row Parameter Limit Typical Worst Least Greatest Unit Corner {Supply (V)} {Temperature (C)} Status} $table] ""
 
     foreach row $rows {
         set spec [dict get $row spec]
@@ -906,7 +1138,7 @@ proc omegm::datasheet::section_electrical {rows run} {
     if {[llength $pending] > 0} {
         set names [lmap name $pending {string cat "`" $name "`"}]
         lappend lines "The missed binding [expr {[llength $pending] == 1 ? "row is" : "rows are"}]\
-            [omegm::datasheet::spoken_list $names], on the run's list of open items (section 5)." ""
+            [omegm::datasheet::spoken_list $names], on the run's list of open items (section 6)." ""
     }
     return $lines
 }
@@ -999,12 +1231,7 @@ proc omegm::datasheet::section_conditions {rows decks report corners run descrip
     lappend lines [omegm::datasheet::table {Row Bench Points Corners {Supplies (V)} {Temperatures (C)}} $table] ""
 
     # load
-    set outputs {}
-    dict for {port entry} [dict get $description ports] {
-        if {[lindex $entry 0] eq "output"} {
-            lappend outputs $port
-        }
-    }
+    set outputs [omegm::datasheet::outputs $description]
     set loads [dict create]
     foreach deck $decks {
         foreach load [dict get $deck loads] {
@@ -1069,7 +1296,7 @@ proc omegm::datasheet::section_conditions {rows decks report corners run descrip
 proc omegm::datasheet::section_layout {block report layout gds gds_hash picture_link run} {
     set path [dict get $report path]
     set lines {}
-    lappend lines "## 4 Layout" ""
+    lappend lines "## 5 Layout" ""
 
     if {![dict exists $report figures $block.area_um2]} {
         error "$path gives no $block.area_um2"
@@ -1134,14 +1361,14 @@ proc omegm::datasheet::check_word {status} {
     return $status
 }
 
-proc omegm::datasheet::section_record {block report identity folder root} {
+proc omegm::datasheet::section_record {block report identity folder root config description params command} {
     set path [dict get $report path]
     set lines {}
-    lappend lines "## 5 Sign-off record" ""
+    lappend lines "## 6 Sign-off record" ""
 
     set verdict [dict get $report verdict]
     set release [expr {[dict exists $report release] && [dict get $report release] eq "true"}]
-    lappend lines "The run of `signoff run signoff/$block.toml` ended with the verdict line `SIGNOFF $verdict`[expr {$release ? " as a release run" : ""}]." ""
+    lappend lines "The run of `signoff run [omegm::datasheet::inside $root $config]` ended with the verdict line `SIGNOFF $verdict`[expr {$release ? " as a release run" : ""}]." ""
 
     if {[dict get $identity date_source] eq "report"} {
         set date "The run is dated [dict get $identity date] in its report."
@@ -1155,12 +1382,9 @@ proc omegm::datasheet::section_record {block report identity folder root} {
         set commit "The report holds no commit, so the commit given is that of the work tree when this datasheet was\
             written, [dict get $identity commit], $state."
     }
-    set shown [file normalize $folder]
-    set inside [file normalize $root]
-    if {[string first $inside/ $shown] == 0} {
-        set shown [string range $shown [string length $inside/] end]
-    }
-    lappend lines "$date $commit The figures were read from `report.json` and `spec/values.csv` in `$shown`." ""
+    set shown [omegm::datasheet::inside $root $folder]
+    lappend lines "$date $commit The figures were read from `report.json` and `spec/values.csv` in `$shown`, and the\
+        plots from the data files that the run's benches wrote beside their decks under `$shown/spec`." ""
 
     set table {}
     dict for {name check} [dict get $report checks] {
@@ -1204,8 +1428,13 @@ proc omegm::datasheet::section_record {block report identity folder root} {
         lappend lines "Every check of the configuration was run." ""
     }
 
-    lappend lines "This datasheet is a generated file. `omegm datasheet` wrote it from the run's report and values, and\
-        `layout/render.py` drew its picture, so it is rewritten after each sign-off run and never edited by hand."
+    set sources [lmap path [list $config $params $description] {
+        string cat "`" [omegm::datasheet::inside $root $path] "`"
+    }]
+    lappend lines "This datasheet is a generated file. $command wrote it, as `make datasheets` does after the sign-off\
+        runs, from the run's report, values and data files and from [omegm::datasheet::spoken_list $sources].\
+        gnuplot drew its plots and `layout/render.py` its layout picture. It is rewritten after each sign-off run and\
+        never edited by hand."
     return $lines
 }
 
@@ -1214,22 +1443,24 @@ proc omegm::datasheet::section_record {block report identity folder root} {
 # ------------------------------------------------------------------------------
 
 proc omegm::datasheet_command {arguments} {
-    set block   ""
-    set folder  ""
-    set output  ""
-    set picture ""
-    set params  ""
-    set gds     ""
-    set limits  ""
+    set block       ""
+    set folder      ""
+    set output      ""
+    set picture     ""
+    set params      ""
+    set gds         ""
+    set config      ""
+    set description ""
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -report  { set arguments [lassign $arguments folder] }
-            -o       { set arguments [lassign $arguments output] }
-            -picture { set arguments [lassign $arguments picture] }
-            -params  { set arguments [lassign $arguments params] }
-            -gds     { set arguments [lassign $arguments gds] }
-            -limits  { set arguments [lassign $arguments limits] }
+            -report      { set arguments [lassign $arguments folder] }
+            -o           { set arguments [lassign $arguments output] }
+            -picture     { set arguments [lassign $arguments picture] }
+            -params      { set arguments [lassign $arguments params] }
+            -gds         { set arguments [lassign $arguments gds] }
+            -config      { set arguments [lassign $arguments config] }
+            -description { set arguments [lassign $arguments description] }
             default {
                 if {$block ne "" || [string index $word 0] eq "-"} { error [omegm::usage] }
                 set block $word
@@ -1239,48 +1470,45 @@ proc omegm::datasheet_command {arguments} {
     if {$block eq ""} {
         error [omegm::usage]
     }
-    foreach {name fallback} [list folder  build/signoff/$block \
-                                  output  doc/$block.md \
-                                  picture doc/${block}_layout.png \
-                                  params  designs/$block/$block.params.tcl \
-                                  gds     build/gds/$block.gds \
-                                  limits  signoff/$block.limits.toml] {
+    foreach {name fallback} [list folder      build/signoff/$block \
+                                  output      doc/$block.md \
+                                  picture     doc/${block}_layout.png \
+                                  params      designs/$block/$block.params.tcl \
+                                  gds         build/gds/$block.gds \
+                                  config      signoff/$block.toml \
+                                  description designs/$block/datasheet.toml] {
         if {[set $name] eq ""} {
             set $name $fallback
         }
     }
-    if {![dict exists $omegm::datasheet::blocks $block]} {
-        error "no description of block '$block' in omegm/datasheet.tcl"
-    }
-    set description [dict get $omegm::datasheet::blocks $block]
     set root [file dirname $omegm::home]
+    omegm::plot::require_gnuplot
 
     # inputs, each checked before anything is written
     set report [omegm::datasheet::read_report $folder $block]
     set values [omegm::datasheet::read_values $folder]
-    set spec_table [omegm::datasheet::read_limits $limits]
+    set configuration [omegm::datasheet::read_config $config $root]
     set corners [dict create]
-    foreach corner [dict get $spec_table corner] {
+    foreach corner [dict get $configuration corner] {
         dict set corners [dict get $corner name] $corner
     }
-    set rows [lmap spec [dict get $spec_table spec] {
-        omegm::datasheet::row_figures $report $values $spec $corners
+    set typical_corner [omegm::datasheet::typical_corner $config $corners]
+    set rows [lmap spec [dict get $configuration spec] {
+        omegm::datasheet::row_figures $report $values $spec $corners $typical_corner
     }]
-
-    # The description's tables list devices alone, so a placed block would go
-    # unlisted; a params file with instance lines is refused.
-    set device_params [omegm::params::read $params]
-    dict for {name instance} [dict get $device_params instances] {
-        error "$params:[dict get $instance line]: instance $name places block [dict get $instance block],\
-            and the datasheet describes a block of devices only"
+    set row_names [lmap row $rows {dict get $row name}]
+    foreach item [dict get $report checks spec items] {
+        set name [dict get $item name]
+        if {$name ne "corners" && [string first / $name] < 0 && $name ni $row_names} {
+            error "[dict get $report path] holds row $name, which $config does not define"
+        }
     }
+
+    set device_params [omegm::params::read $params]
     if {[dict get $device_params block] ne $block} {
         error "$params is the params file of '[dict get $device_params block]', not of '$block'"
     }
-    set described [lsort [dict keys [dict get $description ports]]]
-    if {[lsort [dict get $device_params ports]] ne $described} {
-        error "$params has the ports [dict get $device_params ports], the description of $block has $described"
-    }
+    set words [omegm::datasheet::read_description $description [dict get $device_params ports]]
     set params_hash [sha2::sha256 -hex -filename $params]
     set inputs [expr {[dict exists $report inputs] ? [dict get $report inputs] : {}}]
     set params_key designs/$block/$block.params.tcl
@@ -1292,36 +1520,78 @@ proc omegm::datasheet_command {arguments} {
             (sha256 [string range [dict get $inputs $params_key] 0 11])"
     }
 
-    set outputs [lmap {port entry} [dict get $description ports] {expr {[lindex $entry 0] eq "output" ? $port : [continue]}}]
-    set decks    [omegm::datasheet::read_decks $folder $outputs]
+    set decks    [omegm::datasheet::read_decks $folder [omegm::datasheet::outputs $words]]
     set identity [omegm::datasheet::run_identity $report $root]
     set run      [omegm::datasheet::run_name $identity]
+    set context  [dict create block $block folder $folder rows $rows decks $decks typical $typical_corner run $run]
+    set plot_data [lmap plot [dict get $words plots] {omegm::plot::read_data $plot $context}]
 
-    # Both files are written whole or not at all; a failed run leaves any
+    # Every file is written whole or not at all; a failed run leaves any
     # older ones as they were.
-    set picture_partial [file rootname $picture].partial.png
-    set output_partial  $output.partial
+    set here [file dirname $output]
+    set finished {}
+    foreach plot [dict get $words plots] {
+        set path [file join $here ${block}_[dict get $plot name].svg]
+        lappend finished [file rootname $path].partial.svg $path
+    }
+    lappend finished [file rootname $picture].partial.png $picture $output.partial $output
     if {[catch {
-        file mkdir [file dirname $picture] [file dirname $output]
+        file mkdir [file dirname $picture] $here
+        set figures {}
+        foreach data $plot_data {partial path} [lrange $finished 0 end-4] {
+            omegm::plot::draw $data $partial
+            lappend figures [dict create data $data link [file tail $path]]
+        }
+        set picture_partial [lindex $finished end-3]
         set layout   [omegm::datasheet::render $gds $picture_partial]
         set gds_hash [sha2::sha256 -hex -filename $gds]
-        set link     [omegm::datasheet::relative [file dirname $output] $picture]
+        set link     [omegm::datasheet::relative $here $picture]
+        set command  [omegm::datasheet::command_line $block $root $folder $output]
 
-        set lines [list "# `$block` [dict get $description title]" ""]
-        lappend lines {*}[omegm::datasheet::section_description $block $description $device_params $params_key $params_hash]
-        lappend lines {*}[omegm::datasheet::section_electrical $rows $run]
-        lappend lines {*}[omegm::datasheet::section_conditions $rows $decks $report $corners $run $description]
+        set lines [list "<!-- Generated by $command from a sign-off run; not to be edited by hand. -->" ""]
+        lappend lines "# `$block` [dict get $words title]" ""
+        lappend lines {*}[omegm::datasheet::section_description $block $words $device_params $params_key $params_hash]
+        lappend lines {*}[omegm::datasheet::section_electrical $rows $run $typical_corner]
+        lappend lines {*}[omegm::datasheet::section_conditions $rows $decks $report $corners $run $words]
+        lappend lines {*}[omegm::plot::section $figures $run]
         lappend lines {*}[omegm::datasheet::section_layout $block $report $layout $gds $gds_hash $link $run]
-        lappend lines {*}[omegm::datasheet::section_record $block $report $identity $folder $root]
+        lappend lines {*}[omegm::datasheet::section_record $block $report $identity $folder $root $config $description $params $command]
 
-        set handle [open $output_partial w]
+        set handle [open [lindex $finished end-1] w]
         puts $handle [join $lines \n]
         close $handle
-        file rename -force $picture_partial $picture
-        file rename -force $output_partial $output
+        foreach {partial path} $finished {
+            file rename -force $partial $path
+        }
     } message]} {
-        file delete -force $picture_partial $output_partial
+        foreach {partial path} $finished {
+            file delete -force $partial
+        }
         error $message
     }
     return $output
+}
+
+# The command as make datasheets gives it, for the datasheet's own record
+proc omegm::datasheet::command_line {block root folder output} {
+    set words [list omegm datasheet $block]
+    set shown_folder [omegm::datasheet::inside $root $folder]
+    set shown_output [omegm::datasheet::inside $root $output]
+    if {$shown_folder ne "build/signoff/$block"} {
+        lappend words -report $shown_folder
+    }
+    if {$shown_output ne "doc/$block.md"} {
+        lappend words -o $shown_output
+    }
+    return "`[join $words]`"
+}
+
+# A path under the project's root as seen from the root
+proc omegm::datasheet::inside {root path} {
+    set shown  [file normalize $path]
+    set inside [file normalize $root]
+    if {[string first $inside/ $shown] == 0} {
+        return [string range $shown [string length $inside/] end]
+    }
+    return $shown
 }

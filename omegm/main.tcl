@@ -14,6 +14,7 @@ source [file join $omegm::home size_ota.tcl]
 source [file join $omegm::home size_opamp.tcl]
 source [file join $omegm::home symbol.tcl]
 source [file join $omegm::home datasheet.tcl]
+source [file join $omegm::home plot.tcl]
 source [file join $omegm::home spice.tcl]
 source [file join $omegm::home margin.tcl]
 source [file join $omegm::home model.tcl]
@@ -24,7 +25,7 @@ source [file join $omegm::home merge.tcl]
 # ------------------------------------------------------------------------------
 
 proc omegm::usage {} {
-    return "usage: omegm netlist PARAMS \[-o FILE\] \[-blocks DIR\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-limits FILE\]\n       omegm margin PARAMS -circuit DECK \[-exempt NAME ...\] \[-netlist FILE\] \[-header FILE\] \[-work DIR\]\n       omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm merge NETLIST -o FILE"
+    return "usage: omegm netlist PARAMS \[-o FILE\] \[-blocks DIR\]\n       omegm gmid \[-corner C ...\] \[-device D ...\] \[-o DIR\] \[-jobs N\] \[-width UM\]\n       omegm size TARGETS \[-o PARAMS\] \[-p PREDICTED\] \[-tables DIR\]\n       omegm symbol PARAMS \[-o FILE\] \[-outputs PORTS\]\n       omegm datasheet NAME \[-report DIR\] \[-o FILE\] \[-picture PNG\] \[-params FILE\] \[-gds FILE\] \[-config TOML\] \[-description TOML\]\n       omegm margin PARAMS -circuit DECK \[-exempt NAME ...\] \[-netlist FILE\] \[-header FILE\] \[-work DIR\]\n       omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm merge NETLIST -o FILE"
 }
 
 proc omegm::main {argv} {

@@ -7,12 +7,16 @@ namespace import ::tcltest::*
 package require sha256
 
 # The run under cases/datasheet/run is a copy of one sign-off run of the OTA,
-# with its decks cut to their header and circuit; each other file there is
-# that run's report or values with one edit.
-set cases  [file join $::root tests cases datasheet]
-set omegm  [file join $::root bin omegm]
-set limits [file join $::root signoff ota.limits.toml]
-set work   [makeDirectory datasheet_work]
+# with its decks cut to their header and circuit; each report, values or data
+# file beside it is that run's file with one edit. The run's data files are
+# made up: loop_gain.dat is a single pole of 60 dB at 1 kHz, and the two step
+# files under op are 100 mV steps with time constants of 1 and 2 us.
+set cases       [file join $::root tests cases datasheet]
+set omegm       [file join $::root bin omegm]
+set limits      [file join $::root signoff ota.limits.toml]
+set config      [file join $cases config.toml]
+set description [file join $cases description.toml]
+set work        [makeDirectory datasheet_work]
 
 # ------------------------------------------------------------------------------
 # Inputs
@@ -37,12 +41,39 @@ proc draw_gds {path width height} {
 set gds       [draw_gds [file join $work ota.gds] 56.92 62.05]
 set small_gds [draw_gds [file join $work small.gds] 50 62.05]
 
-# Copies the base run to a fresh folder, puts each replacement in place and
-# deletes the listed files.
-proc make_run {replacements {deletions {}}} {
-    global cases work
+# The offset samples, written into each sample's folder as wrdata writes
+# them. Eight samples each lie at the mean and at 1 and 2 steps d either side
+# of it, with the mean and 3 sigma of the run's offset row:
+#   mean  = (-4.37278674589286 + 3.56538033273036) / 2 = -0.40370320658125 mV
+#   sigma = (3.56538033273036 + 4.37278674589286) / 6 = 1.32302784643720 mV
+# A sample standard deviation of 8 (4 + 1 + 0 + 1 + 4) d^2 / 39 gives
+#   d     = sigma sqrt(39 / 80) = 0.923753921611989 mV.
+set offset_mean  -0.40370320658125
+set offset_step  0.923753921611989
+set offset_samples {}
+foreach steps {-2 -1 0 1 2} {
+    for {set copy 0} {$copy < 8} {incr copy} {
+        lappend offset_samples [expr {$offset_mean + $steps * $offset_step}]
+    }
+}
+
+proc write_samples {folder values} {
+    set index 0
+    foreach value $values {
+        set handle [open [file join $folder spec offset tt_vdd_1.08_sample_[incr index] offset.dat] w]
+        puts $handle " vdd               offset_mv        "
+        puts $handle [format " %.10e  %.10e " 1.08 $value]
+        close $handle
+    }
+}
+
+# Copies the base run to a fresh folder with its offset samples, puts each
+# replacement in place and deletes the listed files.
+proc make_run {replacements {deletions {}} {samples ""}} {
+    global cases work offset_samples
     set folder [file join $work run_[incr ::datasheet_runs]]
     file copy [file join $cases run] $folder
+    write_samples $folder [expr {$samples eq "" ? $offset_samples : $samples}]
     foreach {source target} $replacements {
         file copy -force [file join $cases $source] [file join $folder $target]
     }
@@ -55,18 +86,24 @@ proc make_run {replacements {deletions {}}} {
 # Runs omegm datasheet; returns exit status, whether the datasheet and the
 # picture are left, the names left in the output folder and the message.
 proc run_datasheet {folder args} {
-    global omegm cases limits gds work
+    global omegm cases config description gds work
     set output [file join $work out_[incr ::datasheet_outputs]]
     file mkdir $output
-    set options [dict create -params [file join $cases ota.params.tcl] -gds $gds -limits $limits]
+    set options [dict create -params [file join $cases ota.params.tcl] -gds $gds -config $config \
+                     -description $description]
+    set launcher [list tclsh]
     foreach {key value} $args {
-        dict set options $key $value
+        if {$key eq "-launcher"} {
+            set launcher $value
+        } else {
+            dict set options $key $value
+        }
     }
-    set status [catch {exec tclsh $omegm datasheet ota -report $folder \
+    set status [catch {exec {*}$launcher $omegm datasheet ota -report $folder \
                            -o [file join $output ota.md] -picture [file join $output ota_layout.png] \
                            {*}$options} message]
     set left [lsort [lmap path [glob -nocomplain -directory $output *] {file tail $path}]]
-    return [dict create status $status left $left message $message \
+    return [dict create status $status left $left message $message output $output \
                 markdown [file join $output ota.md] picture [file join $output ota_layout.png]]
 }
 
@@ -84,8 +121,8 @@ proc table_cells {line} {
 }
 
 # Rows of the electrical table by row name: worst, least, greatest, corner,
-# supply, temperature and status.
-proc electrical_rows {markdown} {
+# supply, temperature and status, or with typical set, the typical figure.
+proc electrical_rows {markdown {typical 0}} {
     set rows [dict create]
     set inside 0
     foreach line [split [read_file $markdown] \n] {
@@ -94,9 +131,13 @@ proc electrical_rows {markdown} {
         } elseif {[string match "## *" $line]} {
             set inside 0
         } elseif {$inside && [string match "| `*" $line]} {
-            lassign [table_cells $line] name about limit worst least greatest unit corner supply temp status
+            lassign [table_cells $line] name about limit typical_figure worst least greatest unit corner supply temp status
             regsub { \(.*\)$} $corner "" corner
-            dict set rows $name [list $worst $least $greatest $corner $supply $temp $status]
+            if {$typical} {
+                dict set rows $name $typical_figure
+            } else {
+                dict set rows $name [list $worst $least $greatest $corner $supply $temp $status]
+            }
         }
     }
     return $rows
@@ -149,14 +190,28 @@ proc png_size {path} {
 
 set good [run_datasheet [make_run {}]]
 
-test datasheet-good-writes "a good run writes the datasheet and its picture, and nothing else" -body {
+test datasheet-good-writes "a good run writes the datasheet, its picture and its plots, and nothing else" -body {
     list [dict get $good status] [dict get $good left]
-} -result {0 {ota.md ota_layout.png}}
+} -result {0 {ota.md ota_layout.png ota_loop_gain.svg ota_offset.svg ota_steps.svg}}
 
-test datasheet-good-sections "the datasheet has the five numbered sections in order" -body {
+test datasheet-good-sections "the datasheet has the six numbered sections in order" -body {
     set text [read_file [dict get $good markdown]]
     lmap line [split $text \n] {expr {[string match "## *" $line] ? $line : [continue]}}
-} -result {{## 1 Description} {## 2 Electrical characteristics} {## 3 Conditions} {## 4 Layout} {## 5 Sign-off record}}
+} -result {{## 1 Description} {## 2 Electrical characteristics} {## 3 Conditions} {## 4 Characteristic plots} {## 5 Layout} {## 6 Sign-off record}}
+
+test datasheet-good-generated "the datasheet opens and closes by saying that it is generated and by what command" -body {
+    set lines [split [read_file [dict get $good markdown]] \n]
+    list [string match "<!-- Generated by `omegm datasheet ota *` from a sign-off run;*-->" [lindex $lines 0]] \
+         [regexp {This datasheet is a generated file\. `omegm datasheet ota [^`]*` wrote it} [lindex $lines end-1]]
+} -result {1 1}
+
+# The typical column holds the value at tt, 1.2 V and 27 C, looked up by hand
+# in values.csv: gain 62.398749776 dB and current 22.441081221 uA; the
+# offset row's two values are at 1.08 V, and area has no corner at all.
+test datasheet-good-typical "the typical column holds the values at tt, 1.2 V and 27 C, and n/a elsewhere" -body {
+    set typical [electrical_rows [dict get $good markdown] 1]
+    lmap name {gain current offset swing area} {dict get $typical $name}
+} -result {62.399 22.441 n/a n/a n/a}
 
 test datasheet-good-gain "the gain row holds the run's worst figure, corner and status" -body {
     dict get [electrical_rows [dict get $good markdown]] gain
@@ -208,11 +263,11 @@ test datasheet-good-record "the record gives the verdict line, the work tree's c
          [regexp {\| `ota:spec:swing` \|} $text]
 } -result {1 1 1}
 
-# The drawn GDS is 56.92 by 62.05 um, taller than wide, so its height takes
-# the 800 px and the width follows the frame's aspect.
-test datasheet-good-picture "the picture is a PNG 800 px on its longer side and under 200 kB, linked beside the datasheet" -body {
+# The drawn GDS is 56.92 by 62.05 um and its picture stays under the size
+# bar, so render.py draws it 800 px wide and the height follows the frame.
+test datasheet-good-picture "the picture is a PNG 800 px wide, taller than wide and under 200 kB, linked beside the datasheet" -body {
     lassign [png_size [dict get $good picture]] width height bytes
-    list [expr {max($width, $height)}] [expr {$width < $height}] [expr {$bytes < 200 * 1024}] \
+    list $width [expr {$width < $height}] [expr {$bytes < 200 * 1024}] \
          [regexp {!\[Layout of ota\]\(ota_layout.png\)} [read_file [dict get $good markdown]]]
 } -result {800 1 1 1}
 
@@ -287,6 +342,31 @@ test datasheet-passives-none "a block without passives has no table of them" -bo
 } -result {2 Device 20}
 
 # ------------------------------------------------------------------------------
+# Placed blocks
+# ------------------------------------------------------------------------------
+
+# A run whose report records the hash of the given params file
+proc run_with_params {params} {
+    set folder [make_run {}]
+    set path [file join $folder report.json]
+    set text [read_file $path]
+    set hash [sha2::sha256 -hex -filename $params]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list 6868fd5bd30842b635ed4f0feb0cd6a3607ad614b4849aaa784c6ecbadab5dbd $hash] $text]
+    close $handle
+    return [run_datasheet $folder -params $params]
+}
+
+test datasheet-instance "a placed block stands in a table of its own with its nets, linked to its datasheet" -body {
+    set result [run_with_params [file join $cases instance.params.tcl]]
+    set text [read_file [dict get $result markdown]]
+    lassign [description_tables [dict get $result markdown]] ports instances
+    list [dict get $result status] $instances \
+         [regexp {described in its own datasheet, \[`opamp`\]\(opamp\.md\)\.} $text] \
+         [regexp {Besides its placed blocks, the block contains no device, as the params file that the run read} $text]
+} -result [list 0 {{Instance Block Connections} {XI1 opamp {VDD VDD, VSS VSS, INP INP, INN INN, OUT OUT, IBIAS IBIAS}}} 1 1]
+
+# ------------------------------------------------------------------------------
 # Worst value in either order
 # ------------------------------------------------------------------------------
 
@@ -319,7 +399,11 @@ foreach {name replacements deletions options pattern} {
     other-limit     {report_other_limit.json report.json}      {}                {} {states limit 'at least 59' for row gain}
     missing-decks   {}                                         {spec/offset/tt_vdd_1.08_sample_40/run.sp} {} {holds 39 sample decks of bench offset}
     other-params    {}                                         {}                {-params other.params.tcl} {is not the params file that the run read}
-    instance-params {}                                         {}                {-params instance.params.tcl} {instance.params.tcl:8: instance XI1 places block opamp, and the datasheet describes a block of devices only}
+    extra-row       {report_extra_row.json report.json}        {}                {} {holds row bogus, which .*config.toml does not define}
+    missing-data    {}                                         {spec/loop/tt_vdd_1.2/loop_gain.dat} {} {no data file at .*loop_gain.dat}
+    garbled-data    {loop_gain_garbled.dat spec/loop/tt_vdd_1.2/loop_gain.dat} {} {} {loop_gain.dat:5: '5.69897x0043e\+01' is not a number}
+    missing-sample  {}                                         {spec/offset/tt_vdd_1.08_sample_7/offset.dat} {} {no data file at .*sample_7/offset.dat}
+    missing-steps   {}                                         {spec/op/tt_vdd_1.2/step_fast.dat spec/op/tt_vdd_1.2/step_slow.dat} {} {no data file step_\*.dat in }
     other-layout    {}                                         {}                {-gds small.gds} {which is not the 3531.886 um2}
 } {
     test datasheet-fails-$name "fails on $name and leaves no datasheet or picture" -body {
@@ -332,6 +416,52 @@ foreach {name replacements deletions options pattern} {
         list [dict get $result status] [dict get $result left] [regexp -- $pattern [dict get $result message]]
     } -result {1 {} 1}
 }
+
+test datasheet-fails-other-samples "samples whose spread is not the row's fail and leave no file" -body {
+    set shifted [lmap value $offset_samples {expr {$value + 0.01}}]
+    set result [run_datasheet [make_run {} {} $shifted]]
+    list [dict get $result status] [dict get $result left] \
+         [regexp {give -0.3937\d* where the run's row offset gives -0.4037\d*, so they are not the run's samples} \
+              [dict get $result message]]
+} -result {1 {} 1}
+
+test datasheet-fails-no-gnuplot "without gnuplot on the path the writer fails, naming the package" -body {
+    set result [run_datasheet [make_run {}] -launcher [list env PATH=[file join $work nowhere] [info nameofexecutable]]]
+    list [dict get $result status] [dict get $result left] \
+         [string match "*gnuplot is not installed (Debian package gnuplot-nox)*" [dict get $result message]]
+} -result {1 {} 1}
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+# The hand calculation of the samples above: mean -0.40370 mV, sample
+# standard deviation 1.3230 mV; 7 bins (the square root of 40, rounded up)
+# over 4 d, each 4 d / 7 = 0.52786 mV wide.
+test datasheet-plot-histogram-text "the histogram's text gives the samples' mean, spread and bins as worked out by hand" -body {
+    set text [read_file [dict get $good markdown]]
+    list [regexp {in 7 bins of 0\.52786 mV} $text] \
+         [regexp {give a mean of -0\.4037 mV and a sample standard deviation of 1\.323 mV} $text] \
+         [regexp {!\[Figure 3\. Input offset\]\(ota_offset\.svg\)} $text]
+} -result {1 1 1}
+
+test datasheet-plot-files "each plot is an SVG under 200 kB that names its title, and the steps plot has a panel for each file" -body {
+    set output [dict get $good output]
+    set sizes [lmap name {loop_gain steps offset} {
+        expr {[file size [file join $output ota_$name.svg]] < 200 * 1024}
+    }]
+    set steps [read_file [file join $output ota_steps.svg]]
+    list $sizes [string match "<?xml*<svg*" [read_file [file join $output ota_loop_gain.svg]]] \
+         [regexp {Loop gain of a single pole, 60 dB at 1 kHz} [read_file [file join $output ota_loop_gain.svg]]] \
+         [regexp {step fast} $steps] [regexp {step slow} $steps]
+} -result {{1 1 1} 1 1 1 1}
+
+test datasheet-plot-sources "each plot's text names the data it was drawn from and the typical point" -body {
+    set text [read_file [dict get $good markdown]]
+    list [regexp {Figure 1 shows the loop gain of a single pole, 60 dB at 1 kHz in magnitude and phase at tt, 1\.2 V and 27 C, from `spec/loop/tt_vdd_1\.2/loop_gain\.dat`} $text] \
+         [regexp {one panel for each of the 2 data files in `spec/op/tt_vdd_1\.2`} $text] \
+         [regexp {from `spec/offset/\*/offset\.dat`} $text]
+} -result {1 1 1}
 
 # ------------------------------------------------------------------------------
 # Cleanup
@@ -346,12 +476,82 @@ removeDirectory datasheet_work
 source [file join $::root omegm main.tcl]
 
 test datasheet-limits-array "a list over several lines reads as one value, the row's other keys intact" -body {
-    set table [omegm::datasheet::read_limits $limits]
+    set table [omegm::datasheet::read_config $limits $::root]
     set swing [lsearch -inline -index 1 [dict get $table spec] swing]
     list [regexp -all {attempts/ota_[123]_[a-z]+\.md} [dict get $swing out_of_reach]] [dict get $swing min]
 } -result {3 0.7}
 
 test datasheet-limits-unclosed "a list never closed fails with the line it opened on" -body {
-    list [catch {omegm::datasheet::read_limits [file join $cases limits_unclosed.toml]} message] \
+    list [catch {omegm::datasheet::read_config [file join $cases limits_unclosed.toml] $::root} message] \
         [string match {*limits_unclosed.toml:18: array not closed by the end of the file} $message]
+} -result {1 1}
+
+test datasheet-config-include "the included table's rows come first, then the file's own, as the run lists them" -body {
+    set table [omegm::datasheet::read_config $config $::root]
+    list [lmap spec [dict get $table spec] {dict get $spec name}] [llength [dict get $table corner]] \
+         [lmap bench [dict get $table bench] {dict get $bench name}]
+} -result {{gain gbw phase_margin current offset swing gain_temp swing_temp area} 3 loop}
+
+test datasheet-config-missing-include "an included file that is missing fails" -body {
+    list [catch {omegm::datasheet::read_config [file join $cases config_missing_include.toml] $::root} message] \
+        [string match {no configuration at *signoff/nokit.limits.toml} $message]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Description
+# ------------------------------------------------------------------------------
+
+test datasheet-description-bus "a bus port covers each of its bits, high to low" -body {
+    set words [omegm::datasheet::read_description [file join $cases description_bus.toml] {VDD VSS A[2] A[1] A[0] Y}]
+    list [lmap port [dict get $words ports] {dict get $port members}] [omegm::datasheet::outputs $words]
+} -result {{VDD VSS {{A[2]} {A[1]} {A[0]}} Y} Y}
+
+foreach {name ports pattern} {
+    lacks-bit  {VDD VSS A[3] A[2] A[1] A[0] Y} {describes no port A\[3\] of the block}
+    extra-bit  {VDD VSS A[1] A[0] Y}           {describes A\[2\], which the block does not have}
+} {
+    test datasheet-description-$name "a description whose ports differ from the block's fails ($name)" -body {
+        list [catch {omegm::datasheet::read_description [file join $cases description_bus.toml] $ports} message] \
+            [regexp -- $pattern $message]
+    } -result {1 1}
+}
+
+test datasheet-description-kind "a plot of an unknown kind fails" -body {
+    list [catch {omegm::datasheet::read_description [file join $cases description_bad_kind.toml] {VDD VSS A[2] A[1] A[0] Y}} message] \
+        [string match {*plot wave has kind 'scope', not one of bode, steps, histogram} $message]
+} -result {1 1}
+
+test datasheet-description-key "a plot with a key of no meaning to its kind fails" -body {
+    list [catch {omegm::datasheet::read_description [file join $cases description_bad_key.toml] {VDD VSS A[2] A[1] A[0] Y}} message] \
+        [string match {*plot wave has the key vectr, which is not one of name, kind, data, title, bench, vector, label} $message]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Plot data
+# ------------------------------------------------------------------------------
+
+test datasheet-bins-orders "the bins do not depend on the order of the samples" -body {
+    lassign [omegm::plot::bins $offset_samples] width first
+    lassign [omegm::plot::bins [lreverse $offset_samples]] other second
+    list [format %.5g $width] [lmap bin $first {lindex $bin 1}] [expr {$first eq $second && $width == $other}]
+} -result {0.52786 {8 8 0 8 0 8 8} 1}
+
+test datasheet-bins-unequal "unequal samples in both orders give the same least, greatest and counts" -body {
+    set values {3.0 -1.0 0.5 2.0}
+    set one [omegm::plot::bins $values]
+    set two [omegm::plot::bins [lreverse $values]]
+    list [expr {$one eq $two}] [lindex $one 0] [lmap bin [lindex $one 1] {lindex $bin 1}] [lindex $one 1 0 0]
+} -result {1 2.0 {2 2} -1.0}
+
+test datasheet-thin "a long curve keeps its first and last point and at most 200 points" -body {
+    set kept [omegm::plot::thin 1201]
+    list [lindex $kept 0] [lindex $kept end] [expr {[llength $kept] <= 200}] [llength [omegm::plot::thin 12]]
+} -result {0 1200 1 12}
+
+test datasheet-table-fields "a data line with fewer fields than names fails with its line" -body {
+    set path [file join [makeDirectory datasheet_table] short.dat]
+    set handle [open $path w]
+    puts $handle " time v(y)\n 0 0.6\n 1e-6"
+    close $handle
+    list [catch {omegm::plot::read_table $path} message] [string match {*short.dat:3: 1 fields under 2 names*} $message]
 } -result {1 1}

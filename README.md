@@ -15,7 +15,7 @@ The release holds the four blocks listed below. Only the OTA is built so far; th
 
 ## 2 Set-up
 
-The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). No package registry that the project reaches serves the OpenVAF compiler (PyPI holds only Python bindings of its interpreter, and Debian has no package), so `.ci/run` takes the `openvaf` on the machine's path and fails when it is missing. The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. Every make target sets `PDK=ihp-sg13g2`.
+The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). No package registry that the project reaches serves the OpenVAF compiler (PyPI holds only Python bindings of its interpreter, and Debian has no package), so `.ci/run` takes the `openvaf` on the machine's path and fails when it is missing. The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. The datasheets' plots are drawn by gnuplot, which `.ci/run` installs from the Debian package gnuplot-nox when it is missing. Every make target sets `PDK=ihp-sg13g2`.
 
 The two set-up commands are given below.
 
@@ -45,6 +45,7 @@ A block is built in the stages below, each reading only what the stage before it
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
 | Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/models/NAME.spice` |
 | Model check | `make check-models`, after sign-off | a line for each figure of each model |
+| Datasheet | `tclsh bin/omegm datasheet NAME` (`make datasheets`, after sign-off) | `doc/NAME.md`, its layout picture `doc/NAME_layout.png` and its plots `doc/NAME_PLOT.svg` |
 | Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
 
 The headroom rows of the amplifiers are measured by `omegm margin PARAMS -circuit DECK`, which sign-off runs as a command bench at each corner. It finds every MOS device of the params among the instances of the netlist that sign-off hands it (extraction renames devices and splits them into fingers) by model, gate, body, drain and source in either order, length and finger width, and fails when a device, one of its fingers or a unique match is missing. It prints the least VDS less VDSAT over the fingers of every device that is not diode-connected, and of them all as `margin_mv`.
@@ -61,3 +62,5 @@ Every width and length must be a plain decimal that converts to a finite positiv
 | Total width (`w`) | 0.15 um | 1000 um (100 fingers of 10 um) | `maxNG` times `maxW` |
 
 The amplifiers' macromodel is one Verilog-A module, `views/veriloga/amplifier.va`: an input transconductance into a first node, a second transconductance into the output, a Miller capacitor with its nulling resistor, an input offset, a soft clamp at the output window's edges, the supply current and the reference input. `omegm model NAME` writes the card of `ota` or `opamp` from the block's operating point at tt, 1.2 V and 27 C: the transconductances, output conductances, VDSATs of the output stacks and node capacitances of the devices, Cc and Rz as drawn, the offset and current of the follower, and the first stage's resistance from the gain of the block's own loop bench. The node capacitance that stands in for the poles left out (the first stage's node of `opamp`, the output node of `ota`) is fitted until the card's GBW lies within 0.2 % of the block's. The card defines a subcircuit of the block's name and ports, so that every bench of the block runs on it; its phase margin is not fitted. `make check-models` runs each card in the block's loop bench and holds its gain (as a ratio in V/V) and GBW within 10 % of the extracted figures at tt and 1.2 V that sign-off left in `build/signoff/NAME/spec/values.csv`.
+
+`omegm datasheet NAME` writes the datasheet of a block from its latest sign-off run in `build/signoff/NAME/` (`report.json`, `spec/values.csv` and the decks, logs and data files of each bench's runs). It takes the rows and corners from `signoff/NAME.toml` and the files that it includes, the sizes from the params file that the run read, and the words that no run can give from `designs/NAME/datasheet.toml`: the title, a description of the circuit, each port's direction and use (a bus as `A[5:0]`), and the plots. A plot is of one of three kinds, each drawn by gnuplot as an SVG beside the datasheet from the data that the benches write with `wrdata`. A `bode` plot takes the magnitude and phase vectors of a frequency-scaled file of a bench at the typical corner (process tt, at its own supply and temperature), a `steps` plot draws one panel for each file of a bench at the typical corner whose name matches a pattern, and a `histogram` reads one value of a sampled row's figure from each sample's file and must give the mean and spread of the row's statistic. The electrical table gives each row's typical figure beside its worst. A new block needs its `datasheet.toml` and no new code. A missing or garbled input, a missing data file or a missing gnuplot fails the block's datasheet and leaves the older files as they were.
