@@ -890,7 +890,10 @@ proc omegm::datasheet::read_decks {folder outputs} {
 # Run identity
 # ------------------------------------------------------------------------------
 
-proc omegm::datasheet::run_identity {report root} {
+# Without a commit in the report, the run is tied to the work tree that holds
+# its folder, which need not be the one of this omegm. git is asked not to
+# take its optional index lock, so that reading a tree never writes to it.
+proc omegm::datasheet::run_identity {report folder} {
     set path [dict get $report path]
     set identity [dict create]
 
@@ -907,11 +910,11 @@ proc omegm::datasheet::run_identity {report root} {
         dict set identity commit [dict get $report commit]
         dict set identity commit_source report
     } else {
-        if {[catch {exec git -C $root rev-parse HEAD} commit]} {
-            error "report.json holds no commit, and git gives none for $root: $commit"
+        if {[catch {exec git -C $folder rev-parse HEAD} commit]} {
+            error "report.json holds no commit, and git gives none for $folder: $commit"
         }
-        if {[catch {exec git -C $root status --porcelain} changes]} {
-            error "git status fails in $root: $changes"
+        if {[catch {exec git --no-optional-locks -C $folder status --porcelain} changes]} {
+            error "git status fails in $folder: $changes"
         }
         dict set identity commit $commit
         dict set identity commit_source worktree
@@ -1379,8 +1382,8 @@ proc omegm::datasheet::section_record {block report identity folder root config 
         set commit "It signed off commit [dict get $identity commit]."
     } else {
         set state [expr {[dict get $identity dirty] ? "with uncommitted changes (dirty)" : "with no uncommitted change (clean)"}]
-        set commit "The report holds no commit, so the commit given is that of the work tree when this datasheet was\
-            written, [dict get $identity commit], $state."
+        set commit "The report holds no commit, so the commit given is that of the work tree that holds the run's\
+            folder when this datasheet was written, [dict get $identity commit], $state."
     }
     set shown [omegm::datasheet::inside $root $folder]
     lappend lines "$date $commit The figures were read from `report.json` and `spec/values.csv` in `$shown`, and the\
@@ -1521,7 +1524,7 @@ proc omegm::datasheet_command {arguments} {
     }
 
     set decks    [omegm::datasheet::read_decks $folder [omegm::datasheet::outputs $words]]
-    set identity [omegm::datasheet::run_identity $report $root]
+    set identity [omegm::datasheet::run_identity $report $folder]
     set run      [omegm::datasheet::run_name $identity]
     set context  [dict create block $block folder $folder rows $rows decks $decks typical $typical_corner run $run]
     set plot_data [lmap plot [dict get $words plots] {omegm::plot::read_data $plot $context}]

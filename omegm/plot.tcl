@@ -13,8 +13,8 @@ namespace eval omegm::plot {
     # A curve keeps at most this many points, so that an SVG stays small
     variable most_points 200
 
-    # Sample figures must give the row's mean and spread to this share of
-    # the spread; wrdata prints eleven digits.
+    # The samples must give the row's mean and spread to this share of the
+    # row's largest figure; wrdata prints eleven digits.
     variable statistic_share 1e-6
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -88,7 +88,9 @@ proc omegm::plot::scale {table name} {
     return [lindex [dict get $table columns] 0]
 }
 
-# The run folder of a bench at the typical corner's own supply and temperature
+# The run folder of a bench at the typical corner's own supply and
+# temperature. A row without its own points runs the bench a second time
+# there, in a folder named after the corner alone, and that one is taken.
 proc omegm::plot::typical_folder {context bench} {
     set typical [dict get $context typical]
     set found {}
@@ -101,10 +103,14 @@ proc omegm::plot::typical_folder {context bench} {
         }
     }
     set where "[dict get $typical name], [dict get $typical vdd] V and [dict get $typical temp] C"
-    if {[llength $found] != 1} {
-        error "the run holds [llength $found] decks of bench $bench at $where, the plot needs one"
+    if {[llength $found] == 0} {
+        error "the run holds no deck of bench $bench at $where"
     }
-    return [lindex $found 0]
+    set own [lsearch -inline -all $found */[dict get $typical name]]
+    if {[llength $found] == 1 || [llength $own] == 1} {
+        return [expr {[llength $found] == 1 ? [lindex $found 0] : [lindex $own 0]}]
+    }
+    error "the run holds [llength $found] decks of bench $bench at $where, none of them the corner's own"
 }
 
 proc omegm::plot::shown {context path} {

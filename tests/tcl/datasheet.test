@@ -259,7 +259,7 @@ test datasheet-good-conditions "the conditions give the run's seeds, samples and
 test datasheet-good-record "the record gives the verdict line, the work tree's commit and the open item" -body {
     set text [read_file [dict get $good markdown]]
     list [regexp {`SIGNOFF OPEN`} $text] \
-         [regexp {commit given is that of the work tree when this datasheet was written, [0-9a-f]{40}, with (uncommitted changes \(dirty\)|no uncommitted change \(clean\))} $text] \
+         [regexp {commit given is that of the work tree that holds the run's folder when this datasheet was written, [0-9a-f]{40}, with (uncommitted changes \(dirty\)|no uncommitted change \(clean\))} $text] \
          [regexp {\| `ota:spec:swing` \|} $text]
 } -result {1 1 1}
 
@@ -462,6 +462,16 @@ test datasheet-plot-sources "each plot's text names the data it was drawn from a
          [regexp {one panel for each of the 2 data files in `spec/op/tt_vdd_1\.2`} $text] \
          [regexp {from `spec/offset/\*/offset\.dat`} $text]
 } -result {1 1 1}
+
+# A row without points of its own runs the loop bench again at tt with the
+# corner's supply, in a folder named tt; the plot takes that run.
+test datasheet-plot-own-corner "of two runs at the typical point, the plot takes the one named after the corner" -body {
+    set folder [make_run {}]
+    file copy [file join $folder spec loop tt_vdd_1.2] [file join $folder spec loop tt]
+    set result [run_datasheet $folder]
+    list [dict get $result status] \
+         [regexp {from `spec/loop/tt/loop_gain\.dat`} [read_file [dict get $result markdown]]]
+} -result {0 1}
 
 # ------------------------------------------------------------------------------
 # Cleanup
