@@ -891,8 +891,10 @@ proc omegm::datasheet::read_decks {folder outputs} {
 # ------------------------------------------------------------------------------
 
 # Without a commit in the report, the run is tied to the work tree that holds
-# its folder, which need not be the one of this omegm. git is asked not to
-# take its optional index lock, so that reading a tree never writes to it.
+# its folder, which need not be the one of this omegm. Only the files that the
+# run read count as changes, so that datasheets written one after another do
+# not call the tree dirty for each other. git is asked not to take its
+# optional index lock, so that reading a tree never writes to it.
 proc omegm::datasheet::run_identity {report folder} {
     set path [dict get $report path]
     set identity [dict create]
@@ -910,11 +912,16 @@ proc omegm::datasheet::run_identity {report folder} {
         dict set identity commit [dict get $report commit]
         dict set identity commit_source report
     } else {
-        if {[catch {exec git -C $folder rev-parse HEAD} commit]} {
+        if {[catch {exec git -C $folder rev-parse HEAD} commit]
+            || [catch {exec git -C $folder rev-parse --show-toplevel} top]} {
             error "report.json holds no commit, and git gives none for $folder: $commit"
         }
-        if {[catch {exec git --no-optional-locks -C $folder status --porcelain} changes]} {
-            error "git status fails in $folder: $changes"
+        set read [expr {[dict exists $report inputs] ? [dict keys [dict get $report inputs]] : {}}]
+        if {[llength $read] == 0} {
+            error "$path records neither a commit nor the files that the run read"
+        }
+        if {[catch {exec git --no-optional-locks -C $top status --porcelain -- {*}$read} changes]} {
+            error "git status fails in $top: $changes"
         }
         dict set identity commit $commit
         dict set identity commit_source worktree
@@ -1381,7 +1388,8 @@ proc omegm::datasheet::section_record {block report identity folder root config 
     if {[dict get $identity commit_source] eq "report"} {
         set commit "It signed off commit [dict get $identity commit]."
     } else {
-        set state [expr {[dict get $identity dirty] ? "with uncommitted changes (dirty)" : "with no uncommitted change (clean)"}]
+        set state [expr {[dict get $identity dirty] ? "with uncommitted changes to files that the run read (dirty)"
+                                                     : "with no uncommitted change to the files that the run read (clean)"}]
         set commit "The report holds no commit, so the commit given is that of the work tree that holds the run's\
             folder when this datasheet was written, [dict get $identity commit], $state."
     }

@@ -259,7 +259,7 @@ test datasheet-good-conditions "the conditions give the run's seeds, samples and
 test datasheet-good-record "the record gives the verdict line, the work tree's commit and the open item" -body {
     set text [read_file [dict get $good markdown]]
     list [regexp {`SIGNOFF OPEN`} $text] \
-         [regexp {commit given is that of the work tree that holds the run's folder when this datasheet was written, [0-9a-f]{40}, with (uncommitted changes \(dirty\)|no uncommitted change \(clean\))} $text] \
+         [regexp {commit given is that of the work tree that holds the run's folder when this datasheet was written, [0-9a-f]{40}, with (uncommitted changes to files that the run read \(dirty\)|no uncommitted change to the files that the run read \(clean\))} $text] \
          [regexp {\| `ota:spec:swing` \|} $text]
 } -result {1 1 1}
 
@@ -462,6 +462,38 @@ test datasheet-plot-sources "each plot's text names the data it was drawn from a
          [regexp {one panel for each of the 2 data files in `spec/op/tt_vdd_1\.2`} $text] \
          [regexp {from `spec/offset/\*/offset\.dat`} $text]
 } -result {1 1 1}
+
+# A run in a small git repository of its own, whose params file the report
+# lists among the files that the run read; after the commit, CHANGE gets a
+# line added.
+proc run_in_repository {change} {
+    global cases work
+    set repository [file join $work repository_[incr ::datasheet_repositories]]
+    file mkdir [file join $repository designs ota] [file join $repository build signoff]
+    file copy [make_run {}] [file join $repository build signoff ota]
+    file copy [file join $cases ota.params.tcl] [file join $repository designs ota ota.params.tcl]
+    set handle [open [file join $repository notes.txt] w]
+    puts $handle "a file that the run did not read"
+    close $handle
+    exec git -C $repository init -q
+    exec git -C $repository add -A
+    exec git -C $repository -c user.name=test -c user.email=test@invalid commit -q -m fixture
+    set handle [open [file join $repository $change] a]
+    puts $handle "# changed after the commit"
+    close $handle
+    set result [run_datasheet [file join $repository build signoff ota]]
+    regexp {with (no uncommitted change to the files that the run read \(clean\)|uncommitted changes to files that the run read \(dirty\))} \
+        [read_file [dict get $result markdown]] -> state
+    return [list [dict get $result status] [lindex [split $state "("] end]]
+}
+
+test datasheet-record-clean "a change to a file that the run did not read leaves the tree clean" -body {
+    run_in_repository notes.txt
+} -result {0 clean)}
+
+test datasheet-record-dirty "a change to a file that the run read makes the tree dirty" -body {
+    run_in_repository designs/ota/ota.params.tcl
+} -result {0 dirty)}
 
 # A row without points of its own runs the loop bench again at tt with the
 # corner's supply, in a folder named tt; the plot takes that run.
