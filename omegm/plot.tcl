@@ -204,7 +204,6 @@ proc omegm::plot::read_samples {plot context} {
         error "the run holds [llength $decks] sample decks of bench $bench, row $name asks for [dict get $spec samples]"
     }
     set values {}
-    set seeds  {}
     foreach deck $decks {
         set table [omegm::plot::read_table [file join [dict get $deck folder] [dict get $plot data]]]
         set column [omegm::plot::column $table $vector]
@@ -212,7 +211,6 @@ proc omegm::plot::read_samples {plot context} {
             error "[dict get $table path] holds [llength $column] values of $vector, a sample has one"
         }
         lappend values [lindex $column 0]
-        lappend seeds  [dict get $deck seed]
     }
     lassign [omegm::plot::mean_sigma $values] mean sigma
 
@@ -251,7 +249,7 @@ proc omegm::plot::read_samples {plot context} {
         }
     }
     set first [lindex $decks 0]
-    return [dict create row $name values $values seeds $seeds mean $mean sigma $sigma unit $unit \
+    return [dict create row $name values $values mean $mean sigma $sigma unit $unit \
                 limits $limits statistic $statistic label [dict get $plot label] \
                 corner [dict get $first corner] vdd [dict get $first vdd] temp [dict get $first temp] \
                 bins [omegm::plot::bins $values] \
@@ -505,8 +503,8 @@ proc omegm::plot::section {figures run} {
                     mismatch samples of row `[dict get $data row]` at [dict get $data corner] and [dict get $data vdd] V,\
                     in [llength $bins] bins of [omegm::datasheet::figure $width] $unit, from `[dict get $data source]`.\
                     The samples' own files give a mean of [omegm::datasheet::figure [dict get $data mean]] $unit and\
-                    a sample standard deviation of [omegm::datasheet::figure [dict get $data sigma]] $unit, as the\
-                    row's figures do. Dashed lines mark the mean less and plus 3 sigma$limits." ""
+                    a sample standard deviation of [omegm::datasheet::figure [dict get $data sigma]] $unit, which\
+                    agree with the row's figures. Dashed lines mark the mean less and plus 3 sigma$limits." ""
             }
         }
         lappend lines "!\[Figure $number. $title\]([dict get $figure link])" ""
