@@ -149,5 +149,3 @@ test merge-simulates-same {the merged fingers draw the same current and load the
         [expr {abs($current_merged / $current_apart - 1) < 1e-4}] \
         [expr {abs($cap_merged / $cap_apart - 1) < 1e-4}]
 } -result {1 1 1 1}
-
-cleanupTests
