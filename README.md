@@ -15,7 +15,7 @@ The release holds the four blocks listed below. The OTA, the two-stage amplifier
 
 ## 2 Set-up
 
-The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). No package registry that the project reaches serves the OpenVAF compiler (PyPI holds only Python bindings of its interpreter, and Debian has no package), so `.ci/run` takes the `openvaf` on the machine's path and fails when it is missing. The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. Every make target sets `PDK=ihp-sg13g2`.
+The project runs on a machine with ngspice 45, Magic 8.3, KLayout, Netgen, tclsh 8.6 with tcllib, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). No package registry that the project reaches serves the OpenVAF compiler (PyPI holds only Python bindings of its interpreter, and Debian has no package), so `.ci/run` takes the `openvaf` on the machine's path and fails when it is missing. The layout checks and the Python tests run under `$PYTHON_EXE` (default `/opt/eda/bin/python3`), a Python with the klayout module, numpy and pytest; `.ci/run` installs pytest there when it is missing. The datasheets' plots are drawn by gnuplot, which `.ci/run` installs from the Debian package gnuplot-nox when it is missing. Every make target sets `PDK=ihp-sg13g2`.
 
 The two set-up commands are given below.
 
@@ -46,6 +46,7 @@ A block is built in the stages below, each reading only what the stage before it
 | Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/osdi/decay.osdi`, `build/models/NAME.spice` |
 | Model check | `make check-models`, after sign-off | a line for each figure of each model |
 | Extracted decay cell | `signoff extract` and `tclsh bin/omegm merge` (`make build/merged/decay.spice`) | `build/extracted/decay.spice`, and `build/merged/decay.spice` with the parallel MOS fingers of each device joined into one device with `m`, which the decay sign-off simulates |
+| Datasheet | `tclsh bin/omegm datasheet NAME` (`make datasheets`, after sign-off) | `doc/NAME.md`, its layout picture `doc/NAME_layout.png` and its plots `doc/NAME_PLOT.svg` |
 | Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
 
 The headroom rows of the amplifiers are measured by `omegm margin PARAMS -circuit DECK`, which sign-off runs as a command bench at each corner. It finds every MOS device of the params among the instances of the netlist that sign-off hands it (extraction renames devices and splits them into fingers) by model, gate, body, drain and source in either order, length and finger width, and fails when a device, one of its fingers or a unique match is missing. It prints the least VDS less VDSAT over the fingers of every device that is not diode-connected, and of them all as `margin_mv`.
@@ -66,3 +67,5 @@ The amplifiers' macromodel is one Verilog-A module, `views/veriloga/amplifier.va
 The decay cell's model, `views/veriloga/decay.va`, solves the cell's equation R0 Cf (Y - VCM)' = -a (Y - VCM) + b (VIN - VCM), with a = na/2 and b = nb/2 decoded from the words `A[5:0]` and `B[4:0]` and Cf from the trim word `T[2:0]` (3.55 pF plus 0.32, 0.64 and 1.28 pF). Each string of bank A that is switched on lowers Cf by a sixth of its own capacitance. Both amplifiers have one pole at their unity-gain frequency, a finite gain and an offset, and their outputs are held softly inside the amplifier's output window. The auxiliary input `U` passes 1/R0 while `UEN` is high, and bank B's T network loads `VIN` as drawn. `omegm model decay -amplifier CARD` writes the card from the cell's operating point at tt, 1.2 V and 27 C (the rppd unit's resistance, its capacitance from an AC run, the capacitors as drawn, the supply current and the references' inputs) and takes the amplifier's gain gm1 r1 gm2 r2, its unity-gain frequency gm1 / (2 pi Cc), its offset and its window from the card of `opamp`.
 
 `make check-models` runs the decay card in the `cases` bench, calibration included, and holds the final value of every case (as its distance from VCM) and its settling ratio within 10 % of the extracted figures of the rows `final_deviation` and `settling` at tt and 1.2 V. `final_deviation` is a stretch row without a limit that keeps the sign that `final_error` drops. Sign-off keeps each distinct value of a row once, so the cases that repeat an earlier word (t2c1 and t2c3) have no value of their own, and the check fails when the count of values is not the count of distinct words. Every ngspice run of the check stops an analysis after 100,000 points and then fails. In a local `signoff sim` of the `cases` bench on the merged extraction of the layout of 6860bab at tt and 1.2 V, the model's final values lay within 0.21 % of the block's and its settling ratios 3.4 to 6.0 % above them. The block's calibration fell near the midpoint of codes 2 and 3 and so printed the worse code 2, while the model's calibration kept code 3, and one code moves the ratio by about 7 %.
+
+`omegm datasheet NAME` writes the datasheet of a block from its latest sign-off run in `build/signoff/NAME/` (`report.json`, `spec/values.csv` and the decks, logs and data files of each bench's runs). It takes the rows and corners from `signoff/NAME.toml` and the files that it includes, the sizes from the params file that the run read, and the words that no run can give from `designs/NAME/datasheet.toml`: the title, a description of the circuit, each port's direction and use (a bus as `A[5:0]`), and the plots. A plot is of one of three kinds, each drawn by gnuplot as an SVG beside the datasheet from the data that the benches write with `wrdata`. A `bode` plot takes the magnitude and phase vectors of a frequency-scaled file of a bench at the typical corner (process tt, at its own supply and temperature), a `steps` plot draws one panel for each file of a bench at the typical corner whose name matches a pattern, and a `histogram` reads one value of a sampled row's figure from each sample's file and must give the mean and spread of the row's statistic. The electrical table gives each row's typical figure beside its worst. A new block needs its `datasheet.toml` and no new code. A missing or garbled input, a missing data file or a missing gnuplot fails the block's datasheet and leaves the older files as they were.
