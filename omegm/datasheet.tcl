@@ -852,10 +852,21 @@ proc omegm::datasheet::read_decks {folder outputs} {
             dict set deck vdd  $vdd
             dict set deck temp $temp
         }
+        # A deck may hold several control blocks, with netlist lines between
+        # them (a bench's include that sets a list first), so only the lines
+        # inside .control and .endc are passed over.
+        set control 0
         foreach line $lines {
             set line [string trim $line]
-            if {[string tolower $line] eq ".control"} {
-                break
+            set word [string tolower [lindex [split $line] 0]]
+            if {$word eq ".control"} {
+                set control 1
+                continue
+            } elseif {$word eq ".endc"} {
+                set control 0
+                continue
+            } elseif {$control} {
+                continue
             }
             if {[regexp {^\.lib\s+(\S+)\s+(\S+)$} $line -> library section]} {
                 switch -- [file tail $library] {

@@ -256,6 +256,23 @@ test datasheet-good-conditions "the conditions give the run's seeds, samples and
          [regexp {\| ss \| mos_ss \| res_wcs \| cap_wcs \| 1.08, 1.2, 1.32 \| -40, 27, 85 \|} $text]
 } -result {1 1 1 1}
 
+# A deck whose include sets a list in a control block before the netlist's
+# load, as the decay cell's settling benches do: the load after the block
+# still counts, and a capacitor inside a control block does not.
+test datasheet-load-after-control "a load after a control block counts, one inside it does not" -body {
+    set folder [make_run {}]
+    foreach path [glob [file join $folder spec * * run.sp]] {
+        set text [read_file $path]
+        set handle [open $path w]
+        puts -nonewline $handle [string map [list "cload      out   0     5p" \
+            ".control\nset caselist = ( one two )\n.endc\ncload      out   0     5p\n.control\ncother out 0 7p\n.endc"] $text]
+        close $handle
+    }
+    set result [run_datasheet $folder]
+    set text [read_file [dict get $result markdown]]
+    list [dict get $result status] [regexp {loads the output with 5 pF on `OUT`} $text] [regexp {7 pF} $text]
+} -result {0 1 0}
+
 test datasheet-good-record "the record gives the verdict line, the work tree's commit and the open item" -body {
     set text [read_file [dict get $good markdown]]
     list [regexp {`SIGNOFF OPEN`} $text] \
