@@ -51,7 +51,7 @@ The resistors and capacitors are given in the following table. Each nominal valu
 
 ## 2 Electrical characteristics
 
-The following table holds every row of the specification with the figures that the sign-off run of 2026-12-25 12:45 UTC measured on the netlist extracted from the layout. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
+The following table holds every row of the specification with the figures that the sign-off run of 2026-12-25 13:01 UTC measured on the netlist extracted from the layout. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
 
 | Row | Parameter | Limit | Typical | Worst | Least | Greatest | Unit | Corner | Supply (V) | Temperature (C) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The `offset` row is a statistic over 40 mismatch samples. Its two values are the
 
 ## 3 Conditions
 
-The sign-off run of 2026-12-25 12:45 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
+The sign-off run of 2026-12-25 13:01 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
 
 | Corner | MOS | rppd | cap_cmim | Supplies (V) | Temperatures (C) |
 |---|---|---|---|---|---|
@@ -109,7 +109,7 @@ The `offset` row ran 40 mismatch samples at tt and 1.08 V with the model section
 
 ## 4 Characteristic plots
 
-The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-25 12:45 UTC wrote.
+The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-25 13:01 UTC wrote.
 
 Figure 1 shows the loop gain of the unity-gain follower into 5 pF in magnitude and phase at tt, 1.2 V and 27 C, from `spec/loop/tt_vdd_1.2/loop_gain.dat`.
 
@@ -121,13 +121,13 @@ Figure 2 shows the distribution of the input offset over the 40 mismatch samples
 
 ## 5 Layout
 
-The layout of `opamp` measures 202.68 um by 84.31 um, and its bounding box takes 17088 um2 as the sign-off run of 2026-12-25 12:45 UTC records it.
+The layout of `opamp` measures 202.68 um by 84.31 um, and its bounding box takes 17088 um2 as the sign-off run of 2026-12-25 13:01 UTC records it.
 
-The layout is shown below, drawn by KLayout with the kit's layer properties from `build/gds/opamp.gds`. It is the GDS that the run read (sha256 f4bbdbcbe8b0).
+The layout is shown below, drawn by KLayout with the kit's layer properties from `build/gds/opamp.gds`. It is the GDS that the run read (sha256 269b2e832834).
 
 ![Layout of opamp](opamp_layout.png)
 
-The kit's DRC and LVS and the extraction of the sign-off run of 2026-12-25 12:45 UTC gave the following results.
+The kit's DRC and LVS and the extraction of the sign-off run of 2026-12-25 13:01 UTC gave the following results.
 
 | Check | Item | Result | Detail |
 |---|---|---|---|
@@ -146,7 +146,7 @@ The run states what these checks leave out.
 
 The run of `signoff run signoff/opamp.toml` ended with the verdict line `SIGNOFF PASS`.
 
-The report holds no date, so the run is dated by its report file, written 2026-12-25 12:45 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, edcfabb743779cb5c4ed3f817d12e0f952479bfb, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/opamp`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/opamp/spec`.
+The report holds no date, so the run is dated by its report file, written 2026-12-25 13:01 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, 26f42c29506862b76308126ec2b30e0228ddc8b8, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/opamp`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/opamp/spec`.
 
 Each check of the run gave the result in the following table.
 
@@ -166,8 +166,8 @@ Each planted fault was applied to a copy of the design, with the result in the f
 
 | Fault | Result | How it was caught |
 |---|---|---|
-| `half_cc` | passed | caught by spec:phase_margin: 33.9862 deg (at least 60) at ff vdd=1.08; 9 values from 33.986 to 47.752, 9 outside |
 | `double_cc` | passed | caught by spec:gbw_floor: 4.628228 MHz (at least 6) at ff vdd=1.08; 9 values from 4.6282 to 5.465, 9 outside |
+| `half_cc` | passed | caught by spec:phase_margin: 33.9862 deg (at least 60) at ff vdd=1.08; 9 values from 33.986 to 47.752, 9 outside |
 
 The run listed no open item.
 

@@ -42,7 +42,7 @@ The block contains 18 devices (11 sg13_lv_nmos and 7 sg13_lv_pmos), sized as in 
 
 ## 2 Electrical characteristics
 
-The following table holds every row of the specification with the figures that the sign-off run of 2026-12-25 12:42 UTC measured on the netlist extracted from the layout. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
+The following table holds every row of the specification with the figures that the sign-off run of 2026-12-25 12:58 UTC measured on the netlist extracted from the layout. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
 
 | Row | Parameter | Limit | Typical | Worst | Least | Greatest | Unit | Corner | Supply (V) | Temperature (C) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The missed binding row is `swing`, on the run's list of open items (section 6).
 
 ## 3 Conditions
 
-The sign-off run of 2026-12-25 12:42 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
+The sign-off run of 2026-12-25 12:58 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
 
 | Corner | MOS | rppd | cap_cmim | Supplies (V) | Temperatures (C) |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The `offset` row ran 40 mismatch samples at tt and 1.08 V with the model section
 
 ## 4 Characteristic plots
 
-The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-25 12:42 UTC wrote.
+The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-25 12:58 UTC wrote.
 
 Figure 1 shows the loop gain of the unity-gain follower into 5 pF in magnitude and phase at tt, 1.2 V and 27 C, from `spec/loop/tt_vdd_1.2/loop_gain.dat`.
 
@@ -108,13 +108,13 @@ Figure 2 shows the distribution of the input offset over the 40 mismatch samples
 
 ## 5 Layout
 
-The layout of `ota` measures 109.48 um by 65.52 um, and its bounding box takes 7173.1 um2 as the sign-off run of 2026-12-25 12:42 UTC records it.
+The layout of `ota` measures 109.48 um by 65.52 um, and its bounding box takes 7173.1 um2 as the sign-off run of 2026-12-25 12:58 UTC records it.
 
-The layout is shown below, drawn by KLayout with the kit's layer properties from `build/gds/ota.gds`. It is the GDS that the run read (sha256 817393ec48bb).
+The layout is shown below, drawn by KLayout with the kit's layer properties from `build/gds/ota.gds`. It is the GDS that the run read (sha256 81b03a62edad).
 
 ![Layout of ota](ota_layout.png)
 
-The kit's DRC and LVS and the extraction of the sign-off run of 2026-12-25 12:42 UTC gave the following results.
+The kit's DRC and LVS and the extraction of the sign-off run of 2026-12-25 12:58 UTC gave the following results.
 
 | Check | Item | Result | Detail |
 |---|---|---|---|
@@ -133,7 +133,7 @@ The run states what these checks leave out.
 
 The run of `signoff run signoff/ota.toml` ended with the verdict line `SIGNOFF OPEN`.
 
-The report holds no date, so the run is dated by its report file, written 2026-12-25 12:42 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, edcfabb743779cb5c4ed3f817d12e0f952479bfb, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/ota`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/ota/spec`.
+The report holds no date, so the run is dated by its report file, written 2026-12-25 12:58 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, 26f42c29506862b76308126ec2b30e0228ddc8b8, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/ota`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/ota/spec`.
 
 Each check of the run gave the result in the following table.
 
