@@ -221,17 +221,33 @@ offset500: build/netlist/ota.spice build/gds/ota.gds
 # Crossings, outside CI
 # ------------------------------------------------------------------------------
 
-CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
+# The decay cell's settling moves with the passives as much as with the
+# devices, so each process corner runs with typical and extreme passives.
+CROSSINGS              := ss_cold ff_hot ss_fast_passives ff_slow_passives
+DECAY_CROSSINGS        := ss_cold ff_hot tt_slow_passives tt_fast_passives ss_typical_passives \
+                          ff_typical_passives ss_fast_passives ff_slow_passives
+DECAY_CROSSING_BENCHES := cases range final
 
-.PHONY: crossings
+.PHONY: crossings crossings-amplifiers crossings-decay
 
 # Each corner of the crossings files carries its own temperature and
 # passives; every corner runs at both supply extremes, and a missed row
 # fails the target at the end.
-crossings: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice build/gds/opamp.gds
+crossings:
+	@status=0; $(MAKE) --no-print-directory crossings-amplifiers || status=1; \
+	    $(MAKE) --no-print-directory crossings-decay || status=1; exit $$status
+
+crossings-amplifiers: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice build/gds/opamp.gds
 	@status=0; for corner in $(CROSSINGS); do \
 	    signoff sim designs/ota/crossings.toml loop op swing --corner $$corner --at vdd=1.08,1.32 || status=1; \
 	    signoff sim designs/opamp/crossings.toml loop op swing rload --corner $$corner --at vdd=1.08,1.32 || status=1; \
+	done; exit $$status
+
+# The settling benches calibrate the trim at 1.2 V and 27 C on the
+# crossing's own process and passives before they run its temperature.
+crossings-decay: build/merged/decay.spice
+	@status=0; for corner in $(DECAY_CROSSINGS); do \
+	    signoff sim designs/decay/crossings.toml $(DECAY_CROSSING_BENCHES) --corner $$corner --at vdd=1.08,1.32 || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
