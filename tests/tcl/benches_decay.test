@@ -24,6 +24,15 @@ namespace eval decay_bench {
         .param vdd=1.2
     }
 
+    # tt at -40 C and 1.08 V, a corner that carries its own temperature
+    variable cold_header {
+        .lib cornerMOSlv.lib mos_tt
+        .lib cornerRES.lib res_typ
+        .lib cornerCAP.lib cap_typ
+        .temp -40
+        .param vdd=1.08
+    }
+
     # rppd and cap_cmim as the kit draws them: 260 ohm/sq over w + 12 nm,
     # 35 ohm um at each end, 1.5 fF/um2
     variable sheet_ohm   260.0
@@ -62,14 +71,18 @@ proc decay_bench::cells {with_standin} {
 # resolved and its case loop cut to the cases given, runs ngspice in a
 # folder of its own and returns its output. Sources given as injected are
 # placed between the cell's output, renamed y_cell, and the bench's node y.
-# A patch given is applied to a copy of the shared settling deck.
-proc decay_bench::run {bench cases with_standin {injected {}} {patch {}}} {
+# A patch given is applied to a copy of the shared settling deck, and a
+# corner given replaces the header of tt at 1.2 V and 27 C.
+proc decay_bench::run {bench cases with_standin {injected {}} {patch {}} {corner {}}} {
     variable benches
     variable header
     variable spiceinit
     variable runs
     variable outputs
-    set key [list $bench $cases $with_standin $injected $patch]
+    set key [list $bench $cases $with_standin $injected $patch $corner]
+    if {$corner eq ""} {
+        set corner $header
+    }
     if {[dict exists $outputs $key]} {
         return [dict get $outputs $key]
     }
@@ -114,7 +127,7 @@ proc decay_bench::run {bench cases with_standin {injected {}} {patch {}}} {
 
     set handle [open [file join $folder $bench.sp] w]
     puts $handle [lindex $lines 0]
-    foreach line [split [string trim $header] \n] {
+    foreach line [split [string trim $corner] \n] {
         puts $handle [string trim $line]
     }
     puts $handle ".include cells.spice"
@@ -290,6 +303,81 @@ test decay-settle-2 {t1c7 on ideal amplifiers: end value is 600 mV - 100 mV b/a 
     set ideal  [expr {600.0 - 100.0 * [decay_bench::reference t1c7_b] / [decay_bench::reference t1c7_a]}]
     list [expr {abs($end_mv - $ideal) <= 0.1}] [expr {abs($error - abs($end_mv - $ideal)) <= 1e-3}]
 } -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Calibration point on ideal amplifiers
+# ------------------------------------------------------------------------------
+
+# Every calibration ratio of a run, by code
+proc decay_bench::calibration {output} {
+    set ratios {}
+    foreach {all code ratio} [regexp -all -inline -line {^calibration code (\d+) ratio (\S+)$} $output] {
+        dict set ratios $code $ratio
+    }
+    if {[dict size $ratios] == 0} {
+        error "no calibration run"
+    }
+    return $ratios
+}
+
+# A part keeps the code found at 1.2 V and 27 C, so a run at -40 C and
+# 1.08 V must calibrate exactly as one at 1.2 V and 27 C, to the six digits
+# printed. Its case must follow its own corner: on ideal amplifiers t1c7
+# settles with R0 Cf, and the kit's rppd (tc1 170 ppm/K, tc2 0.4 ppm/K2)
+# lowers R0 by 0.96 % over the 67 K; the rest of the cell moves the ratio
+# by under 0.3 % more.
+proc decay_bench::calibration_check {cold warm} {
+    set misses {}
+    set cold_ratios [calibration $cold]
+    set warm_ratios [calibration $warm]
+    if {[lsort [dict keys $cold_ratios]] ne [lsort [dict keys $warm_ratios]]} {
+        lappend misses "codes [dict keys $cold_ratios] against [dict keys $warm_ratios]"
+    } else {
+        dict for {code ratio} $cold_ratios {
+            set other [dict get $warm_ratios $code]
+            if {abs($ratio / $other - 1) > 2e-5} {
+                lappend misses "code $code ratio $ratio against $other"
+            }
+        }
+    }
+    if {[figure $cold trim_code] != [figure $warm trim_code]} {
+        lappend misses "trim_code [figure $cold trim_code] against [figure $warm trim_code]"
+    }
+
+    lassign [lindex [case_runs $cold t1c7] 0] code end cold_ratio
+    lassign [lindex [case_runs $warm t1c7] 0] code end warm_ratio
+    set delta    -67.0
+    set expected [expr {1 + 170e-6 * $delta + 0.4e-6 * $delta * $delta}]
+    set moved    [expr {$cold_ratio / $warm_ratio}]
+    if {abs($moved / $expected - 1) > 0.003} {
+        lappend misses "t1c7 moved by $moved against $expected"
+    }
+    return $misses
+}
+
+test decay-calibration-1 {t1c7 on ideal amplifiers at -40 C and 1.08 V: calibration as at 27 C and 1.2 V, t1c7 moved by the rppd's temperature coefficients within 0.3 %} -body {
+    set warm [decay_bench::run cases t1c7 1]
+    set cold [decay_bench::run cases t1c7 1 {} {} $decay_bench::cold_header]
+    decay_bench::calibration_check $cold $warm
+} -result {}
+
+test decay-calibration-2 {the same check fails on a bench that calibrates at the run's own temperature} -body {
+    set patch [file join $::root tests cases decay calibration_at_run_temperature.patch]
+    set warm  [decay_bench::run cases t1c7 1]
+    set cold  [decay_bench::run cases t1c7 1 {} $patch $decay_bench::cold_header]
+    expr {[llength [decay_bench::calibration_check $cold $warm]] > 0 ? "caught" : "missed"}
+} -result caught
+
+test decay-calibration-3 {the same check fails on a bench that calibrates at the run's own supply} -body {
+    set patch [file join $::root tests cases decay calibration_at_run_supply.patch]
+    set warm  [decay_bench::run cases t1c7 1]
+    set cold  [decay_bench::run cases t1c7 1 {} $patch $decay_bench::cold_header]
+    expr {[llength [decay_bench::calibration_check $cold $warm]] > 0 ? "caught" : "missed"}
+} -result caught
+
+test decay-calibration-4 {a run that prints no calibration fails} -body {
+    decay_bench::calibration "case t1c7 code 3 end 550 mV ratio 0.9"
+} -returnCodes error -result {no calibration run}
 
 # ------------------------------------------------------------------------------
 # Supply current against single amplifiers
