@@ -45,7 +45,7 @@ A block is built in the stages below, each reading only what the stage before it
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
 | Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/models/NAME.spice` |
 | Model check | `make check-models`, after sign-off | a line for each figure of each model |
-| Crossings | `make crossings`, outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
+| Crossings | `make crossings` (`crossings-amplifiers`, `crossings-decay`), outside CI | figures at the crossings of the specification's ranges, at 1.08 and 1.32 V |
 
 The headroom rows of the amplifiers are measured by `omegm margin PARAMS -circuit DECK`, which sign-off runs as a command bench at each corner. It finds every MOS device of the params among the instances of the netlist that sign-off hands it (extraction renames devices and splits them into fingers) by model, gate, body, drain and source in either order, length and finger width, and fails when a device, one of its fingers or a unique match is missing. It prints the least VDS less VDSAT over the fingers of every device that is not diode-connected, and of them all as `margin_mv`.
 
