@@ -50,7 +50,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Worst-case rppd and cap_cmim alone give a decay settling ratio of 1.21 against the bar of 1.3; 1/2 um switches add enough to reach 1.37 at ss and -40 C.
      - serious
      - Switches sized for Ron/R of at most 2 % at ss, 1.08 V and -40 C; settling measured against the simulated final value.
-     - ``settling`` row of the decay cell on the schematic at nine points (0.746 to 1.257), switches at 1.3 % of a path's resistance at ss, 1.08 V and -40 C; the crossing run is not made yet
+     - ``settling`` row of the decay cell on the schematic at nine points (0.746 to 1.257), switches at 1.3 % of a path's resistance at ss, 1.08 V and -40 C; ``make crossings-decay`` on the merged extraction (``doc/decay_crossings.md``) gave 0.839 to 0.959 at ss, -40 C and wcs passives with code 0, and 0.828 to 0.983 over all eight crossings at 1.08 and 1.32 V
    * - DR8
      - The model comparison read extracted figures before any sign-off had run, so CI failed on every clean runner.
      - serious
@@ -100,7 +100,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - With 5 to 5.5 MHz amplifiers the decay case t1c7 settles at a ratio of 1.30 to 1.32 at ss against the bar of 1.3, because the amplifiers add about 7 % and the passives 21 %.
      - serious
      - R0 Cf drawn a few percent short and amplifiers of 6 to 8 MHz; a macromodel then gave 1.25 at ss and 0.83 at ff.
-     - ``settling`` row of the decay cell on the schematic at every corner (Cf 4.76 pF; 1.257 worst at ss for t1c7); the crossing run is not made yet
+     - ``settling`` row of the decay cell on the schematic at every corner (Cf 4.76 pF; 1.257 worst at ss for t1c7); ``make crossings-decay`` on the merged extraction gave 0.828 to 0.983 at eight crossings and both supply extremes (``doc/decay_crossings.md``)
    * - R3-2
      - An ``opamp`` whose output pole lies at 2.2 times GBW keeps only 66 to 68 degrees before the first stage's own poles, and a folding pole at 10 times GBW leaves 55 degrees with Cc at bcs.
      - serious
@@ -185,7 +185,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
      - serious
      - The code is found once at 1.2 V and 27 C on the same netlist and process corner and reused at every supply and temperature; near a midpoint between two codes both are run and the worse is reported.
-     - ``cases`` and ``range`` benches of the decay cell, which share ``designs/decay/benches/settle.inc``: the calibration runs t1c1 at 1.2 V and 27 C in the same deck and moves the temperature back by ``option temp``; on the schematic (local sign-off run of 2026-12-25) it found code 3 at tt and the midpoints of codes 0 and 1 at ss and of 6 and 7 at ff, where both codes run; ``decay-trim-1`` and ``decay-trim-2`` of ``tests/tcl/benches_decay.test`` hold every calibration ratio on ideal amplifiers within 2.5 % of R0 Cf(code) and catch two swapped trim bits
+     - ``cases`` and ``range`` benches of the decay cell, which share ``designs/decay/benches/settle.inc``: the calibration runs t1c1 at 1.2 V and 27 C in the same deck and moves the temperature back by ``option temp``; on the schematic (local sign-off run of 2026-12-25) it found code 3 at tt and the midpoints of codes 0 and 1 at ss and of 6 and 7 at ff, where both codes run; ``decay-trim-1`` and ``decay-trim-2`` of ``tests/tcl/benches_decay.test`` hold every calibration ratio on ideal amplifiers within 2.5 % of R0 Cf(code) and catch two swapped trim bits; ``decay-calibration-1`` to ``decay-calibration-4`` hold the calibration ratios on ideal amplifiers at -40 C and 1.08 V equal to those at 27 C and 1.2 V and catch a bench that calibrates at the run's own temperature or supply; on the merged extraction the decks of ss, -40 C and of ff, 85 C calibrated exactly as the same decks run at 27 C (``doc/decay_crossings.md``)
    * - R6-4
      - Eight t1c1 transients at every point add about 62 % to the decay benches.
      - minor
@@ -290,7 +290,7 @@ The table below holds the cases that runs of the built blocks outside their own 
      - The GBW floor of ``opamp`` is missed at the crossings of ff with 85 C (5.22 MHz) and of ss with fast passives (5.87 MHz), both at 1.08 V.
      - serious
      - Three attempts (``doc/attempts/opamp_gbw_hot_1.md`` to ``_3.md``) found no sizing that holds 6 MHz at ff and 85 C within the phase margin and the current, because the pair's gm at a fixed reference current falls with temperature; the floor binds at the nine points of the table, where the decay cell's rows bind, and the crossing is printed with its best figure.
-     - binding row ``gbw_floor`` and stretch row ``gbw_floor_ff_hot`` of ``signoff/opamp.toml`` in every CI sign-off (5.14 MHz at ff, 85 C and 1.08 V on the merged amplifiers); ``make crossings``; the decay cell's settling at its own crossings is not run yet
+     - binding row ``gbw_floor`` and stretch row ``gbw_floor_ff_hot`` of ``signoff/opamp.toml`` in every CI sign-off (5.14 MHz at ff, 85 C and 1.08 V on the merged amplifiers); ``make crossings``; the decay cell's settling at its own crossings on the merged extraction lies within 0.828 to 0.983 for the cases and 0.709 to 1.083 for the range words (``doc/decay_crossings.md``)
    * - P9
      - The decay cell's ``ripple_mv`` and ``idd_ua`` were compared with no second calculation.
      - minor
