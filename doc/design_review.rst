@@ -40,7 +40,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - Generators wrote committed views in place, so ``[[rebuilt]]`` would compare a file with itself.
      - serious
      - Every generator writes under ``build/``; committed copies live in ``views/`` and change only by ``make views``; sign-off reads the built netlist as the schematic.
-     - ``signoff/ota.toml`` names ``build/netlist/ota.spice`` as the schematic, and its ``[[rebuilt]]`` holds the committed OTA params equal to the sizer's output under ``build/``; the views' ``[[rebuilt]]`` entries are not built yet (no committed views yet)
+     - ``signoff/ota.toml`` names ``build/netlist/ota.spice`` as the schematic, and its ``[[rebuilt]]`` holds the committed OTA params equal to the sizer's output under ``build/``; each of ``signoff/ota.toml``, ``signoff/opamp.toml`` and ``signoff/decay.toml`` holds five ``[[rebuilt]]`` entries, the committed params and the committed netlist, symbol, LEF and model card against the copies built under ``build/``, and all fifteen passed in the CI run on a clean clone of commit 48a9689 (``rebuilt 5 of 5`` in each sign-off); the store's views are not built yet
    * - DR6
      - The offset budget used one device's VT coefficient for a pair; a design sized to 4 mV at 3 sigma has 5.3 to 5.7 mV.
      - serious
