@@ -106,16 +106,19 @@ def test_line_of_other_width_fails(line, tmp_path):
 # Whole check on a compiled card
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def compiled(tmp_path_factory):
+def compile_module(tmp_path_factory, module):
     if shutil.which("openvaf") is None:
         pytest.fail("openvaf not found")
-    folder = tmp_path_factory.mktemp("osdi")
-    osdi = folder / "amplifier.osdi"
-    result = subprocess.run(["openvaf", os.path.join(ROOT, "views", "veriloga", "amplifier.va"), "-o", str(osdi)],
+    osdi = tmp_path_factory.mktemp(f"{module}_osdi") / f"{module}.osdi"
+    result = subprocess.run(["openvaf", os.path.join(ROOT, "views", "veriloga", f"{module}.va"), "-o", str(osdi)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return str(osdi)
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    return compile_module(tmp_path_factory, "amplifier")
 
 
 # The card of a single pole: gm1 = 100 uS through r1 = 1/gm2 into r2 = 1 Mohm,
@@ -193,14 +196,7 @@ LINE_UNITS = [16, 8, 4, 2, 1, 2]
 
 @pytest.fixture(scope="module")
 def decay_osdi(tmp_path_factory):
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf not found")
-    folder = tmp_path_factory.mktemp("decay_osdi")
-    osdi = folder / "decay.osdi"
-    result = subprocess.run(["openvaf", os.path.join(ROOT, "views", "veriloga", "decay.va"), "-o", str(osdi)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return str(osdi)
+    return compile_module(tmp_path_factory, "decay")
 
 
 @pytest.fixture(scope="module")
