@@ -5,11 +5,24 @@
 
 set here [file dirname [file normalize [info script]]]
 set output [file join $here pattern.sp]
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-o"} {
-    set output [lindex $argv 1]
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: tclsh designs/edram/benches/make_pattern.tcl ?-o FILE?"
-    exit 2
+set first  0
+set usage  "usage: tclsh designs/edram/benches/make_pattern.tcl ?-o FILE? ?-first CYCLES?"
+while {[llength $argv] > 0} {
+    set argv [lassign $argv option value]
+    switch -- $option {
+        -o      { set output $value }
+        -first  {
+            if {![string is integer -strict $value] || $value < 1} {
+                puts stderr $usage
+                exit 2
+            }
+            set first $value
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -50,6 +63,11 @@ foreach {row word} {0 0xFF 7 0x00 3 0x55 4 0xAA} {
     lappend operations [list read $row $word]
 }
 lappend operations {write 0 0x35} {write 1 0x1A} {read 0 0x35} {read 1 0x1A} {idle 0 0x00}
+
+# a shorter deck for the tests, from the first cycles alone
+if {$first > 0} {
+    set operations [lrange $operations 0 [expr {$first - 1}]]
+}
 
 # ------------------------------------------------------------------------------
 # Stimuli
