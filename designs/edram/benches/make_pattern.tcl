@@ -64,9 +64,11 @@ foreach {row word} {0 0xFF 7 0x00 3 0x55 4 0xAA} {
 }
 lappend operations {write 0 0x35} {write 1 0x1A} {read 0 0x35} {read 1 0x1A} {idle 0 0x00}
 
-# a shorter deck for the tests, from the first cycles alone
+# a shorter deck for the tests, from the first cycles alone and an idle
+# cycle that holds the park's samples after a last write
 if {$first > 0} {
     set operations [lrange $operations 0 [expr {$first - 1}]]
+    lappend operations {idle 0 0x00}
 }
 
 # ------------------------------------------------------------------------------
@@ -139,6 +141,10 @@ lappend lines "* The stimuli start at 1 s during the hold run, so the array stay
 lappend lines "* and at $start_ns ns during the pattern. hold_level is the preset of row $full_row."
 lappend lines ".param start=1 hold_level={vdd}"
 lappend lines ".csparam supply={vdd}"
+lappend lines ""
+lappend lines "* Gear integration: with the default trapezoidal rule one run at ss and"
+lappend lines "* 1.08 V stopped on a too small time step at a comparator clock edge."
+lappend lines ".option method=gear"
 lappend lines ""
 lappend lines "* ------------------------------------------------------------------------------"
 lappend lines "* Store and bench loads"
