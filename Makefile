@@ -206,7 +206,7 @@ test:
 	    $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/py || status=1; exit $$status
 
 signoff: all
-	@for block in $(CELLS); do signoff run signoff/$$block.toml || exit 1; done
+	@for block in $(CELLS) edram; do signoff run signoff/$$block.toml || exit 1; done
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ The release holds the four blocks listed below. Only the OTA is built so far; th
 | Folded-cascode OTA | `ota` | sized by `omegm size`, netlist, benches, layout, common-centroid check and three planted faults; open items in `signoff/pending` |
 | Two-stage amplifier | `opamp` | sized by `omegm size`, netlist, benches, layout, views and two planted faults; the headroom row is measured on the extracted netlist |
 | Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, rppd coefficient banks with a T network and a bypassed line for bank B's low bits, Cf with a 3-bit trim set by a calibration in the benches, forward-Euler reference (`make reference`), `cases` and `range` benches, a layout built from the params (clean in DRC and LVS in local runs) and a sign-off of the schematic with one planted fault |
-| Gain-cell eDRAM coefficient store | `edram` | not built yet |
+| Gain-cell eDRAM coefficient store | `edram` | 2T gain cell with a cap_cmim node, 8x8 array and periphery from the project's own leaf circuits, written by `designs/edram/make_netlist.tcl`; `pattern` bench written by `designs/edram/benches/make_pattern.tcl` and signed off on the schematic; retention bench, layout and fault not built yet |
 
 ## 2 Set-up
 
