@@ -80,12 +80,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The decay cell needs ``A[5:0]`` and ``B[4:0]`` at once, but the store has a single 8-bit latch, so reading row 1 overwrites the ``A`` read from row 0.
      - serious
      - Two static output latches, ``QA`` loaded by reads of even rows and ``QB`` by reads of odd rows; ``QA[5:0]`` drives ``A`` and ``QB[4:0]`` drives ``B``; the pattern bench checks both. Written into the store's design notes.
-     - ``pattern`` bench of the store (not built yet); listed in ``signoff/pending``
+     - ``pattern`` bench of the store: the coefficient pair and both latches checked after every read and in an idle cycle after the reads, 0 errors at nine points on the schematic (local sign-off run of 2026-12-25 on branch ed); the layout is listed in ``signoff/pending``
    * - R2-2
      - While one cell is read, every unselected cell of the column that holds a 1 pulls the read bitline up as a source follower; with seven fresh 1s a drooped 1 can stay above a mid-supply sense trip. The pattern never fills a column.
      - serious
      - Sense threshold set above the bitline level of a drooped 1 against seven fresh 1s, with margin for a stored 0; the pattern bench adds that read with storage nodes preset. Written into the store's design notes.
-     - ``pattern`` bench of the store (not built yet); listed in ``signoff/pending``
+     - ``pattern`` bench of the store: full-row read with the row preset after 100 us of hold in an array of fresh 1s, least comparator input difference 191 mV (ss, 1.08 V) on the schematic, same run; the layout is listed in ``signoff/pending``
    * - R2-3
      - The retention trip point came from a DC sweep, but a read is dynamic, so the retention of either a 1 or a 0 is overstated.
      - serious
@@ -155,12 +155,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The pattern's last phase preset the storage node exactly at its trip level, so ``errors`` passed or failed on numerical noise.
      - serious
      - The node is preset at the level it reaches after the 100 us of the binding retention, and the comparator's margin is printed.
-     - ``pattern`` row and the stretch row ``read_margin`` of the store (not built yet)
+     - ``pattern`` row and the stretch row ``read_margin`` of the store: the preset comes from a hold run of one cell in the same deck, margin 191 to 243 mV over nine points on the schematic, same run; ``read_margin_mv`` is held against a plain transient in ``tests/tcl/edram_bench.test``
    * - R5-3
      - A read of 0xFF at ff and 1.32 V sinks about 0.16 mA into the 0.4 V read level for 20 ns, and the trip level of a 1 follows ``RWL`` about one to one against a margin of 110 mV at ss.
      - serious
      - The 0.4 V level holds under a full row, from a switched source or local decoupling; the pattern's last phase reads a full row in an array of 1s through the real driver and prints ``rwl_low_v``.
-     - ``pattern`` row of the store (not built yet)
+     - ``pattern`` row of the store: ``VRL`` from a flipped-follower sink, highest selected ``RWL`` 0.530 V at ff and 1.32 V (0.452 V idle) on the schematic, same run; ``rwl_low_v`` is held against the driver's drop in ``tests/tcl/edram_bench.test``
    * - R5-4
      - A stored 1 leaks toward the 0.9 V park and its droop counts down from VDD, so at ff and 1.08 V it trips after about 1.3 ms at 27 C and 0.55 ms at 85 C, short of the 1 ms aim.
      - minor
@@ -180,7 +180,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - At ff, 85 C and 1.08 V a stored 0 rises to 0.567 V in 100 us with the park at 1.0 V against 0.408 V at 0.9 V, with its trip near 0.61 V; a divider park moved to 1.12 V after a full-word write.
      - serious
      - Park at 0.9 V within 0.05 V, back within one cycle after a write of 0x00 or 0xFF; the disturb run is made at ff and 85 C too.
-     - ``disturb_mv`` of the store's ``retention`` bench at 27 C and at ff, 85 C (not built yet)
+     - The pattern bench samples the park after every write of 0x00 or 0xFF: within 16.2 mV of its idle level 50 ns after the write, 269 mV at the worst peak, on the schematic, same run; the park is a decoupled divider at 0.75 VDD (0.81 to 0.99 V), not a fixed 0.9 V. ``disturb_mv`` of the store's ``retention`` bench at 27 C and at ff, 85 C is not built yet
    * - R6-3
      - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
      - serious
