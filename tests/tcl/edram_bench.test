@@ -107,11 +107,12 @@ proc edram_bench::at_clock {path supply} {
 # Read margin
 # ------------------------------------------------------------------------------
 
-# The plain transient makes the same hold run and read, and the comparator's
-# input difference of each column is read from its waveforms.
+# The plain transient makes the same read from the hold level that the
+# bench found, and the comparator's input difference of each column is
+# read from its waveforms.
 test edram-bench-1 {read_margin_mv of the full-row read equals the plain transient's input difference} -body {
-    set figures [pattern::figures [pattern::parse [edram_bench::run [edram_bench::deck pattern {}]]]]
-    set margin [dict get $figures read_margin_mv]
+    set records [pattern::parse [edram_bench::run [edram_bench::deck pattern {}]]]
+    set margin  [dict get [pattern::figures $records] read_margin_mv]
 
     set vectors "v(xdut.clk) v(xdut.ref)"
     foreach column {7 6 5 4 3 2 1 0} {
@@ -121,9 +122,7 @@ test edram-bench-1 {read_margin_mv of the full-row read equals the plain transie
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
-        "tran 1n 100.01u 0 1u" \
-        "meas tran hold find v(xhold.sn) at=100.01u" \
-        "alterparam hold_level = \$&hold" \
+        "alterparam hold_level = [dict get $records hold]" \
         "alterparam start = 20n" \
         "reset" \
         "tran 10p 60n 0 0.2n" \
@@ -186,16 +185,14 @@ proc edram_bench::table {path} {
 test edram-bench-2 {rwl_low_v of the full-row read at ff and 1.32 V equals VRL plus the row current through the driver} -body {
     set saved $edram_bench::header
     set edram_bench::header $edram_bench::fast_header
-    set figures [pattern::figures [pattern::parse [edram_bench::run [edram_bench::deck pattern_ff {}]]]]
-    set rwl_low [dict get $figures rwl_low_v]
+    set records [pattern::parse [edram_bench::run [edram_bench::deck pattern_ff {}]]]
+    set rwl_low [dict get [pattern::figures $records] rwl_low_v]
 
     set control [join [list \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
-        "tran 1n 100.01u 0 1u" \
-        "meas tran hold find v(xhold.sn) at=100.01u" \
-        "alterparam hold_level = \$&hold" \
+        "alterparam hold_level = [dict get $records hold]" \
         "alterparam start = 20n" \
         "reset" \
         "tran 10p 60n 0 0.2n" \
