@@ -33,8 +33,8 @@ XP      OUT IN VDD VDD               sg13_lv_pmos w=4u l=0.13u ng=4
 
 * long devices, for the delay chains
 .subckt inverter_slow IN OUT VDD VSS
-XN      OUT IN VSS VSS               sg13_lv_nmos w=0.3u l=1u ng=1
-XP      OUT IN VDD VDD               sg13_lv_pmos w=0.6u l=1u ng=1
+XN      OUT IN VSS VSS               sg13_lv_nmos w=0.3u l=0.85u ng=1
+XP      OUT IN VDD VDD               sg13_lv_pmos w=0.6u l=0.85u ng=1
 .ends inverter_slow
 
 .subckt nand2 A B OUT VDD VSS
@@ -169,9 +169,7 @@ XD2     N1 N2 VDD VSS                inverter_slow
 XD3     N2 N3 VDD VSS                inverter_slow
 XD4     N3 N4 VDD VSS                inverter_slow
 XD5     N4 N5 VDD VSS                inverter_slow
-XD6     N5 N6 VDD VSS                inverter_slow
-XD7     N6 N7 VDD VSS                inverter_slow
-XD8     N7 OUT VDD VSS               inverter_slow
+XD6     N5 OUT VDD VSS               inverter_slow
 .ends delay_chain
 
 * REW holds the read word line for the chain's delay after RE falls, and

@@ -40,7 +40,7 @@ Every leaf circuit is written by hand in `leaf.spice`, and `make_netlist.tcl` wr
 | `precharge` | PMOS 1/0.13 um | `RBL` to VDD while `PRE_N` is low |
 | `sense` | StrongARM latch (NMOS inputs 2/0.26 um, tail 2/0.13 um), two inverters, NOR set-reset latch | one a column, `RBL` against `REF` |
 | `output_latch` | static latch with transmission gates | `QA` loaded while the clock is high on an even row, `QB` on an odd row |
-| `read_timing` | eight long inverters (0.3/1 um and 0.6/1 um) as delay, NOR gates | comparator clock from the falling edge of `RE`, `RWL` held for the delay |
+| `read_timing` | six long inverters (0.3/0.85 um and 0.6/0.85 um) as delay, NOR gates | comparator clock from the falling edge of `RE`, `RWL` held for the delay |
 | `write_timing` | the same delay | the bitline drivers stay on for the delay after `WE` falls, so every `WWL` has closed before `WBL` returns to the park |
 | `levels` | rppd string, NMOS replica 4 x 0.4/1 um, follower 10 x 0.4/1 um at about 20 uA, sink 1/0.13 um, cap_cmim of 150 fF on `REF`, 294 fF on `VRL` and 294 fF on `PARK`, rppd park divider | `REF` near 0.83 VDD, `VRL` near VDD / 3, `PARK` at 0.75 VDD |
 
@@ -59,6 +59,14 @@ The idle levels from an operating point of `levels` alone are given in the follo
 | ff | 1.32 V | 1.087 V | 0.452 V | 0.989 V | 51 uA |
 
 The park is an rppd divider at 0.75 VDD with a Thevenin resistance of about 37 kohm and 294 fF of cap_cmim, so it is 0.81, 0.90 and 0.99 V at 1.08, 1.2 and 1.32 V. A ratio of the supply cannot stay within 0.05 V of 0.9 V over the whole supply range, and a fixed level from device thresholds would move by more than that over the corners and temperature. Hold runs of one cell at ff, 85 C and 1.08 V with `WBL` at 0.81 V instead of 0.9 V left a 1 at 0.969 V instead of 0.971 V and a 0 at 0.436 V instead of 0.439 V after 100 us. The retention bench of the next issue measures the park's effect at every supply.
+
+The read timing from a one-cycle transient of the full-row read is given in the following table (ss with wcs passives at 1.08 V, tt at 1.2 V, ff with bcs passives at 1.32 V). The hold of `RWL` after the clock spreads by a factor of 1.6 between these points, which a 2 to 3 ns window cannot hold at both ends, so the chain is set near the middle.
+
+| Point | `RE` rise to `RWL` selected | `RE` fall to clock | Clock high | `RWL` held after the clock |
+|---|---|---|---|---|
+| ss, 1.08 V | 1.01 ns | 0.46 ns | 2.94 ns | 3.23 ns |
+| tt, 1.2 V | 0.64 ns | 0.30 ns | 2.27 ns | 2.42 ns |
+| ff, 1.32 V | 0.43 ns | 0.21 ns | 1.88 ns | 1.97 ns |
 
 ## 6 Pattern bench
 
