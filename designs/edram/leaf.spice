@@ -174,7 +174,9 @@ XD6     N5 OUT VDD VSS               inverter_slow
 
 * REW holds the read word line for the chain's delay after RE falls, and
 * CLK is high over that delay, so the comparators decide while the row is
-* still selected.
+* still selected. CLK comes from a plain inverter: with a strong one, its
+* edge into the kickback on REF stopped a run at ss and 1.2 V on a too
+* small time step.
 .subckt read_timing RE REW CLK VDD VSS
 XI1     RE REN VDD VSS               inverter
 XI2     REN REB VDD VSS              inverter
@@ -184,7 +186,7 @@ XW      REB RED REWN VDD VSS         nor2
 XI4     REWN REW VDD VSS             inverter
 XC      REB REDN CLKR VDD VSS        nor2
 XB1     CLKR CLKN VDD VSS            inverter
-XB2     CLKN CLK VDD VSS             inverter_strong
+XB2     CLKN CLK VDD VSS             inverter
 .ends read_timing
 
 * The bitline drivers stay on for the chain's delay after WE falls, so

@@ -64,8 +64,8 @@ The read timing from a one-cycle transient of the full-row read is given in the 
 
 | Point | `RE` rise to `RWL` selected | `RE` fall to clock | Clock high | `RWL` held after the clock |
 |---|---|---|---|---|
-| ss, 1.08 V | 1.01 ns | 0.46 ns | 2.94 ns | 3.23 ns |
-| tt, 1.2 V | 0.64 ns | 0.30 ns | 2.27 ns | 2.42 ns |
+| ss, 1.08 V | 1.00 ns | 0.46 ns | 2.94 ns | 3.23 ns |
+| tt, 1.2 V | 0.63 ns | 0.30 ns | 2.27 ns | 2.42 ns |
 | ff, 1.32 V | 0.43 ns | 0.21 ns | 1.88 ns | 1.97 ns |
 
 ## 6 Pattern bench
