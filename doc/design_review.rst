@@ -85,7 +85,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - While one cell is read, every unselected cell of the column that holds a 1 pulls the read bitline up as a source follower; with seven fresh 1s a drooped 1 can stay above a mid-supply sense trip. The pattern never fills a column.
      - serious
      - Sense threshold set above the bitline level of a drooped 1 against seven fresh 1s, with margin for a stored 0; the pattern bench adds that read with storage nodes preset. Written into the store's design notes.
-     - ``pattern`` bench of the store: full-row read with the row preset after 100 us of hold in an array of fresh 1s, least comparator input difference 191 mV (ss, 1.08 V) on the schematic, same run; the layout is listed in ``signoff/pending``
+     - ``pattern`` bench of the store: full-row read with the row preset after 100 us of hold in an array of fresh 1s, least comparator input difference 190.5 mV (ss, 1.08 V) on the schematic, same run; the layout is listed in ``signoff/pending``
    * - R2-3
      - The retention trip point came from a DC sweep, but a read is dynamic, so the retention of either a 1 or a 0 is overstated.
      - serious
@@ -155,7 +155,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The pattern's last phase preset the storage node exactly at its trip level, so ``errors`` passed or failed on numerical noise.
      - serious
      - The node is preset at the level it reaches after the 100 us of the binding retention, and the comparator's margin is printed.
-     - ``pattern`` row and the stretch row ``read_margin`` of the store: the preset comes from a hold run of one cell in the same deck, margin 191 to 243 mV over nine points on the schematic, same run; ``read_margin_mv`` is held against a plain transient in ``tests/tcl/edram_bench.test``
+     - ``pattern`` row and the stretch row ``read_margin`` of the store: the preset comes from a hold run of one cell in the same deck, margin 190.5 to 238.0 mV over nine points on the schematic, same run; ``read_margin_mv`` is held against a plain transient in ``tests/tcl/edram_bench.test``
    * - R5-3
      - A read of 0xFF at ff and 1.32 V sinks about 0.16 mA into the 0.4 V read level for 20 ns, and the trip level of a 1 follows ``RWL`` about one to one against a margin of 110 mV at ss.
      - serious
@@ -180,7 +180,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - At ff, 85 C and 1.08 V a stored 0 rises to 0.567 V in 100 us with the park at 1.0 V against 0.408 V at 0.9 V, with its trip near 0.61 V; a divider park moved to 1.12 V after a full-word write.
      - serious
      - Park at 0.9 V within 0.05 V, back within one cycle after a write of 0x00 or 0xFF; the disturb run is made at ff and 85 C too.
-     - The pattern bench samples the park after every write of 0x00 or 0xFF: within 16.2 mV of its idle level 50 ns after the write, 269 mV at the worst peak, on the schematic, same run; the park is a decoupled divider at 0.75 VDD (0.81 to 0.99 V), not a fixed 0.9 V. ``disturb_mv`` of the store's ``retention`` bench at 27 C and at ff, 85 C is not built yet
+     - The pattern bench samples the park after every write of 0x00 or 0xFF: within 15.0 mV of its idle level 50 ns after the write, 268 mV at the worst peak, on the schematic, same run; the park is a decoupled divider at 0.75 VDD (0.81 to 0.99 V), not a fixed 0.9 V. ``disturb_mv`` of the store's ``retention`` bench at 27 C and at ff, 85 C is not built yet
    * - R6-3
      - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
      - serious

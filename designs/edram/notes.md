@@ -60,13 +60,13 @@ The idle levels from an operating point of `levels` alone are given in the follo
 
 The park is an rppd divider at 0.75 VDD with a Thevenin resistance of about 37 kohm and 294 fF of cap_cmim, so it is 0.81, 0.90 and 0.99 V at 1.08, 1.2 and 1.32 V. A ratio of the supply cannot stay within 0.05 V of 0.9 V over the whole supply range, and a fixed level from device thresholds would move by more than that over the corners and temperature. Hold runs of one cell at ff, 85 C and 1.08 V with `WBL` at 0.81 V instead of 0.9 V left a 1 at 0.969 V instead of 0.971 V and a 0 at 0.436 V instead of 0.439 V after 100 us. The retention bench of the next issue measures the park's effect at every supply.
 
-The read timing from a one-cycle transient of the full-row read is given in the following table (ss with wcs passives at 1.08 V, tt at 1.2 V, ff with bcs passives at 1.32 V). The hold of `RWL` after the clock spreads by a factor of 1.6 between these points, which a 2 to 3 ns window cannot hold at both ends, so the chain is set near the middle.
+The read timing from a one-cycle transient of the full-row read is given in the following table (ss with wcs passives at 1.08 V, tt at 1.2 V, ff with bcs passives at 1.32 V). The hold of `RWL` after the clock spreads by a factor of 1.6 between these points, which a 2 to 3 ns window cannot hold at both ends, so the chain is set near the middle (1.9 to 3.1 ns).
 
 | Point | `RE` rise to `RWL` selected | `RE` fall to clock | Clock high | `RWL` held after the clock |
 |---|---|---|---|---|
-| ss, 1.08 V | 1.00 ns | 0.46 ns | 2.94 ns | 3.23 ns |
-| tt, 1.2 V | 0.63 ns | 0.30 ns | 2.27 ns | 2.42 ns |
-| ff, 1.32 V | 0.43 ns | 0.21 ns | 1.88 ns | 1.97 ns |
+| ss, 1.08 V | 1.00 ns | 0.59 ns | 2.96 ns | 3.09 ns |
+| tt, 1.2 V | 0.63 ns | 0.39 ns | 2.28 ns | 2.32 ns |
+| ff, 1.32 V | 0.43 ns | 0.28 ns | 1.83 ns | 1.89 ns |
 
 ## 6 Pattern bench
 
@@ -76,14 +76,14 @@ The figures of the local sign-off run of 2026-12-25 on branch ed are given in th
 
 | Corner | VDD | errors | read_margin_mv | rwl_low_v | hold_v | park_idle_v | park_settled_mv | park_peak_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.08 V | 0 | 194.9 | 0.390 | 1.120 | 0.810 | 9.2 | 203.5 |
-| tt | 1.2 V | 0 | 214.2 | 0.446 | 1.241 | 0.900 | 9.5 | 227.0 |
-| tt | 1.32 V | 0 | 237.2 | 0.502 | 1.362 | 0.990 | 10.2 | 254.1 |
-| ss | 1.08 V | 0 | 191.2 | 0.357 | 1.153 | 0.810 | 14.6 | 185.5 |
-| ss | 1.2 V | 0 | 222.4 | 0.420 | 1.282 | 0.900 | 15.4 | 212.0 |
-| ss | 1.32 V | 0 | 229.7 | 0.472 | 1.409 | 0.990 | 16.2 | 236.4 |
-| ff | 1.08 V | 0 | 199.3 | 0.415 | 1.048 | 0.810 | 4.8 | 219.1 |
-| ff | 1.2 V | 0 | 223.9 | 0.471 | 1.168 | 0.900 | 5.2 | 244.2 |
-| ff | 1.32 V | 0 | 243.2 | 0.530 | 1.288 | 0.990 | 5.4 | 269.4 |
+| tt | 1.08 V | 0 | 201.2 | 0.390 | 1.120 | 0.810 | 8.1 | 200.8 |
+| tt | 1.2 V | 0 | 223.6 | 0.445 | 1.241 | 0.900 | 8.6 | 225.3 |
+| tt | 1.32 V | 0 | 224.4 | 0.502 | 1.362 | 0.990 | 9.1 | 251.0 |
+| ss | 1.08 V | 0 | 190.5 | 0.357 | 1.153 | 0.810 | 13.1 | 185.8 |
+| ss | 1.2 V | 0 | 206.6 | 0.420 | 1.282 | 0.900 | 13.9 | 210.6 |
+| ss | 1.32 V | 0 | 238.0 | 0.472 | 1.409 | 0.990 | 15.0 | 238.0 |
+| ff | 1.08 V | 0 | 199.0 | 0.414 | 1.048 | 0.810 | 4.2 | 217.5 |
+| ff | 1.2 V | 0 | 220.9 | 0.471 | 1.168 | 0.900 | 4.7 | 247.4 |
+| ff | 1.32 V | 0 | 219.9 | 0.530 | 1.288 | 0.990 | 4.9 | 268.3 |
 
-The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.481 V and the driver's 231 ohm added 23 mV.
+The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The park is back within 50 mV of its idle level 20 ns after a write of 0xFF, and between the samples at 20 and 50 ns (73 to 106 mV and at most 15 mV off) after a write of 0x00. The run took 8.3 minutes on two cores.
