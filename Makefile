@@ -45,6 +45,17 @@ build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.pa
 	mkdir -p $(@D)
 	$(OMEGM) netlist $< -o $@
 
+# The store's netlist and pattern bench are written by their own Tcl
+# generators; sign-off holds the committed copies equal to these.
+all: build/netlist/edram.spice build/edram/pattern.sp
+
+build/netlist/edram.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
+	tclsh designs/edram/make_netlist.tcl -o $@
+
+build/edram/pattern.sp: designs/edram/benches/make_pattern.tcl
+	mkdir -p $(@D)
+	tclsh designs/edram/benches/make_pattern.tcl -o $@
+
 # ------------------------------------------------------------------------------
 # Extracted decay cell
 # ------------------------------------------------------------------------------
@@ -96,9 +107,9 @@ $(foreach block,$(CELLS),$(eval $(call symbol_rule,$(block))))
 
 # The committed copies under views/ are renewed here and nowhere else;
 # sign-off holds each equal to the one just built.
-views: $(NETLISTS) $(SYMBOLS) $(LEFS) $(CARDS)
+views: $(NETLISTS) build/netlist/edram.spice $(SYMBOLS) $(LEFS) $(CARDS)
 	mkdir -p views/netlist views/symbols views/lef views/models
-	cp $(NETLISTS) views/netlist/
+	cp $(NETLISTS) build/netlist/edram.spice views/netlist/
 	cp $(SYMBOLS) views/symbols/
 	cp $(LEFS) views/lef/
 	cp $(CARDS) views/models/
@@ -202,7 +213,7 @@ test:
 	    $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/py || status=1; exit $$status
 
 signoff: all
-	@for block in $(CELLS); do signoff run signoff/$$block.toml || exit 1; done
+	@for block in $(CELLS) edram; do signoff run signoff/$$block.toml || exit 1; done
 
 clean:
 	rm -rf build
