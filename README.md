@@ -4,7 +4,7 @@ omegm is a sizing tool written in Tcl for the 1.2 V CMOS devices of the IHP SG13
 
 ## 1 Blocks
 
-The release holds the four blocks listed below. The OTA, the two-stage amplifier and the decay cell are built and signed off after extraction; the store is not built yet. The open items of every block stand in `signoff/pending`.
+The release holds the four blocks listed below. The OTA, the two-stage amplifier and the decay cell are built and judged by their sign-off after extraction. The store is built on the schematic and its sign-off judges the pattern bench there; its retention bench and layout are not built yet. The open items of every block stand in `signoff/pending`, and a block is signed off only where its sign-off ends with SIGNOFF PASS.
 
 | Block | Cell | State |
 |---|---|---|
