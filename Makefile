@@ -45,16 +45,23 @@ build/netlist/decay.spice: designs/decay/decay.params.tcl designs/opamp/opamp.pa
 	mkdir -p $(@D)
 	$(OMEGM) netlist $< -o $@
 
-# The store's netlist and pattern bench are written by their own Tcl
+# The store's netlist and benches are written by their own Tcl
 # generators; sign-off holds the committed copies equal to these.
-all: build/netlist/edram.spice build/edram/pattern.sp
+all: build/netlist/edram.spice build/netlist/edram_column.spice build/edram/pattern.sp build/edram/retention.sp
 
 build/netlist/edram.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
 	tclsh designs/edram/make_netlist.tcl -o $@
 
+build/netlist/edram_column.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
+	tclsh designs/edram/make_netlist.tcl -column -o $@
+
 build/edram/pattern.sp: designs/edram/benches/make_pattern.tcl
 	mkdir -p $(@D)
 	tclsh designs/edram/benches/make_pattern.tcl -o $@
+
+build/edram/retention.sp: designs/edram/benches/make_retention.tcl
+	mkdir -p $(@D)
+	tclsh designs/edram/benches/make_retention.tcl -o $@
 
 # ------------------------------------------------------------------------------
 # Extracted decay cell
@@ -107,9 +114,9 @@ $(foreach block,$(CELLS),$(eval $(call symbol_rule,$(block))))
 
 # The committed copies under views/ are renewed here and nowhere else;
 # sign-off holds each equal to the one just built.
-views: $(NETLISTS) build/netlist/edram.spice $(SYMBOLS) $(LEFS) $(CARDS)
+views: $(NETLISTS) build/netlist/edram.spice build/netlist/edram_column.spice $(SYMBOLS) $(LEFS) $(CARDS)
 	mkdir -p views/netlist views/symbols views/lef views/models
-	cp $(NETLISTS) build/netlist/edram.spice views/netlist/
+	cp $(NETLISTS) build/netlist/edram.spice build/netlist/edram_column.spice views/netlist/
 	cp $(SYMBOLS) views/symbols/
 	cp $(LEFS) views/lef/
 	cp $(CARDS) views/models/

@@ -8,13 +8,29 @@ set root [file dirname [file dirname $here]]
 
 set rows    8
 set columns 8
-set output  [file join $root build netlist edram.spice]
+set slice   0
+set output  ""
+set usage   "usage: tclsh designs/edram/make_netlist.tcl ?-column? ?-o FILE?"
 
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-o"} {
-    set output [lindex $argv 1]
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: tclsh designs/edram/make_netlist.tcl ?-o FILE?"
-    exit 2
+while {[llength $argv] > 0} {
+    set argv [lassign $argv option]
+    switch -- $option {
+        -column { set slice 1 }
+        -o {
+            if {[llength $argv] == 0} {
+                puts stderr $usage
+                exit 2
+            }
+            set argv [lassign $argv output]
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
+    }
+}
+if {$output eq ""} {
+    set output [file join $root build netlist [expr {$slice ? "edram_column.spice" : "edram.spice"}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -37,65 +53,107 @@ proc bus {name from to} {
 # Top subcircuit
 # ------------------------------------------------------------------------------
 
-set ports [concat VDD VSS [bus A 2 0] WE RE PRE_N [bus D 7 0] [bus QA 7 0] [bus QB 7 0]]
-set lines {}
-lappend lines ".subckt edram [join $ports { }]"
+proc store {} {
+    global rows columns
+    set ports [concat VDD VSS [bus A 2 0] WE RE PRE_N [bus D 7 0] [bus QA 7 0] [bus QB 7 0]]
+    set lines {}
+    lappend lines ".subckt edram [join $ports { }]"
 
-# levels and timing
-lappend lines "* levels and timing"
-lappend lines [instance LEVELS      {REF VRL PARK VDD VSS}                 levels]
-lappend lines [instance RTIMING     {RE REW CLK VDD VSS}                   read_timing]
-lappend lines [instance WTIMING     {WE WEB WEX WEXN VDD VSS}              write_timing]
-lappend lines [instance PREN1       {PRE_N PRENN VDD VSS}                  inverter]
-lappend lines [instance PREN2       {PRENN PREB VDD VSS}                   inverter_strong]
+    # levels and timing
+    lappend lines "* levels and timing"
+    lappend lines [instance LEVELS      {REF VRL PARK VDD VSS}                 levels]
+    lappend lines [instance RTIMING     {RE REW CLK VDD VSS}                   read_timing]
+    lappend lines [instance WTIMING     {WE WEB WEX WEXN VDD VSS}              write_timing]
+    lappend lines [instance PREN1       {PRE_N PRENN VDD VSS}                  inverter]
+    lappend lines [instance PREN2       {PRENN PREB VDD VSS}                   inverter_strong]
 
-# address buffers
-lappend lines "* address buffers"
-for {set bit 0} {$bit < 3} {incr bit} {
-    lappend lines [instance ABUF${bit}N "A\[$bit\] AN$bit VDD VSS"       inverter]
-    lappend lines [instance ABUF${bit}T "AN$bit AT$bit VDD VSS"          inverter]
-}
-
-# latch loads by parity of the row
-lappend lines "* latch loads"
-lappend lines [instance CLKI        {CLK CLKN VDD VSS}                     inverter]
-lappend lines [instance LOADA       {CLKN AT0 LDA VDD VSS}                 nor2]
-lappend lines [instance LOADAN      {LDA LDAN VDD VSS}                     inverter]
-lappend lines [instance LOADB       {CLKN AN0 LDB VDD VSS}                 nor2]
-lappend lines [instance LOADBN      {LDB LDBN VDD VSS}                     inverter]
-
-# rows
-for {set row 0} {$row < $rows} {incr row} {
-    lappend lines "* row $row"
-    set inputs {}
-    for {set bit 2} {$bit >= 0} {incr bit -1} {
-        lappend inputs [expr {($row >> $bit) & 1 ? "AT$bit" : "AN$bit"}]
+    # address buffers
+    lappend lines "* address buffers"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines [instance ABUF${bit}N "A\[$bit\] AN$bit VDD VSS"       inverter]
+        lappend lines [instance ABUF${bit}T "AN$bit AT$bit VDD VSS"          inverter]
     }
-    lappend lines [instance DEC$row     [concat $inputs SEL$row VDD VSS]   decoder_row]
-    lappend lines [instance WWLD$row    "SEL$row WEB WWL$row VDD VSS"      wwl_driver]
-    lappend lines [instance RWLD$row    "SEL$row REW RWL$row VRL VDD VSS"  rwl_driver]
-}
 
-# columns
-for {set column 0} {$column < $columns} {incr column} {
-    lappend lines "* column $column"
-    lappend lines [instance WBLD$column  "D\[$column\] WEX WEXN WBL$column VDD VSS" wbl_driver]
-    lappend lines [instance PARK$column  "WBL$column PARK WEXN WEX VDD VSS"         park_gate]
-    lappend lines [instance PRE$column   "RBL$column PREB VDD"                      precharge]
-    lappend lines [instance SENSE$column "RBL$column REF CLK Q$column VDD VSS"      sense]
-    lappend lines [instance LATA$column  "Q$column LDA LDAN QA\[$column\] VDD VSS"  output_latch]
-    lappend lines [instance LATB$column  "Q$column LDB LDBN QB\[$column\] VDD VSS"  output_latch]
-}
+    # latch loads by parity of the row
+    lappend lines "* latch loads"
+    lappend lines [instance CLKI        {CLK CLKN VDD VSS}                     inverter]
+    lappend lines [instance LOADA       {CLKN AT0 LDA VDD VSS}                 nor2]
+    lappend lines [instance LOADAN      {LDA LDAN VDD VSS}                     inverter]
+    lappend lines [instance LOADB       {CLKN AN0 LDB VDD VSS}                 nor2]
+    lappend lines [instance LOADBN      {LDB LDBN VDD VSS}                     inverter]
 
-# array
-lappend lines "* array"
-for {set row 0} {$row < $rows} {incr row} {
+    # rows
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lines "* row $row"
+        set inputs {}
+        for {set bit 2} {$bit >= 0} {incr bit -1} {
+            lappend inputs [expr {($row >> $bit) & 1 ? "AT$bit" : "AN$bit"}]
+        }
+        lappend lines [instance DEC$row     [concat $inputs SEL$row VDD VSS]   decoder_row]
+        lappend lines [instance WWLD$row    "SEL$row WEB WWL$row VDD VSS"      wwl_driver]
+        lappend lines [instance RWLD$row    "SEL$row REW RWL$row VRL VDD VSS"  rwl_driver]
+    }
+
+    # columns
     for {set column 0} {$column < $columns} {incr column} {
-        lappend lines [instance CELL${row}_$column \
-                           "WBL$column WWL$row RBL$column RWL$row VDD VSS" gain_cell]
+        lappend lines "* column $column"
+        lappend lines [instance WBLD$column  "D\[$column\] WEX WEXN WBL$column VDD VSS" wbl_driver]
+        lappend lines [instance PARK$column  "WBL$column PARK WEXN WEX VDD VSS"         park_gate]
+        lappend lines [instance PRE$column   "RBL$column PREB VDD"                      precharge]
+        lappend lines [instance SENSE$column "RBL$column REF CLK Q$column VDD VSS"      sense]
+        lappend lines [instance LATA$column  "Q$column LDA LDAN QA\[$column\] VDD VSS"  output_latch]
+        lappend lines [instance LATB$column  "Q$column LDB LDBN QB\[$column\] VDD VSS"  output_latch]
     }
+
+    # array
+    lappend lines "* array"
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend lines [instance CELL${row}_$column \
+                               "WBL$column WWL$row RBL$column RWL$row VDD VSS" gain_cell]
+        }
+    }
+    lappend lines ".ends edram"
+    return $lines
 }
-lappend lines ".ends edram"
+
+# ------------------------------------------------------------------------------
+# One-column slice
+# ------------------------------------------------------------------------------
+
+# Column 0 of the store with its levels, timing and row drivers, for the
+# retention bench. The row selects are ports in place of the decoder.
+proc column {} {
+    global rows
+    set selects [bus SEL [expr {$rows - 1}] 0]
+    set ports [concat VDD VSS $selects WE RE PRE_N D Q]
+    set lines {}
+    lappend lines ".subckt edram_column [join $ports { }]"
+
+    lappend lines "* levels and timing"
+    lappend lines [instance LEVELS      {REF VRL PARK VDD VSS}                 levels]
+    lappend lines [instance RTIMING     {RE REW CLK VDD VSS}                   read_timing]
+    lappend lines [instance WTIMING     {WE WEB WEX WEXN VDD VSS}              write_timing]
+    lappend lines [instance PREN1       {PRE_N PRENN VDD VSS}                  inverter]
+    lappend lines [instance PREN2       {PRENN PREB VDD VSS}                   inverter_strong]
+
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lines "* row $row"
+        lappend lines [instance WWLD$row    "SEL\[$row\] WEB WWL$row VDD VSS"     wwl_driver]
+        lappend lines [instance RWLD$row    "SEL\[$row\] REW RWL$row VRL VDD VSS" rwl_driver]
+    }
+
+    lappend lines "* column 0"
+    lappend lines [instance WBLD0  "D WEX WEXN WBL0 VDD VSS"   wbl_driver]
+    lappend lines [instance PARK0  "WBL0 PARK WEXN WEX VDD VSS" park_gate]
+    lappend lines [instance PRE0   "RBL0 PREB VDD"             precharge]
+    lappend lines [instance SENSE0 "RBL0 REF CLK Q VDD VSS"    sense]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lines [instance CELL${row}_0 "WBL0 WWL$row RBL0 RWL$row VDD VSS" gain_cell]
+    }
+    lappend lines ".ends edram_column"
+    return $lines
+}
 
 # ------------------------------------------------------------------------------
 # Output
@@ -107,9 +165,10 @@ close $handle
 
 file mkdir [file dirname $output]
 set handle [open $output.partial w]
-puts $handle "* edram  generated by designs/edram/make_netlist.tcl from designs/edram/leaf.spice; do not edit"
+set name [expr {$slice ? "edram_column" : "edram"}]
+puts $handle "* $name  generated by designs/edram/make_netlist.tcl from designs/edram/leaf.spice; do not edit"
 puts -nonewline $handle $leaf
 puts $handle ""
-puts $handle [join $lines \n]
+puts $handle [join [expr {$slice ? [column] : [store]}] \n]
 close $handle
 file rename -force $output.partial $output
