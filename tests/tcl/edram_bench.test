@@ -124,6 +124,7 @@ test edram-bench-1 {read_margin_mv of the full-row read equals the plain transie
         "set wr_singlescale" \
         "alterparam hold_level = [dict get $records hold]" \
         "alterparam start = 20n" \
+        "alterparam hold_start = 1" \
         "reset" \
         "tran 10p 60n 0 0.2n" \
         "wrdata plain.txt $vectors" \
@@ -194,6 +195,7 @@ test edram-bench-2 {rwl_low_v of the full-row read at ff and 1.32 V equals VRL p
         "set wr_singlescale" \
         "alterparam hold_level = [dict get $records hold]" \
         "alterparam start = 20n" \
+        "alterparam hold_start = 1" \
         "reset" \
         "tran 10p 60n 0 0.2n" \
         "wrdata rwl.txt v(xdut.clk) v(xdut.rwl6) v(xdut.vrl) i(v.xdut.xrwld6.vprobe)" \

@@ -41,6 +41,8 @@ set read_off   30
 set check_at   48
 set rwl_from   13
 set full_row   6
+set hold_lead  2
+set hold_us    100
 
 # ------------------------------------------------------------------------------
 # Operations
@@ -104,7 +106,7 @@ set stop_ns [expr {$start_ns + $number * $cycle_ns}]
 
 # Piecewise-linear levels in units of the supply, times in ns from the
 # start parameter; the level before the start is the first entry's.
-proc pwl_line {name node changes} {
+proc pwl_line {name node changes {to 0}} {
     set points {}
     set last [lindex $changes 1]
     set rest [lrange $changes 2 end]
@@ -119,6 +121,19 @@ proc pwl_line {name node changes} {
         }
         lappend points "{start+[format %.6g [expr {$time - $::edge_ns}]]n} {vdd*$last}"
         lappend points "{start+[format %.6g $time]n} {vdd*$level}"
+        set last $level
+    }
+    return "v[format %-7s $name] [format %-6s $node] $to pwl([join $points { }])"
+}
+
+# The write of the hold run, in series with the pattern's own source:
+# levels in units of the supply, times in ns from hold_start, 0 outside.
+proc hold_line {name node changes} {
+    set points [list "0 0"]
+    set last 0
+    foreach {time level} $changes {
+        lappend points "{hold_start+[format %.6g [expr {$time - $::edge_ns}]]n} {vdd*$last}"
+        lappend points "{hold_start+[format %.6g $time]n} {vdd*$level}"
         set last $level
     }
     return "v[format %-7s $name] [format %-6s $node] 0 pwl([join $points { }])"
@@ -137,9 +152,11 @@ lappend lines "* ---------------------------------------------------------------
 lappend lines "* Parameters"
 lappend lines "* ------------------------------------------------------------------------------"
 lappend lines ""
-lappend lines "* The stimuli start at 1 s during the hold run, so the array stays idle,"
-lappend lines "* and at $start_ns ns during the pattern. hold_level is the preset of row $full_row."
-lappend lines ".param start=1 hold_level={vdd}"
+lappend lines "* The pattern's stimuli start at 1 s during the hold runs, so the array"
+lappend lines "* stays idle, and at $start_ns ns during the pattern. The write of the first"
+lappend lines "* hold run starts at $hold_lead ns, and at 1 s in the runs after it."
+lappend lines "* hold_level is the preset of row $full_row."
+lappend lines ".param start=1 hold_start=${hold_lead}n hold_level=0"
 lappend lines ".csparam supply={vdd}"
 lappend lines ""
 lappend lines "* Gear integration: with the default trapezoidal rule one run at ss and"
@@ -179,26 +196,24 @@ for {set row 0} {$row < 8} {incr row} {
 }
 lappend lines ""
 lappend lines "* ------------------------------------------------------------------------------"
-lappend lines "* Hold cell"
-lappend lines "* ------------------------------------------------------------------------------"
-lappend lines ""
-lappend lines "* A 1 is written at 10 ns and held with its WBL at the park's own level."
-lappend lines "xhold    hwbl hwwl vdd vdd vdd 0 gain_cell"
-lappend lines "vhwbl    hwbl 0 pwl(0 {vdd} 14n {vdd} 15n {0.75*vdd})"
-lappend lines "vhwwl    hwwl 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 10n 0 10.1n {vdd})"
-lappend lines ""
-lappend lines "* ------------------------------------------------------------------------------"
 lappend lines "* Stimuli"
 lappend lines "* ------------------------------------------------------------------------------"
 lappend lines ""
 foreach bit {2 1 0} {
     lappend lines [pwl_line a$bit a$bit [dict get $changes a$bit]]
 }
-foreach name {we re pre_n} {
+lappend lines [pwl_line we we [dict get $changes we] we_hold]
+foreach name {re pre_n} {
     lappend lines [pwl_line $name $name [dict get $changes $name]]
 }
 foreach bit {7 6 5 4 3 2 1 0} {
-    lappend lines [pwl_line d$bit d$bit [dict get $changes d$bit]]
+    lappend lines [pwl_line d$bit d$bit [dict get $changes d$bit] d${bit}_hold]
+}
+lappend lines ""
+lappend lines "* hold run: 0xFF written to row $full_row, whose address the first cycle sets from the start"
+lappend lines [hold_line we_hold we_hold [list $write_on 1 $write_off 0]]
+foreach bit {7 6 5 4 3 2 1 0} {
+    lappend lines [hold_line d${bit}_hold d${bit}_hold [list 0 1 $cycle_ns 0]]
 }
 lappend lines ""
 lappend lines "* ------------------------------------------------------------------------------"
@@ -211,9 +226,18 @@ lappend lines ".control"
 lappend lines "set num_threads=1"
 lappend lines "let half = supply/2"
 lappend lines ""
-lappend lines "* hold run"
-lappend lines "tran 1n 100.01u 0 1u"
-lappend lines "meas tran hold find v(xhold.sn) at=100.01u"
+lappend lines "* Hold of a 1, as in the retention bench: 0xFF written to row $full_row at"
+lappend lines "* the 50 ns cycle, then $hold_us us from an operating point with the row"
+lappend lines "* at the level written, the write bitlines at the park and RBL and every"
+lappend lines "* RWL at VDD."
+set written_at [expr {$hold_lead + $cycle_ns}]
+lappend lines "tran 10p [expr {$written_at + 1}]n 0 1n"
+lappend lines "meas tran written find v(xdut.xcell${full_row}_0.sn) at=${written_at}n"
+lappend lines "alterparam hold_level = \$&written"
+lappend lines "alterparam hold_start = 1"
+lappend lines "reset"
+lappend lines "tran 1n [expr {1000 * $hold_us + 1}]n 0 [expr {$hold_us / 200.0}]u"
+lappend lines "meas tran hold find v(xdut.xcell${full_row}_0.sn) at=${hold_us}u"
 lappend lines "echo \"record hold \$&hold\""
 lappend lines "alterparam hold_level = \$&hold"
 lappend lines "alterparam start = ${start_ns}n"
