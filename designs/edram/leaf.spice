@@ -204,6 +204,61 @@ XB2     WEX WEXN VDD VSS             inverter_strong
 * Levels
 * ------------------------------------------------------------------------------
 
+* Current-mode bandgap after Banba: the amplifier holds A and B equal, so
+* each branch carries VBE / R1 + VT ln 8 / R0, and R3 turns a copy of it
+* into REFO. The drains of M1 and M2 sit on RXA and RXB so that they lie
+* near REFO and the mirror keeps its ratio at 1.08 V. R1A is 2 % longer
+* than R1B: with the diodes off, A then lies above B and the loop drives
+* the current up, out of the state where both branches are resistors.
+.subckt park_reference PARK VDD VSS
+* mirror
+XM1     A1 PG VDD VDD                sg13_lv_pmos w=16u l=2u ng=8
+XM2     B1 PG VDD VDD                sg13_lv_pmos w=16u l=2u ng=8
+XM3     REFO PG VDD VDD              sg13_lv_pmos w=16u l=2u ng=8
+XM4     ND PG VDD VDD                sg13_lv_pmos w=2u l=2u ng=1
+XMB     PARK PG VDD VDD              sg13_lv_pmos w=16u l=2u ng=8
+
+* core, one and eight pnp
+XRXA    A1 A VSS                     rppd w=0.5u l=30u
+XRXB    B1 B VSS                     rppd w=0.5u l=30u
+XR1A    A VSS VSS                    rppd w=0.5u l=420u
+XR1B    B VSS VSS                    rppd w=0.5u l=411u
+XR0     B E VSS                      rppd w=0.5u l=47u
+XQ1     VSS VSS A                    pnpMPA
+XQ21    VSS VSS E                    pnpMPA
+XQ22    VSS VSS E                    pnpMPA
+XQ23    VSS VSS E                    pnpMPA
+XQ24    VSS VSS E                    pnpMPA
+XQ25    VSS VSS E                    pnpMPA
+XQ26    VSS VSS E                    pnpMPA
+XQ27    VSS VSS E                    pnpMPA
+XQ28    VSS VSS E                    pnpMPA
+
+* amplifier
+XND     ND ND VSS VSS                sg13_lv_nmos w=2u l=2u ng=2
+XT      TAIL ND VSS VSS              sg13_lv_nmos w=2u l=2u ng=2
+XIA     DA B TAIL VSS                sg13_lv_nmos w=4u l=1u ng=2
+XIB     PG A TAIL VSS                sg13_lv_nmos w=4u l=1u ng=2
+XLA     DA DA VDD VDD                sg13_lv_pmos w=1u l=2u ng=1
+XLB     PG DA VDD VDD                sg13_lv_pmos w=1u l=2u ng=1
+
+* start-up, released once ND carries current
+XSP     S VSS VDD VDD                sg13_lv_pmos w=0.15u l=30u ng=1
+XSD     S ND VSS VSS                 sg13_lv_nmos w=2u l=2u ng=2
+XST     PG S VSS VSS                 sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reference level
+XR3     REFO VSS VSS                 rppd w=0.5u l=326u
+
+* Replica follower: MR and MF run at one current density, so PARK lies
+* at REFO. The capacitor on VG holds it against the gate coupling of MF
+* when a write's bitlines join PARK.
+XMR     VG VG REFO REFO              sg13_lv_pmos w=1u l=0.5u ng=1
+XMK     VG ND VSS VSS                sg13_lv_nmos w=1u l=2u ng=1
+XCG     VSS VG                       cap_cmim w=10u l=10u
+XMF     VSS VG PARK PARK             sg13_lv_pmos w=16u l=0.5u ng=16
+.ends park_reference
+
 * One rppd string sets REF near 0.83 VDD and, through the follower's
 * replica, the gate GV that puts VRL near VDD / 3.
 .subckt levels REF VRL PARK VDD VSS
@@ -223,8 +278,7 @@ XM1     X GV VRL VSS                 sg13_lv_nmos w=4u l=1u ng=10
 XM2     VRL X VSS VSS                sg13_lv_nmos w=1u l=0.13u ng=1
 XCV     VSS VRL                      cap_cmim w=14u l=14u
 
-* park divider, decoupled
-XRP1    VDD PARK VSS                 rppd w=0.5u l=96u
-XRP2    PARK VSS VSS                 rppd w=0.5u l=288u
+* park, decoupled
+XPR     PARK VDD VSS                 park_reference
 XCP     VSS PARK                     cap_cmim w=14u l=14u
 .ends levels

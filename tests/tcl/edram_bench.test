@@ -15,6 +15,7 @@ namespace eval edram_bench {
 
     # tt at 1.2 V and 27 C, as signoff writes it
     variable header {
+        .lib cornerHBT.lib hbt_typ
         .lib cornerMOSlv.lib mos_tt
         .lib cornerRES.lib res_typ
         .lib cornerCAP.lib cap_typ
@@ -145,6 +146,7 @@ test edram-bench-1 {read_margin_mv of the full-row read equals the plain transie
 # fast corner at 1.32 V, where a full row of 1s loads RWL most
 namespace eval edram_bench {
     variable fast_header {
+        .lib cornerHBT.lib hbt_typ
         .lib cornerMOSlv.lib mos_ff
         .lib cornerRES.lib res_bcs
         .lib cornerCAP.lib cap_bcs
