@@ -18,6 +18,7 @@ namespace eval edram_retention {
     # within the hold, as signoff would write the header
     variable supply 1.08
     variable header {
+        .lib cornerHBT.lib hbt_typ
         .lib cornerMOSlv.lib mos_ff
         .lib cornerRES.lib res_bcs
         .lib cornerCAP.lib cap_bcs
