@@ -61,6 +61,24 @@ build/gds/decay.gds build/layout/decay.groups &: designs/decay/decay.params.tcl 
 	$(PYTHON_EXE) layout/fix_gds.py build/gds/decay.gds || { rm -f build/gds/decay.gds; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Coefficient store's gain-cell array
+# ------------------------------------------------------------------------------
+
+# The array and the single cell inside the same ties and ring are built by
+# one floor plan; both write build/mag/gain_cell.mag, so they run one at a
+# time.
+STORE_PLAN := designs/edram/layout/store_array.tcl designs/edram/layout/gain_cell.tcl \
+              $(LEAF_MOS) $(LEAF_TAP) $(LEAF_PASSIVE)
+
+build/gds/edram_array.gds: designs/edram/layout/edram_array.tcl $(STORE_PLAN) | build/gds/edram_cell.gds
+build/gds/edram_cell.gds: designs/edram/layout/edram_cell.tcl $(STORE_PLAN)
+
+build/gds/edram_array.gds build/gds/edram_cell.gds:
+	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	$(LAYOUT_MAGIC) designs/edram/layout/$(basename $(@F)).tcl </dev/null
+	test -s $@
+
+# ------------------------------------------------------------------------------
 # Passive leaf cells' test block
 # ------------------------------------------------------------------------------
 

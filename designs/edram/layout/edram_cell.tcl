@@ -1,0 +1,13 @@
+# ==============================================================================
+# edram_cell.tcl  One gain cell with its ties, for the cell's checks
+# ==============================================================================
+
+source [file join [file dirname [info script]] store_array.tcl]
+
+# Magic stays up after a script error, so the error ends it with a failing status.
+if {[catch {store_array::build edram_cell 1 1} message]} {
+    puts stderr "edram_cell.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
