@@ -66,7 +66,7 @@ build/gds/decay.gds build/layout/decay.groups &: designs/decay/decay.params.tcl 
 
 # The array and the single cell inside the same ties and ring are built by
 # one floor plan; both write build/mag/gain_cell.mag, so they run one at a
-# time.
+# time. Their netlists come from the store's netlist writer.
 STORE_PLAN := designs/edram/layout/store_array.tcl designs/edram/layout/gain_cell.tcl \
               $(LEAF_MOS) $(LEAF_TAP) $(LEAF_PASSIVE)
 
@@ -77,6 +77,19 @@ build/gds/edram_array.gds build/gds/edram_cell.gds:
 	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
 	$(LAYOUT_MAGIC) designs/edram/layout/$(basename $(@F)).tcl </dev/null
 	test -s $@
+
+build/netlist/edram_array.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
+	tclsh designs/edram/make_netlist.tcl -array -o $@
+
+build/netlist/edram_cell.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
+	tclsh designs/edram/make_netlist.tcl -cell -o $@
+
+# The array has no bench, so it is judged by drc and lvs alone.
+.PHONY: edram-array
+
+edram-array: build/gds/edram_array.gds build/gds/edram_cell.gds \
+             build/netlist/edram_array.spice build/netlist/edram_cell.spice
+	signoff run signoff/edram_array.toml --only drc,lvs
 
 # ------------------------------------------------------------------------------
 # Passive leaf cells' test block

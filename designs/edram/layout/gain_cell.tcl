@@ -8,6 +8,9 @@ if {[info commands ::leaf::rect] eq ""} {
 if {[info commands ::leaf::finger] eq ""} {
     source [file join [file dirname [info script]] .. .. .. layout leaf_mos.tcl]
 }
+if {[info commands ::leaf::nwell] eq ""} {
+    source [file join [file dirname [info script]] .. .. .. layout leaf_tap.tcl]
+}
 if {[info commands ::leaf::cap_cmim] eq ""} {
     source [file join [file dirname [info script]] .. .. .. layout leaf_passive.tcl]
 }
