@@ -89,7 +89,7 @@ build/netlist/edram_cell.spice: designs/edram/make_netlist.tcl designs/edram/lea
 
 edram-array: build/gds/edram_array.gds build/gds/edram_cell.gds \
              build/netlist/edram_array.spice build/netlist/edram_cell.spice
-	signoff run signoff/edram_array.toml --only drc,lvs
+	signoff run signoff/edram_array.toml --only drc,lvs,faults
 
 # ------------------------------------------------------------------------------
 # Passive leaf cells' test block
