@@ -87,3 +87,78 @@ The figures of the local sign-off run of 2026-12-25 on branch ed are given in th
 | ff | 1.32 V | 0 | 219.9 | 0.530 | 1.288 | 0.990 | 4.9 | 268.3 |
 
 The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The park is back within 50 mV of its idle level 20 ns after a write of 0xFF, and between the samples at 20 and 50 ns (73 to 106 mV and at most 15 mV off) after a write of 0x00. The run took 8.3 minutes on two cores.
+
+## 7 Layout of the array
+
+### 7.1 Gain cell
+
+The cell is drawn by `designs/edram/layout/gain_cell.tcl` at a pitch of 3.24 um in both directions. The pitch is set by the storage node's Metal5 plate, which carries the 1.8 um cap_cmim with 0.6 um of Metal5 around it (MIM.c), plus the 0.24 um space to the next plate that the wide-metal rule M5.e asks for. Section 7.1 of the architecture estimated at least 2.58 um and about 426 um2 for the 64 cells, which holds for the minimum cap_cmim of 1.14 um. With the 1.8 um capacitor of the schematic the cells take 25.92 by 25.92 um, 671.8 um2, 1.58 times the estimate.
+
+The layers of the cell are given in the following table. Every line runs across the whole cell, so cells tile by abutment without a gap.
+
+| Net | Layer | Place in the cell |
+|---|---|---|
+| `WBL` | Metal2, 0.22 um, vertical | x = 0.40 um, over the write device's source |
+| `RBL` | Metal2, 0.22 um, vertical | x = 2.84 um, over the read device's drain |
+| `RWL` | Metal3, 0.22 um, horizontal | y = 0.55 um, on the read device's source |
+| `WWL` | Metal3, 0.22 um, horizontal | y = 2.67 um, on the write gate's contact |
+| `SN` | Metal1 strip, stacked vias, Metal5 plate of 3.0 by 3.0 um | write drain to the read gate's poly strap, then up to the plate |
+| VSS (top plate) | TopMetal1 | one sheet over the whole array |
+| VDD (well) | NWell strip, y = 1.90 to 2.85 um | joined from cell to cell along the row |
+
+The write sg13_lv_pmos (0.15/1 um) lies in the row's NWell strip with its contacts on widened diffusion, and the read sg13_lv_nmos (0.30/0.13 um) lies below it in the substrate. The read gate reaches the storage node through a poly strap, so the node needs no second Metal1 path past the read device's contacts. The cell holds no tie, so alone it breaks LU.a and LU.b and nothing else (the kit's two KLayout decks on `gain_cell` alone, run by hand).
+
+### 7.2 Array
+
+`store_array.tcl` tiles the cell into rows and columns (`edram_array.tcl` for 8 by 8, `edram_cell.tcl` for one cell in the same frame) and adds the following.
+
+- An NWell column with an N+ tie on each side of the rows, which joins every row's NWell strip; a Metal2 bridge above the top row joins the two ties as VDD.
+- A substrate ring of P+ ties, 0.6 um wide, around the block, which is VSS.
+- One TopMetal1 sheet over every top plate, joined to the ring in its lower-left corner through a TopVia1 and a via stack.
+- Pin stubs in the top cell, the bitlines on Metal2 below the array and the word lines on Metal3 left of it, labelled `WBL[c]`, `RBL[c]`, `WWL[r]` and `RWL[r]`.
+
+The block measures 30.22 by 29.22 um (883.0 um2 drawn, 886.6 um2 in signoff's bounding box, which holds the ring's pSD). The farthest N+ area lies 14.01 um from a substrate tie (`rules/latchup.py` on `build/gds/edram_array.gds`), and the farthest P+ area of a write device about 13.4 um from a well tie (worked by hand from the coordinates), both under the 20 um of LU.b and LU.a. The kit's maximal deck, which holds LU.a, finds no violation. `rules/wide_metal.py` finds no violation, the least Metal5 space beside a wide plate being 0.240 um.
+
+### 7.3 Checks
+
+`make edram-array` builds both layouts and both netlists and runs `signoff run signoff/edram_array.toml --only drc,lvs,faults`. The netlists come from `make_netlist.tcl -array` and `-cell`, which write the gain cell's subcircuit and a grid of its instances, so the array's schematic is generated from the same leaf file as the store's. The local run of 2026-12-25 on branch ly gave the results in the following table.
+
+| Check | `edram_cell` | `edram_array` |
+|---|---|---|
+| drc, the kit's main and maximal decks | no violation | no violation |
+| lvs | 3 devices and 6 ports match | 192 devices and 34 ports match |
+| fault `rbl_short` | | caught by lvs: the ports `RBL[4]` and `RBL[3]` are shorted |
+
+The density rules and the antenna rules are not run, as for every block of the project. The fault `rbl_short` joins `RBL[3]` and `RBL[4]` by a Metal3 bar below the array and is a patch of `store_array.tcl`. It belongs in `signoff/edram.toml` once the store's whole layout exists.
+
+### 7.4 Extracted coupling
+
+Magic's extraction of the array (`signoff extract signoff/edram_array.toml edram_array`, same day and branch) gives the wiring capacitances of the following table. They hold the wires of the array alone, with no periphery.
+
+| Net | Wiring capacitance |
+|---|---|
+| `SN`, each cell | 2.60 to 3.62 fF |
+| `SN` to the plate of the neighbour in its row | 0.658 fF |
+| `SN` to the plate of the neighbour in its column | 0.640 fF |
+| `SN` to `RWL`, `WWL`, `RBL`, `WBL` of its own cell | 0.10 to 0.11, 0.11 to 0.12, 0.07, 0.06 to 0.07 fF |
+| `RBL`, `WBL` | 4.4 to 5.4 fF, 3.8 to 4.6 fF |
+| `RWL`, `WWL` | 5.0 to 5.4 fF, 6.1 to 6.3 fF |
+
+The plates of one row are written together, so the coupling that matters in hold is the one to the plates above and below in the same column. A node of about 8.5 fF (4.86 fF of cap_cmim at typ, about 3 fF of wiring and the devices) moves by about 0.64 / 8.5 of a neighbour's step, so a neighbour written from a 0 (about 0.48 V) to a 1 (1.2 V) moves it by about 54 mV, and both neighbours by about 110 mV. This estimate was worked by hand from the extraction and is not simulated. It is of the order of the margins in sections 2 and 3, so the pattern and retention benches after extraction must show whether the cell holds. Shields on Metal5 between plates or a wider plate space would cut it at the cost of pitch.
+
+The bitline wiring lies under the 10 fF and the word-line wiring under the 40 fF with which the pattern bench loads each line, before the periphery's wires are added.
+
+## 8 Plan of the periphery layout
+
+The periphery is not drawn yet. The plan below places it around the array so that the array's pins meet their drivers without crossing.
+
+| Place | Circuits | Pitch and wiring |
+|---|---|---|
+| Left of the array, one strip for each pair of rows | `decoder_row`, `wwl_driver`, `rwl_driver` of two rows, mirrored about their common edge | 6.48 um high, the two rows' pitch; `WWL` and `RWL` leave on Metal3 at the heights of the array's stubs; `VRL` on a vertical Metal4 rail of at least 2 um beside the strips, because a full row sinks up to 185 uA |
+| Below the array, one strip for each column | `precharge`, `park_gate`, `wbl_driver`, `sense`, `output_latch` for `QA` and for `QB` | 3.24 um wide, the column's pitch, or 6.48 um for two mirrored columns; `WBL` and `RBL` continue down on Metal2; `PREB`, `WEX`, `WEXN`, `CLK`, `LDA`, `LDAN`, `LDB`, `LDBN`, `REF` and `PARK` run across the strips on Metal3 and Metal4 |
+| Lower-left corner | address buffers, latch loads, `read_timing`, `write_timing`, the `PRE_N` buffers | free placement; the delay chains' 0.85 um devices side by side |
+| Below the column strips | `levels`: rppd string and follower, `park_reference` with its nine pnpMPA, and the cap_cmim of `REF`, `VRL`, `PARK` and the follower's gate | the long rppd bodies (up to 420 um) folded into segments; the capacitors under the TopMetal1 supply sheet |
+
+Every leaf gets P+ and N+ ties within its own strip, so that LU.a and LU.b hold without relying on the array's ring. Supplies run on Metal5 outside the array and on the TopMetal1 sheet over it. The strips are checked against a netlist that `make_netlist.tcl` writes for the array with each added group, in the order of the table, each by lvs before the next is drawn. When the whole store is drawn, `signoff/edram.toml` takes `build/gds/edram.gds` as the layout of `edram`, the extracted netlist runs the pattern and retention benches, and `rbl_short` moves there. Section 7.1 of the architecture estimates about 1,820 um2 for the periphery and 532 um2 for its decoupling capacitors.
+
+The kit's pnpMPA needs a layout that the kit's decks accept. Signoff's notes say that Magic's npn generators give GDS that the deck refuses while the kit's cells pass, and the project's rules forbid copying a kit macro, so the pnpMPA is drawn by hand and checked alone first.
