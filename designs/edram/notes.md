@@ -144,7 +144,7 @@ Magic's extraction of the array (`signoff extract signoff/edram_array.toml edram
 | `RBL`, `WBL` | 4.4 to 5.4 fF, 3.8 to 4.6 fF |
 | `RWL`, `WWL` | 5.0 to 5.4 fF, 6.1 to 6.3 fF |
 
-The plates of one row are written together, so the coupling that matters in hold is the one to the plates above and below in the same column. A node of about 8.5 fF (4.86 fF of cap_cmim at typ, about 3 fF of wiring and the devices) moves by about 0.64 / 8.5 of a neighbour's step, so a neighbour written from a 0 (about 0.48 V) to a 1 (1.2 V) moves it by about 54 mV, and both neighbours by about 110 mV. This estimate was worked by hand from the extraction and is not simulated. It is of the order of the margins in sections 2 and 3, so the pattern and retention benches after extraction must show whether the cell holds. Shields on Metal5 between plates or a wider plate space would cut it at the cost of pitch.
+The plates of one row are written together, so the coupling that matters in hold is the one to the plates above and below in the same column. A node of about 8.5 fF (4.86 fF of cap_cmim at typ, about 3 fF of wiring and the devices) moves by about 0.64 / 8.5 of a neighbour's step, so a neighbour written from a 0 (about 0.48 V) to a 1 (1.2 V) moves it by about 54 mV, and both neighbours by about 110 mV. A short ngspice deck of column 0 on the extracted array at tt, 27 C and 1.2 V, with ideal sources on the lines (run by hand and not kept), moved a stored 1 up by 55 mV when the cell above it was written from 0.52 to 1.27 V, where the schematic's array moved it by less than 1 mV. The step is of the order of the margins in sections 2 and 3, so the pattern and retention benches after extraction must show whether the cell holds. Shields on Metal5 between plates or a wider plate space would cut it at the cost of pitch.
 
 The bitline wiring lies under the 10 fF and the word-line wiring under the 40 fF with which the pattern bench loads each line, before the periphery's wires are added.
 
