@@ -1,5 +1,5 @@
 # ==============================================================================
-# edram_cell.tcl  One gain cell with its ties, for the cell's checks
+# edram_cell.tcl  One gain cell inside the array's ties and ring
 # ==============================================================================
 
 source [file join [file dirname [info script]] store_array.tcl]

@@ -85,12 +85,14 @@ proc gain_cell::via_up {level x y} {
     }
 }
 
-# Source or drain contact with its Metal1 pad, centred on (x, y)
+# Source or drain contact with its Metal1 pad, centred on (x, y). The pad
+# is 0.04 um taller than wide, so that its area clears M1.d (0.09 um2).
 proc gain_cell::sd_contact {kind x y} {
     variable pad
+    set half_x [expr {$pad / 2.0}]
+    set half_y [expr {$pad / 2.0 + 0.02}]
     gain_cell::square [leaf::layer $kind contact] $x $y [expr {$leaf::contact / 2.0}]
-    leaf::rect metal1 [expr {$x - $pad / 2.0}] [expr {$y - $pad / 2.0 - 0.02}] \
-                      [expr {$x + $pad / 2.0}] [expr {$y + $pad / 2.0 + 0.02}]
+    leaf::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
 # ------------------------------------------------------------------------------
