@@ -308,7 +308,7 @@ datasheets:
 
 RULES_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-RULES_BLOCKS := ota opamp decay edram_array
+RULES_BLOCKS := ota opamp decay edram_array edram_heads
 
 .PHONY: rules
 

@@ -64,16 +64,18 @@ build/gds/decay.gds build/layout/decay.groups &: designs/decay/decay.params.tcl 
 # Coefficient store's gain-cell array
 # ------------------------------------------------------------------------------
 
-# The array and the single cell inside the same ties and ring are built by
-# one floor plan; both write build/mag/gain_cell.mag, so they run one at a
-# time. Their netlists come from the store's netlist writer.
+# The array, the single cell inside the same ties and ring, and the array
+# with its column heads are built by one floor plan; each writes
+# build/mag/gain_cell.mag, so they run one at a time. Their netlists come
+# from the store's netlist writer.
 STORE_PLAN := designs/edram/layout/store_array.tcl designs/edram/layout/gain_cell.tcl \
               $(LEAF_MOS) $(LEAF_TAP) $(LEAF_PASSIVE)
 
+build/gds/edram_heads.gds: designs/edram/layout/edram_heads.tcl $(STORE_PLAN) | build/gds/edram_array.gds
 build/gds/edram_array.gds: designs/edram/layout/edram_array.tcl $(STORE_PLAN) | build/gds/edram_cell.gds
 build/gds/edram_cell.gds: designs/edram/layout/edram_cell.tcl $(STORE_PLAN)
 
-build/gds/edram_array.gds build/gds/edram_cell.gds:
+build/gds/edram_heads.gds build/gds/edram_array.gds build/gds/edram_cell.gds:
 	@test -r $(LAYOUT_MAGICRC) || { echo "no Magic start-up file at $(LAYOUT_MAGICRC); set PDK_ROOT" >&2; exit 1; }
 	$(LAYOUT_MAGIC) designs/edram/layout/$(basename $(@F)).tcl </dev/null
 	test -s $@
@@ -84,11 +86,14 @@ build/netlist/edram_array.spice: designs/edram/make_netlist.tcl designs/edram/le
 build/netlist/edram_cell.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
 	tclsh designs/edram/make_netlist.tcl -cell -o $@
 
+build/netlist/edram_heads.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
+	tclsh designs/edram/make_netlist.tcl -heads -o $@
+
 # The array has no bench, so it is judged by drc and lvs alone.
 .PHONY: edram-array
 
-edram-array: build/gds/edram_array.gds build/gds/edram_cell.gds \
-             build/netlist/edram_array.spice build/netlist/edram_cell.spice
+edram-array: build/gds/edram_array.gds build/gds/edram_cell.gds build/gds/edram_heads.gds \
+             build/netlist/edram_array.spice build/netlist/edram_cell.spice build/netlist/edram_heads.spice
 	signoff run signoff/edram_array.toml --only drc,lvs,faults
 
 # ------------------------------------------------------------------------------

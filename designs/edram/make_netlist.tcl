@@ -10,13 +10,14 @@ set rows    8
 set columns 8
 set slice   ""
 set output  ""
-set usage   "usage: tclsh designs/edram/make_netlist.tcl ?-column|-array|-cell? ?-o FILE?"
+set usage   "usage: tclsh designs/edram/make_netlist.tcl ?-column|-array|-heads|-cell? ?-o FILE?"
 
 while {[llength $argv] > 0} {
     set argv [lassign $argv option]
     switch -- $option {
         -column { set slice edram_column }
         -array  { set slice edram_array }
+        -heads  { set slice edram_heads }
         -cell   { set slice edram_cell }
         -o {
             if {[llength $argv] == 0} {
@@ -179,6 +180,20 @@ proc cell_array {name rows columns} {
     return $lines
 }
 
+# The array with the precharge and park devices of every column, the part
+# of the periphery that is drawn.
+proc cell_array_heads {name rows columns} {
+    set lines [cell_array $name $rows $columns]
+    set ports [lindex $lines 0]
+    set lines [lreplace $lines 0 0 [string map {"VDD VSS " "VDD VSS PREB WEX WEXN PARK "} $ports]]
+    set heads {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend heads [instance PRE$column  "RBL\[$column\] PREB VDD"                     precharge]
+        lappend heads [instance PARK$column "WBL\[$column\] PARK WEXN WEX VDD VSS"        park_gate]
+    }
+    return [linsert $lines end-1 {*}$heads]
+}
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
@@ -187,18 +202,25 @@ set handle [open [file join $here leaf.spice] r]
 set leaf [read $handle]
 close $handle
 
-# The arrays carry the gain cell's subcircuit only.
-if {$slice in {edram_array edram_cell}} {
-    if {![regexp {(?w)^\.subckt gain_cell .*?^\.ends gain_cell$} $leaf leaf]} {
-        puts stderr "no subcircuit gain_cell in [file join $here leaf.spice]"
-        exit 1
+# The arrays carry only the subcircuits that they instantiate.
+set needed [dict create edram_array {gain_cell} edram_cell {gain_cell} \
+                        edram_heads {gain_cell precharge park_gate}]
+if {[dict exists $needed $slice]} {
+    set bodies {}
+    foreach subcircuit [dict get $needed $slice] {
+        if {![regexp "(?w)^\\.subckt $subcircuit .*?^\\.ends $subcircuit\$" $leaf body]} {
+            puts stderr "no subcircuit $subcircuit in [file join $here leaf.spice]"
+            exit 1
+        }
+        lappend bodies $body
     }
-    append leaf \n
+    set leaf [join $bodies \n\n]\n
 }
 
 switch -- $slice {
     edram_column { set body [column] }
     edram_array  { set body [cell_array edram_array $rows $columns] }
+    edram_heads  { set body [cell_array_heads edram_heads $rows $columns] }
     edram_cell   { set body [cell_array edram_cell 1 1] }
     default      { set body [store] }
 }

@@ -130,12 +130,34 @@ test edram_array-1.2 {the array carries only the gain cell's subcircuit} -body {
     regexp -all -inline {\n\.subckt [^ ]+} $text
 } -result [list "\n.subckt gain_cell" "\n.subckt edram_array"]
 
-test edram_array-1.3 {the sign-off configuration's ports are the array's and the cell's, in order} -body {
+test edram_array-1.3 {the sign-off configuration's ports are the cell's, the array's and the heads', in order} -body {
     set config [edram_array::read_file $edram_array::config]
     set ports [regexp -all -inline {(?n)^ports\s*=\s*"([^"]*)"} $config]
     list [expr {[lindex $ports 1] eq [edram_array::subckt_ports [edram_array::netlist -cell] edram_cell]}] \
-         [expr {[lindex $ports 3] eq [edram_array::subckt_ports [edram_array::netlist -array] edram_array]}]
-} -result {1 1}
+         [expr {[lindex $ports 3] eq [edram_array::subckt_ports [edram_array::netlist -array] edram_array]}] \
+         [expr {[lindex $ports 5] eq [edram_array::subckt_ports [edram_array::netlist -heads] edram_heads]}]
+} -result {1 1 1}
+
+test edram_array-1.6 {the heads put one precharge and one park gate on each column, on the store's control nets} -body {
+    set text [edram_array::netlist -heads]
+    set wrong {}
+    foreach column {0 1 2 3 4 5 6 7} {
+        set precharge [list XPRE$column "RBL\[$column\]" PREB VDD]
+        set park      [list XPARK$column "WBL\[$column\]" PARK WEXN WEX VDD VSS]
+        if {[lsearch -exact [edram_array::instances $text precharge] $precharge] < 0 ||
+            [lsearch -exact [edram_array::instances $text park_gate] $park] < 0} {
+            lappend wrong $column
+        }
+    }
+    list [llength [edram_array::instances $text gain_cell]] [llength [edram_array::instances $text precharge]] \
+         [llength [edram_array::instances $text park_gate]] $wrong
+} -result {64 8 8 {}}
+
+test edram_array-1.7 {the heads' park gate is driven as in the store: NMOS on WEXN, PMOS on WEX} -body {
+    set store [edram_array::read_file [file join $::root build netlist edram.spice]]
+    regexp {\nXPARK0 +(\S+) +(\S+) +(\S+) +(\S+)} $store -> wbl park nmos_gate pmos_gate
+    list $wbl $park $nmos_gate $pmos_gate
+} -result {WBL0 PARK WEXN WEX}
 
 test edram_array-1.4 {a leaf file without the gain cell fails} -body {
     set copy [file join $edram_array::work garbled]
@@ -145,6 +167,15 @@ test edram_array-1.4 {a leaf file without the gain cell fails} -body {
         [string map {".subckt gain_cell" ".subckt gain_cel"} [edram_array::read_file $edram_array::leaf]]
     edram_array::netlist -array [file join $copy make_netlist.tcl]
 } -returnCodes error -match glob -result {*no subcircuit gain_cell*}
+
+test edram_array-1.8 {a leaf file without the park gate fails the heads} -body {
+    set copy [file join $edram_array::work garbled_park]
+    file mkdir $copy
+    file copy -force $edram_array::writer $copy
+    edram_array::write_file [file join $copy leaf.spice] \
+        [string map {".ends park_gate" ".ends park"} [edram_array::read_file $edram_array::leaf]]
+    edram_array::netlist -heads [file join $copy make_netlist.tcl]
+} -returnCodes error -match glob -result {*no subcircuit park_gate*}
 
 test edram_array-1.5 {an unknown option fails} -body {
     edram_array::netlist -arrays

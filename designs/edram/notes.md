@@ -110,7 +110,7 @@ The write sg13_lv_pmos (0.15/1 um) lies in the row's NWell strip with its contac
 
 ### 7.2 Array
 
-`store_array.tcl` tiles the cell into rows and columns (`edram_array.tcl` for 8 by 8, `edram_cell.tcl` for one cell in the same frame) and adds the following.
+`store_array.tcl` tiles the cell into rows and columns (`edram_array.tcl` for 8 by 8, `edram_cell.tcl` for one cell in the same frame, `edram_heads.tcl` for 8 by 8 with the column heads of section 7.3) and adds the following.
 
 - An NWell column with an N+ tie on each side of the rows, which joins every row's NWell strip; a Metal2 bridge above the top row joins the two ties as VDD.
 - A substrate ring of P+ ties, 0.6 um wide, around the block, which is VSS.
@@ -119,19 +119,23 @@ The write sg13_lv_pmos (0.15/1 um) lies in the row's NWell strip with its contac
 
 The block measures 30.22 by 29.22 um (883.0 um2 drawn, 886.6 um2 in signoff's bounding box, which holds the ring's pSD). The farthest N+ area lies 14.01 um from a substrate tie (`rules/latchup.py` on `build/gds/edram_array.gds`), and the farthest P+ area of a write device about 13.4 um from a well tie (worked by hand from the coordinates), both under the 20 um of LU.b and LU.a. The kit's maximal deck, which holds LU.a, finds no violation. `rules/wide_metal.py` finds no violation, the least Metal5 space beside a wide plate being 0.240 um.
 
-### 7.3 Checks
+### 7.3 Column heads
 
-`make edram-array` builds both layouts and both netlists and runs `signoff run signoff/edram_array.toml --only drc,lvs,faults`. The netlists come from `make_netlist.tcl -array` and `-cell`, which write the gain cell's subcircuit and a grid of its instances, so the array's schematic is generated from the same leaf file as the store's. The local run of 2026-12-25 on branch ly gave the results in the following table.
+The first part of the periphery is drawn below the array in `edram_heads`. Every column gets its `precharge` PMOS (1/0.13 um, `RBL` to VDD) and its `park_gate` (NMOS and PMOS of 1/0.13 um between `WBL` and `PARK`), in three rows of devices whose gates run along x. One poly line therefore carries `PREB`, `WEX` or `WEXN` across all eight columns to a contact at its end. The two PMOS rows share an NWell strip that joins the NWell columns beside the array, and the park NMOS row lies below it. `PARK` runs on Metal3 across the columns and the precharge sources meet a Metal1 VDD rail that reaches the right tie. The block measures 30.22 by 33.12 um (1000.9 um2 drawn, 1004.7 um2 in signoff's bounding box), and its farthest N+ area lies 14.21 um from a substrate tie (`rules/latchup.py`).
 
-| Check | `edram_cell` | `edram_array` |
-|---|---|---|
-| drc, the kit's main and maximal decks | no violation | no violation |
-| lvs | 3 devices and 6 ports match | 192 devices and 34 ports match |
-| fault `rbl_short` | | caught by lvs: the ports `RBL[4]` and `RBL[3]` are shorted |
+### 7.4 Checks
+
+`make edram-array` builds the three layouts and their netlists and runs `signoff run signoff/edram_array.toml --only drc,lvs,faults`. The netlists come from `make_netlist.tcl -array`, `-cell` and `-heads`, which write the leaf subcircuits that they use and a grid of their instances, so each schematic is generated from the same leaf file as the store's. The local run of 2026-12-25 on branch ly gave the results in the following table.
+
+| Check | `edram_cell` | `edram_array` | `edram_heads` |
+|---|---|---|---|
+| drc, the kit's main and maximal decks | no violation | no violation | no violation |
+| lvs | 3 devices and 6 ports match | 192 devices and 34 ports match | 216 devices and 38 ports match |
+| fault `rbl_short` | | caught by lvs: the ports `RBL[4]` and `RBL[3]` are shorted | |
 
 The density rules and the antenna rules are not run, as for every block of the project. The fault `rbl_short` joins `RBL[3]` and `RBL[4]` by a Metal3 bar below the array and is a patch of `store_array.tcl`. It belongs in `signoff/edram.toml` once the store's whole layout exists.
 
-### 7.4 Extracted coupling
+### 7.5 Extracted coupling
 
 Magic's extraction of the array (`signoff extract signoff/edram_array.toml edram_array`, same day and branch) gives the wiring capacitances of the following table. They hold the wires of the array alone, with no periphery.
 
@@ -150,12 +154,12 @@ The bitline wiring lies under the 10 fF and the word-line wiring under the 40 fF
 
 ## 8 Plan of the periphery layout
 
-The periphery is not drawn yet. The plan below places it around the array so that the array's pins meet their drivers without crossing.
+Of the periphery only the column heads of section 7.3 are drawn. The plan below places the rest around the array so that the array's pins meet their drivers without crossing.
 
 | Place | Circuits | Pitch and wiring |
 |---|---|---|
 | Left of the array, one strip for each pair of rows | `decoder_row`, `wwl_driver`, `rwl_driver` of two rows, mirrored about their common edge | 6.48 um high, the two rows' pitch; `WWL` and `RWL` leave on Metal3 at the heights of the array's stubs; `VRL` on a vertical Metal4 rail of at least 2 um beside the strips, because a full row sinks up to 185 uA |
-| Below the array, one strip for each column | `precharge`, `park_gate`, `wbl_driver`, `sense`, `output_latch` for `QA` and for `QB` | 3.24 um wide, the column's pitch, or 6.48 um for two mirrored columns; `WBL` and `RBL` continue down on Metal2; `PREB`, `WEX`, `WEXN`, `CLK`, `LDA`, `LDAN`, `LDB`, `LDBN`, `REF` and `PARK` run across the strips on Metal3 and Metal4 |
+| Below the column heads, one strip for each column | `wbl_driver`, `sense`, `output_latch` for `QA` and for `QB` | 3.24 um wide, the column's pitch, or 6.48 um for two mirrored columns; `WBL` and `RBL` continue down on Metal2; `WEX`, `WEXN`, `CLK`, `LDA`, `LDAN`, `LDB`, `LDBN` and `REF` run across the strips on Metal3 and Metal4 |
 | Lower-left corner | address buffers, latch loads, `read_timing`, `write_timing`, the `PRE_N` buffers | free placement; the delay chains' 0.85 um devices side by side |
 | Below the column strips | `levels`: rppd string and follower, `park_reference` with its nine pnpMPA, and the cap_cmim of `REF`, `VRL`, `PARK` and the follower's gate | the long rppd bodies (up to 420 um) folded into segments; the capacitors under the TopMetal1 supply sheet |
 
