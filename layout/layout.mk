@@ -89,12 +89,14 @@ build/netlist/edram_cell.spice: designs/edram/make_netlist.tcl designs/edram/lea
 build/netlist/edram_heads.spice: designs/edram/make_netlist.tcl designs/edram/leaf.spice
 	tclsh designs/edram/make_netlist.tcl -heads -o $@
 
-# The array has no bench, so it is judged by drc and lvs alone.
+# The drawn cells are built with the rest, and signoff/edram.toml judges
+# them by drc, lvs and the fault rbl_short.
 .PHONY: edram-array
 
 edram-array: build/gds/edram_array.gds build/gds/edram_cell.gds build/gds/edram_heads.gds \
              build/netlist/edram_array.spice build/netlist/edram_cell.spice build/netlist/edram_heads.spice
-	signoff run signoff/edram_array.toml --only drc,lvs,faults
+
+all: edram-array
 
 # ------------------------------------------------------------------------------
 # Passive leaf cells' test block

@@ -9,7 +9,7 @@ namespace eval edram_array {
     variable writer [file join $::root designs edram make_netlist.tcl]
     variable leaf   [file join $::root designs edram leaf.spice]
     variable cell   [file join $::root designs edram layout gain_cell.tcl]
-    variable config [file join $::root signoff edram_array.toml]
+    variable config [file join $::root signoff edram.toml]
     variable work   [file join $::root build tests edram_array]
 }
 
@@ -132,10 +132,14 @@ test edram_array-1.2 {the array carries only the gain cell's subcircuit} -body {
 
 test edram_array-1.3 {the sign-off configuration's ports are the cell's, the array's and the heads', in order} -body {
     set config [edram_array::read_file $edram_array::config]
-    set ports [regexp -all -inline {(?n)^ports\s*=\s*"([^"]*)"} $config]
-    list [expr {[lindex $ports 1] eq [edram_array::subckt_ports [edram_array::netlist -cell] edram_cell]}] \
-         [expr {[lindex $ports 3] eq [edram_array::subckt_ports [edram_array::netlist -array] edram_array]}] \
-         [expr {[lindex $ports 5] eq [edram_array::subckt_ports [edram_array::netlist -heads] edram_heads]}]
+    # ports of each [[cell]] by its name
+    set ports [dict create]
+    foreach {- name list} [regexp -all -inline {(?n)^name\s*=\s*"([^"]*)"\n(?:^\w+\s*=.*\n)*?^ports\s*=\s*"([^"]*)"} $config] {
+        dict set ports $name $list
+    }
+    list [expr {[dict get $ports edram_cell] eq [edram_array::subckt_ports [edram_array::netlist -cell] edram_cell]}] \
+         [expr {[dict get $ports edram_array] eq [edram_array::subckt_ports [edram_array::netlist -array] edram_array]}] \
+         [expr {[dict get $ports edram_heads] eq [edram_array::subckt_ports [edram_array::netlist -heads] edram_heads]}]
 } -result {1 1 1}
 
 test edram_array-1.6 {the heads put one precharge and one park gate on each column, on the store's control nets} -body {

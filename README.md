@@ -4,14 +4,14 @@ omegm is a sizing tool written in Tcl for the 1.2 V CMOS devices of the IHP SG13
 
 ## 1 Blocks
 
-The release holds the four blocks listed below. The OTA, the two-stage amplifier and the decay cell are built and judged by their sign-off after extraction. The store is built on the schematic and its sign-off judges the pattern and retention benches there. Of its layout only the 8x8 array of gain cells and the precharge and park devices of its columns are drawn, which `make edram-array` holds to the kit's DRC and to LVS; the rest of its periphery is not drawn yet. The open items of every block stand in `signoff/pending`, and a block is signed off only where its sign-off ends with SIGNOFF PASS.
+The release holds the four blocks listed below. The OTA, the two-stage amplifier and the decay cell are built and judged by their sign-off after extraction. The store is built on the schematic and its sign-off judges the pattern and retention benches there. Of its layout only the 8x8 array of gain cells and the precharge and park devices of its columns are drawn, which the same sign-off holds to the kit's DRC, to LVS and to the fault `rbl_short`; the rest of its periphery is not drawn yet. The open items of every block stand in `signoff/pending`, and a block is signed off only where its sign-off ends with SIGNOFF PASS.
 
 | Block | Cell | State |
 |---|---|---|
 | Folded-cascode OTA | `ota` | sized by `omegm size`, netlist, benches, layout, common-centroid check and three planted faults; open items in `signoff/pending` |
 | Two-stage amplifier | `opamp` | sized by `omegm size`, netlist, benches, layout, views and two planted faults; the headroom row is measured on the extracted netlist |
 | Exponential-decay solver cell | `decay` | params generator, two placed `opamp`, rppd coefficient banks with a T network and a bypassed line for bank B's low bits, Cf with a 3-bit trim set by a calibration in the benches, forward-Euler reference (`make reference`), `cases` and `range` benches, a layout built from the params, and a sign-off of the extracted layout, its parallel fingers merged by `omegm merge`, with one planted fault |
-| Gain-cell eDRAM coefficient store | `edram` | 2T gain cell with a cap_cmim node, 8x8 array and periphery from the project's own leaf circuits, written by `designs/edram/make_netlist.tcl`; `pattern` and `retention` benches written by `designs/edram/benches/make_pattern.tcl` and `make_retention.tcl` and signed off on the schematic; the layout of the 8x8 gain-cell array with the precharge and park devices of its columns and the fault `rbl_short`, checked by `make edram-array`; the rest of the periphery's layout not drawn yet |
+| Gain-cell eDRAM coefficient store | `edram` | 2T gain cell with a cap_cmim node, 8x8 array and periphery from the project's own leaf circuits, written by `designs/edram/make_netlist.tcl`; `pattern` and `retention` benches written by `designs/edram/benches/make_pattern.tcl` and `make_retention.tcl` and signed off on the schematic; the layout of the 8x8 gain-cell array with the precharge and park devices of its columns and the fault `rbl_short`, checked by the same sign-off; the rest of the periphery's layout not drawn yet |
 
 ## 2 Set-up
 
@@ -41,7 +41,7 @@ A block is built in the stages below, each reading only what the stage before it
 | Netlist | `tclsh bin/omegm netlist designs/NAME/NAME.params.tcl` | `build/netlist/NAME.spice` |
 | Layout | Magic Tcl under `designs/NAME/layout/`, leaf cells in `layout/` | `build/mag/`, `build/gds/NAME.gds`, `build/layout/NAME.groups` |
 | Centroid check | `make centroid` (`layout/centroid.py`) | a line for each matched group |
-| Store's array | `make edram-array` (`signoff run signoff/edram_array.toml --only drc,lvs,faults`) | `build/gds/edram_array.gds`, `build/gds/edram_cell.gds` (one cell in the array's ties), `build/gds/edram_heads.gds` (the array with its column heads), their netlists from `make_netlist.tcl -array`, `-cell` and `-heads`, `build/signoff/edram_array/` |
+| Store's array | `make edram-array` (part of `make all`; judged by `signoff run signoff/edram.toml`) | `build/gds/edram_array.gds`, `build/gds/edram_cell.gds` (one cell in the array's ties), `build/gds/edram_heads.gds` (the array with its column heads), their netlists from `make_netlist.tcl -array`, `-cell` and `-heads` |
 | Benches | ngspice decks in `designs/NAME/benches/` | figures as `name = number` |
 | Sign-off | `signoff run signoff/NAME.toml` | `build/signoff/NAME/` |
 | Macromodels | `openvaf`, `tclsh bin/omegm model NAME` (`make models`) | `build/osdi/amplifier.osdi`, `build/osdi/decay.osdi`, `build/models/NAME.spice` |

@@ -125,7 +125,7 @@ The first part of the periphery is drawn below the array in `edram_heads`. Every
 
 ### 7.4 Checks
 
-`make edram-array` builds the three layouts and their netlists and runs `signoff run signoff/edram_array.toml --only drc,lvs,faults`. The netlists come from `make_netlist.tcl -array`, `-cell` and `-heads`, which write the leaf subcircuits that they use and a grid of their instances, so each schematic is generated from the same leaf file as the store's. The local run of 2026-12-25 on branch ly gave the results in the following table.
+`make edram-array` builds the three layouts and their netlists, and `signoff/edram.toml` judges them by drc, lvs and the fault `rbl_short` (the table below comes from a configuration of the array alone, run with `--only drc,lvs,faults` on branch ly before these cells moved into `signoff/edram.toml`). The netlists come from `make_netlist.tcl -array`, `-cell` and `-heads`, which write the leaf subcircuits that they use and a grid of their instances, so each schematic is generated from the same leaf file as the store's. The local run of 2026-12-25 on branch ly gave the results in the following table.
 
 | Check | `edram_cell` | `edram_array` | `edram_heads` |
 |---|---|---|---|
@@ -133,11 +133,11 @@ The first part of the periphery is drawn below the array in `edram_heads`. Every
 | lvs | 3 devices and 6 ports match | 192 devices and 34 ports match | 216 devices and 38 ports match |
 | fault `rbl_short` | | caught by lvs: the ports `RBL[4]` and `RBL[3]` are shorted | |
 
-The density rules and the antenna rules are not run, as for every block of the project. The fault `rbl_short` joins `RBL[3]` and `RBL[4]` by a Metal3 bar below the array and is a patch of `store_array.tcl`. It belongs in `signoff/edram.toml` once the store's whole layout exists.
+The density rules and the antenna rules are not run, as for every block of the project. The fault `rbl_short` joins `RBL[3]` and `RBL[4]` by a Metal3 bar below the array and is a patch of `store_array.tcl`. It is listed in `signoff/edram.toml`.
 
 ### 7.5 Extracted coupling
 
-Magic's extraction of the array (`signoff extract signoff/edram_array.toml edram_array`, same day and branch) gives the wiring capacitances of the following table. They hold the wires of the array alone, with no periphery.
+Magic's extraction of the array (`signoff extract` of the cell `edram_array`, same day and branch) gives the wiring capacitances of the following table. They hold the wires of the array alone, with no periphery.
 
 | Net | Wiring capacitance |
 |---|---|
