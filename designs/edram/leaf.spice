@@ -266,11 +266,7 @@ XRA     VDD REF VSS                  rppd w=0.5u l=48u
 XRB     REF GV VSS                   rppd w=0.5u l=36u
 XM0     GV GV VT VSS                 sg13_lv_nmos w=1.6u l=1u ng=4
 XRC     VT VSS VSS                   rppd w=0.5u l=96u
-* REF's capacitor takes the kickback of the eight comparators' inputs
-* when the clock rises. With 150 fF REF dropped about 90 mV in 0.2 ns in
-* the pattern at tt and 1.2 V, and the run stopped there on a time step
-* too small; about 600 fF shares the same charge four times as widely.
-XCR     VSS REF                      cap_cmim w=20u l=20u
+XCR     VSS REF                      cap_cmim w=10u l=10u
 
 * bias of the follower
 XRB1    PB VSS VSS                   rppd w=0.5u l=135u
