@@ -90,10 +90,15 @@ LEFS    := $(CELLS:%=build/lef/%.lef)
 SYMBOL_OUTPUTS_decay := -outputs Y
 
 # macromodel cards and the compiled Verilog-A module of each
-MODEL_BLOCKS     := ota opamp decay
+MODEL_BLOCKS     := ota opamp decay edram
 MODEL_OSDI_ota   := build/osdi/amplifier.osdi
 MODEL_OSDI_opamp := build/osdi/amplifier.osdi
 MODEL_OSDI_decay := build/osdi/decay.osdi
+MODEL_OSDI_edram := build/osdi/edram.osdi
+
+# The store's pattern bench probes inner nodes, so its model runs a deck
+# of the same stimuli written by the same generator.
+MODEL_DECK_edram := --deck build/edram/pattern_model.sp
 CARDS            := $(MODEL_BLOCKS:%=build/models/%.spice)
 OSDIS            := $(sort $(foreach block,$(MODEL_BLOCKS),$(MODEL_OSDI_$(block))))
 
@@ -146,14 +151,23 @@ build/models/ota.spice build/models/opamp.spice: build/models/%.spice: build/net
 build/models/decay.spice: build/netlist/decay.spice designs/decay/decay.params.tcl build/models/opamp.spice omegm/model.tcl
 	$(OMEGM) model decay -amplifier build/models/opamp.spice -o $@
 
+# The store's card takes its read delays from the schematic at tt and
+# 1.2 V; its retention is the 1 ms hold that the retention bench runs.
+build/models/edram.spice: build/netlist/edram.spice omegm/model.tcl
+	$(OMEGM) model edram -retention 1e-3 -o $@
+
+build/edram/pattern_model.sp: designs/edram/benches/make_pattern.tcl
+	mkdir -p $(@D)
+	tclsh designs/edram/benches/make_pattern.tcl -model -o $@
+
 # Sign-off leaves the extracted figures in values.csv, so this runs after
 # it and fails where that file is missing.
-check-models: $(CARDS) $(OSDIS)
+check-models: $(CARDS) $(OSDIS) build/edram/pattern_model.sp
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	@status=0; $(foreach block,$(MODEL_BLOCKS),\
 	    $(PYTHON_EXE) checker/models.py --block $(block) --card build/models/$(block).spice \
 	        --osdi $(MODEL_OSDI_$(block)) --values build/signoff/$(block)/spec/values.csv \
-	        --benches designs/$(block)/benches --work build/checker/models || status=1;) exit $$status
+	        --benches designs/$(block)/benches --work build/checker/models $(MODEL_DECK_$(block)) || status=1;) exit $$status
 
 # ------------------------------------------------------------------------------
 # Layouts

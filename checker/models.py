@@ -276,6 +276,201 @@ def check_decay(card, osdi, values, benches, work):
 
 
 # ------------------------------------------------------------------------------
+# Coefficient store
+# ------------------------------------------------------------------------------
+
+# The store has no layout yet, so its pattern run on the schematic stands
+# in; the run's folder at the point, and its deck's first line.
+STORE_RUN    = os.path.join("pattern", "tt_vdd_1.2")
+STORE_TITLE  = "* run at tt, 1.2 V, 27 C"
+STORE_DATA   = "pattern.dat"
+OUTPUTS      = [f"v(q{latch}{bit})" for latch in "ab" for bit in range(7, -1, -1)]
+LATCH_RECORD = re.compile(r"^record latch (\d+) (QA|QB) (0x[0-9A-Fa-f]{2})((?: \S+){8})\s*$", re.MULTILINE)
+NUMBER       = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
+
+# An edge of the first read of each latch's parity is left out, because
+# the latches' levels before their first load are not defined.
+FIRST_READ_NS = 5.0
+
+
+def read_waves(path):
+    """A wrdata file with wr_vecnames and wr_singlescale, as a dict of
+    columns; a missing, empty or garbled file fails."""
+    if not os.path.isfile(path):
+        raise CheckError(f"waveform file {path} not found")
+    with open(path, errors="replace") as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0][0] != "time":
+        raise CheckError(f"{path} has no line of vector names starting with time")
+    names = lines[0]
+    if len(lines) < 3:
+        raise CheckError(f"{path} holds fewer than two points")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names) or not all(NUMBER.match(field) for field in fields):
+            raise CheckError(f"{path}:{number}: not {len(names)} numbers")
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise CheckError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossings(time, level, threshold):
+    """Every crossing of the threshold, linearly placed, as (time, 'rise' or
+    'fall')."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = level[index - 1] - threshold, level[index] - threshold
+        if (before < 0) != (after < 0):
+            at = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+            found.append((at, "rise" if after > before else "fall"))
+    return found
+
+
+def latch_records(log, where):
+    """Each latch sample as (cycle, latch, word) and its eight levels."""
+    records = []
+    for cycle, latch, word, levels in LATCH_RECORD.findall(log):
+        values = [finite(value, f"{where}: latch record of cycle {cycle}") for value in levels.split()]
+        records.append(((int(cycle), latch, word.lower()), values))
+    if not records:
+        raise CheckError(f"{where} holds no latch records")
+    return records
+
+
+def store_edges(waves, supply, where):
+    """The edges of every latch output after the first read of its parity,
+    each as (output, direction, number of the read before it, delay from
+    that read's falling RE)."""
+    for name in ["v(re)", "v(a0)"] + OUTPUTS:
+        if name not in waves:
+            raise CheckError(f"{where} has no vector {name}")
+    half = supply / 2
+    time = waves["time"]
+    reads = [at for at, kind in crossings(time, waves["v(re)"], half) if kind == "fall"]
+    if not reads:
+        raise CheckError(f"{where}: RE never falls")
+
+    # parity of each read from A[0] at its falling edge
+    first = {}
+    for at in reads:
+        index = min(range(len(time)), key=lambda position: abs(time[position] - at))
+        latch = "b" if waves["v(a0)"][index] > half else "a"
+        first.setdefault(latch, at)
+    edges = []
+    for name in OUTPUTS:
+        latch = name[3]
+        if latch not in first:
+            raise CheckError(f"{where}: no read of the {'even' if latch == 'a' else 'odd'} rows")
+        for at, kind in crossings(time, waves[name], half):
+            if at < first[latch] + FIRST_READ_NS * 1e-9:
+                continue
+            before = [read for read in reads if read <= at]
+            edges.append((name, kind, len(before), at - before[-1]))
+    return edges
+
+
+def judge_store(model, block, tolerance=TOLERANCE):
+    """Compares the model's run with the block's: every latch sample bit by
+    bit, and every output edge in order with its delay from the falling RE
+    before it within the tolerance. Returns lines and whether all passed."""
+    lines, ok = [], True
+    model_records, block_records = model["records"], block["records"]
+    if [key for key, _ in model_records] != [key for key, _ in block_records]:
+        raise CheckError(f"the model's {len(model_records)} latch samples are not the block's {len(block_records)}")
+    wrong = 0
+    for (key, ours), (_, theirs) in zip(model_records, block_records):
+        for bit, our, their in zip(range(7, -1, -1), ours, theirs):
+            if (our > model["supply"] / 2) != (their > block["supply"] / 2):
+                wrong += 1
+                lines.append(f"edram  cycle {key[0]:>2} {key[1]} bit {bit}  model {our:.3f} V  schematic {their:.3f} V  FAIL")
+    ok = ok and wrong == 0
+    lines.append(f"edram  latch bits  {8 * len(block_records)} compared, {wrong} differ  {'pass' if wrong == 0 else 'FAIL'}")
+
+    for name in OUTPUTS:
+        ours = [edge for edge in model["edges"] if edge[0] == name]
+        theirs = [edge for edge in block["edges"] if edge[0] == name]
+        if [(kind, read) for _, kind, read, _ in ours] != [(kind, read) for _, kind, read, _ in theirs]:
+            ok = False
+            lines.append(f"edram  {name:<7} model edges {[(kind, read) for _, kind, read, _ in ours]} "
+                         f"schematic {[(kind, read) for _, kind, read, _ in theirs]} (direction, read)  FAIL")
+            continue
+        worst, worst_pair = 0.0, None
+        for (_, kind, _, our), (_, _, _, their) in zip(ours, theirs):
+            error, _ = compare(our, their, in_db=False, tolerance=tolerance)
+            if worst_pair is None or abs(error) > abs(worst):
+                worst, worst_pair = error, (kind, our, their)
+        if worst_pair is None:
+            lines.append(f"edram  {name:<7} no edge after the first read  pass")
+            continue
+        passed = abs(worst) <= tolerance
+        ok = ok and passed
+        kind, our, their = worst_pair
+        lines.append(f"edram  {name:<7} {len(ours)} edges, worst {kind:<4} delay model {our * 1e9:6.3f} ns  "
+                     f"schematic {their * 1e9:6.3f} ns  error {100 * worst:+6.2f} %  {'pass' if passed else 'FAIL'}")
+    return lines, ok
+
+
+def store_run(log, folder, where):
+    """The supply, latch samples and edges of one pattern run."""
+    supply = [finite(value, f"{where}: supply") for value in re.findall(r"^record supply (\S+)\s*$", log, re.MULTILINE)]
+    if len(supply) != 1:
+        raise CheckError(f"{where} gives the supply {len(supply)} times, not once")
+    waves = read_waves(os.path.join(folder, STORE_DATA))
+    return {"supply": supply[0], "records": latch_records(log, where),
+            "edges": store_edges(waves, supply[0], where)}
+
+
+def stimuli(deck):
+    """The bench's own sources, as lines, from a deck."""
+    if not os.path.isfile(deck):
+        raise CheckError(f"deck {deck} not found")
+    with open(deck) as handle:
+        return [line.strip() for line in handle if re.match(r"^v\w+\s", line) and not line.startswith("vsupply")]
+
+
+def check_store(card, osdi, values, model_deck, work):
+    """The run folder lies beside values.csv; the run must have ended and its
+    figures script printed the errors, though a run of another point may
+    have failed and left the row without values."""
+    if not os.path.isfile(values):
+        raise CheckError(f"{values} not found: run signoff on the block first")
+    folder = os.path.join(os.path.dirname(os.path.abspath(values)), STORE_RUN)
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        raise CheckError(f"the pattern run at {POINT} is not in {folder}")
+    with open(deck) as handle:
+        title = handle.readline().strip()
+    if title != STORE_TITLE:
+        raise CheckError(f"{deck} is a run '{title}', not '{STORE_TITLE}'")
+    ours, theirs = stimuli(model_deck), stimuli(deck)
+    if not ours or ours != theirs:
+        raise CheckError(f"the model deck {model_deck} and the pattern run {deck} differ in their stimuli")
+    post = os.path.join(folder, "post.log")
+    if not os.path.isfile(post):
+        raise CheckError(f"the pattern run in {folder} has no figures ({post} not found)")
+    with open(post, errors="replace") as handle:
+        errors = re.findall(r"^errors = (\S+)\s*$", handle.read(), re.MULTILINE)
+    if len(errors) != 1:
+        raise CheckError(f"{post} gives the errors {len(errors)} times, not once")
+    errors = finite(errors[0], f"{post}: errors")
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        log = handle.read()
+    if not re.search(r"^record end\s*$", log, re.MULTILINE):
+        raise CheckError(f"the pattern run in {folder} has no end record: it stopped early")
+    block = store_run(log, folder, os.path.join(folder, "run.log"))
+
+    model_folder = os.path.join(work, "edram", "pattern")
+    model = store_run(run_deck(model_deck, card, osdi, model_folder), model_folder, model_folder)
+    print(f"edram  compared with the pattern run on the schematic at {POINT} ({errors:g} errors there), "
+          "because the store has no layout yet")
+    lines, ok = judge_store(model, block)
+    print("\n".join(lines))
+    return ok
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -287,9 +482,14 @@ def main(argv=None):
     parser.add_argument("--values", required=True)
     parser.add_argument("--benches", required=True)
     parser.add_argument("--work", required=True)
+    parser.add_argument("--deck", help="the model's own deck, where the block's bench probes inner nodes")
     options = parser.parse_args(argv)
     try:
-        if options.block == "decay":
+        if options.block == "edram":
+            if not options.deck:
+                raise CheckError("the store's comparison needs --deck, the model's pattern deck")
+            ok = check_store(options.card, options.osdi, options.values, options.deck, options.work)
+        elif options.block == "decay":
             ok = check_decay(options.card, options.osdi, options.values, options.benches, options.work)
         else:
             ok = check_amplifier(options.block, options.card, options.osdi, options.values, options.benches,

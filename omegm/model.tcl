@@ -459,10 +459,113 @@ proc omegm::model::decay_text {card amplifier} {
     return [join $lines \n]\n
 }
 
+# ------------------------------------------------------------------------------
+# Coefficient store
+# ------------------------------------------------------------------------------
+
+# Time from the falling edge of RE at half VDD to QA at half VDD, over
+# its eight bits, at the pattern bench's timing: 0x00 written to row 0 and
+# read, then row 2 read, which holds a fresh 1 in every cell. The store's
+# idle supply current comes from an operating point with every input low.
+proc omegm::model::edram_card {store retention work} {
+    variable header
+    set head [lmap line [split [string trim $header] \n] {string trim $line}]
+    set head [linsert $head 0 ".lib cornerHBT.lib hbt_typ"]
+    if {![string is double -strict $retention] || $retention <= 0} {
+        error "retention '$retention' is not a time in seconds above 0"
+    }
+    if {![file isfile $store]} {
+        error "netlist $store not found"
+    }
+
+    # three cycles of 50 ns from 20 ns: write row 0, read row 0, read row 2
+    set outputs {}
+    foreach latch {qa qb} {
+        foreach bit {7 6 5 4 3 2 1 0} {
+            lappend outputs $latch$bit
+        }
+    }
+    set lines [list "* model  Read delay of the store for its macromodel" {*}$head ".include $store" \
+                   ".csparam supply={vdd}" \
+                   ".option method=gear" \
+                   "vsupply  vdd    0       {vdd}" \
+                   "xdut     vdd 0 0 a1 0 we re pre_n 0 0 0 0 0 0 0 0 [join $outputs { }] edram" \
+                   "va1      a1     0       pwl(0 0 119.9n 0 120n {vdd})" \
+                   "vwe      we     0       pwl(0 0 24.9n 0 25n {vdd} 44.9n {vdd} 45n 0)" \
+                   "vre      re     0       pwl(0 0 79.9n 0 80n {vdd} 99.9n {vdd} 100n 0 129.9n 0 130n {vdd} 149.9n {vdd} 150n 0)" \
+                   "vpre_n   pre_n  0       pwl(0 0 77.9n 0 78n {vdd} 109.9n {vdd} 110n 0 127.9n 0 128n {vdd} 159.9n {vdd} 160n 0)"]
+    for {set column 0} {$column < 8} {incr column} {
+        lappend lines [format "cwbl%d    xdut.wbl%d 0    10f" $column $column] [format "crbl%d    xdut.rbl%d 0    10f" $column $column]
+    }
+    for {set row 0} {$row < 8} {incr row} {
+        lappend lines [format "cwwl%d    xdut.wwl%d 0    40f" $row $row] [format "crwl%d    xdut.rwl%d 0    40f" $row $row]
+    }
+    set preset {}
+    for {set row 0} {$row < 8} {incr row} {
+        for {set column 0} {$column < 8} {incr column} {
+            lappend preset "v(xdut.xcell${row}_$column.sn)={vdd}"
+        }
+    }
+    lappend lines ".ic [join $preset { }]"
+    lappend lines ".control" "set num_threads=1" "let half = supply/2" "tran 10p 170n 0 0.2n" \
+        "meas tran re_fall when v(re)=\$&half fall=1" "meas tran re_rise when v(re)=\$&half fall=2"
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend lines "meas tran fall_$bit when v(qa$bit)=\$&half fall=1 from=100n to=120n" \
+            "meas tran rise_$bit when v(qa$bit)=\$&half rise=1 from=150n to=170n" \
+            "let tfall_$bit = fall_$bit - re_fall" "let trise_$bit = rise_$bit - re_rise" \
+            "print tfall_$bit" "print trise_$bit"
+    }
+    lappend lines ".endc" ".end"
+    set log [omegm::spice::run [file join $work read] read $lines]
+    set card [dict create]
+    foreach edge {trise tfall} {
+        set total 0.0
+        foreach bit {7 6 5 4 3 2 1 0} {
+            set total [expr {$total + [omegm::spice::value $log ${edge}_$bit]}]
+        }
+        dict set card $edge [expr {$total / 8}]
+    }
+
+    # idle supply current of the whole store
+    set instance "xdut     vdd 0 [lrepeat 14 0]"
+    for {set bit 0} {$bit < 16} {incr bit} {
+        append instance " q$bit"
+    }
+    set lines [list "* model  Idle supply current of the store for its macromodel" {*}$head ".include $store" \
+                   "vsupply  vdd    0       dc 1.2" "$instance edram" \
+                   ".control" "set num_threads=1" "op" "let idle = -i(vsupply)" "print idle" ".endc" ".end"]
+    set log [omegm::spice::run [file join $work idle] idle $lines]
+    dict set card idd [omegm::spice::value $log idle]
+    dict set card retention $retention
+    dict for {key value} $card {
+        if {$value != $value || $value <= 0} {
+            error "parameter $key of edram is $value"
+        }
+    }
+    return $card
+}
+
+proc omegm::model::edram_text {card} {
+    set ports {VDD VSS A[2] A[1] A[0] WE RE PRE_N D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0]
+               QA[7] QA[6] QA[5] QA[4] QA[3] QA[2] QA[1] QA[0] QB[7] QB[6] QB[5] QB[4] QB[3] QB[2] QB[1] QB[0]}
+    set ports [join $ports]
+    set parameters {}
+    foreach key {trise tfall retention idd} {
+        lappend parameters [format "%s=%.4g" $key [dict get $card $key]]
+    }
+    set lines [list "* edram  Macromodel card of edram, written by omegm model at tt, 1.2 V, 27 C; do not edit" \
+                   "* trise and tfall from reads of the store at the pattern's timing, idd from its operating point, retention as given" \
+                   ".model edram_macro edram [join $parameters { }]" \
+                   ".subckt edram $ports" \
+                   "Nstore $ports edram_macro" \
+                   ".ends edram"]
+    return [join $lines \n]\n
+}
+
 proc omegm::model_command {arguments} {
-    set usage "usage: omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm model decay -amplifier CARD -o FILE \[-work DIR\]"
+    set usage "usage: omegm model NAME -osdi FILE -o FILE \[-work DIR\]\n       omegm model decay -amplifier CARD -o FILE \[-work DIR\]\n       omegm model edram -retention SECONDS -o FILE \[-work DIR\]"
     set name [lindex $arguments 0]
-    set options [dict create -o "" -osdi "" -amplifier "" -work [file join [file dirname $omegm::home] build models $name]]
+    set options [dict create -o "" -osdi "" -amplifier "" -retention "" -work [file join [file dirname $omegm::home] build models $name]]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key] || $value eq ""} {
             error $usage
@@ -473,11 +576,18 @@ proc omegm::model_command {arguments} {
         error $usage
     }
 
-    # the decay cell takes an amplifier card, an amplifier a compiled model
+    # the decay cell takes an amplifier card, the store its retention, an
+    # amplifier a compiled model
     if {$name eq "decay"} {
-        if {[dict get $options -amplifier] eq "" || [dict get $options -osdi] ne ""} {
+        if {[dict get $options -amplifier] eq "" || [dict get $options -osdi] ne "" || [dict get $options -retention] ne ""} {
             error $usage
         }
+    } elseif {$name eq "edram"} {
+        if {[dict get $options -retention] eq "" || [dict get $options -osdi] ne "" || [dict get $options -amplifier] ne ""} {
+            error $usage
+        }
+    } elseif {[dict get $options -retention] ne ""} {
+        error $usage
     } elseif {[dict get $options -osdi] eq "" || [dict get $options -amplifier] ne ""} {
         error $usage
     }
@@ -490,6 +600,9 @@ proc omegm::model_command {arguments} {
         set params  [omegm::params::read [file join $root designs decay decay.params.tcl]]
         set netlist [file join $root build netlist decay.spice]
         set text [omegm::model::decay_text [omegm::model::decay_card $params $netlist $amplifier $work] $amplifier]
+    } elseif {$name eq "edram"} {
+        set store [file join $root build netlist edram.spice]
+        set text [omegm::model::edram_text [omegm::model::edram_card $store [dict get $options -retention] $work]]
     } else {
         set card [omegm::model::card $name $work]
         set card [omegm::model::fit $name $card [dict get $options -osdi] $work]

@@ -132,3 +132,37 @@ test model-command-decay-osdi "the decay cell takes an amplifier card, not a com
 test model-command-amplifier-card "an amplifier takes a compiled model, not an amplifier card" -body {
     omegm::model_command {ota -amplifier x.spice -o out.spice}
 } -returnCodes error -match glob -result {usage: omegm model*}
+
+# ------------------------------------------------------------------------------
+# Coefficient store
+# ------------------------------------------------------------------------------
+
+test model-edram-no-retention "the store's card needs its retention" -body {
+    omegm::model_command {edram -o out.spice}
+} -returnCodes error -match glob -result {usage: omegm model*}
+
+test model-edram-osdi "the store's card takes no compiled model" -body {
+    omegm::model_command {edram -retention 1e-3 -osdi x.osdi -o out.spice}
+} -returnCodes error -match glob -result {usage: omegm model*}
+
+test model-edram-retention-elsewhere "an amplifier's card takes no retention" -body {
+    omegm::model_command {ota -osdi x.osdi -retention 1e-3 -o out.spice}
+} -returnCodes error -match glob -result {usage: omegm model*}
+
+test model-edram-retention-garbled "a retention that is not a time fails before any run" -body {
+    omegm::model::edram_card [file join $::root build netlist edram.spice] 1ms [makeDirectory edram_card]
+} -returnCodes error -result {retention '1ms' is not a time in seconds above 0}
+
+test model-edram-retention-zero "a retention of zero fails" -body {
+    omegm::model::edram_card [file join $::root build netlist edram.spice] 0 [makeDirectory edram_card]
+} -returnCodes error -result {retention '0' is not a time in seconds above 0}
+
+test model-edram-netlist "a missing netlist fails" -body {
+    omegm::model::edram_card [file join $::root build netlist absent.spice] 1e-3 [makeDirectory edram_card]
+} -returnCodes error -match glob -result {netlist *absent.spice not found}
+
+test model-edram-text "the card holds the store's ports and the four parameters" -body {
+    set text [omegm::model::edram_text [dict create trise 8.5e-10 tfall 8.3e-10 retention 1e-3 idd 5.8e-5]]
+    list [regexp -line {^\.model edram_macro edram trise=8.5e-10 tfall=8.3e-10 retention=0.001 idd=5.8e-05$} $text] \
+        [regexp -line {^\.subckt edram VDD VSS A\[2\] A\[1\] A\[0\] WE RE PRE_N D\[7\] .* QB\[0\]$} $text]
+} -result {1 1}

@@ -87,3 +87,9 @@ The figures of the local sign-off run of 2026-12-25 on branch ed are given in th
 | ff | 1.32 V | 0 | 219.9 | 0.530 | 1.288 | 0.990 | 4.9 | 268.3 |
 
 The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The park is back within 50 mV of its idle level 20 ns after a write of 0xFF, and between the samples at 20 and 50 ns (73 to 106 mV and at most 15 mV off) after a write of 0x00. The run took 8.3 minutes on two cores.
+
+## 7 Model
+
+`views/veriloga/edram.va` is a behavioural model of the store with the store's ports, compiled by OpenVAF. OpenVAF compiles event statements and `transition()` without effect, so every state is held on an inner node of the module: 64 cell nodes, one node a row that holds the time of its last write, and a latch node and an output lag for each bit of `QA` and `QB`. The addressed row follows `D` while `WE` is high. When `RE` falls, the addressed row loads `QA` on an even row and `QB` on an odd row, and each output crosses half the supply `trise` or `tfall` after the falling edge. A row older than `retention` since its last write reads every bit inverted. Cells start at 1, as the pattern bench presets them. `PRE_N` is not modelled, so a read is taken to follow the bench's precharge. Gear integration at the bench's 0.2 ns steps placed the output edges 3 to 5 % early, so the model bounds the time step while an output follows its latch.
+
+`omegm model edram -retention 1e-3` writes the card `build/models/edram.spice`. It takes `trise` and `tfall` from a transient of the schematic at tt, 1.2 V and 27 C (0x00 written to row 0 and read, then row 2 read, at the pattern's timing), as the mean over the eight bits of `QA`, and `idd` from an operating point with every input low. The retention is the 1 ms hold that the retention bench runs. `make check-models` runs the model on a deck that `make_pattern.tcl -model` writes with the pattern bench's stimuli, and compares it with the pattern run of the sign-off at tt and 1.2 V: every bit of every latch sample, and every edge of each of the 16 outputs after the first read of its parity, with its delay from the falling `RE` within 10 %. The store has no layout yet, so the comparison is made with the schematic's run.
