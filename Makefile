@@ -298,15 +298,19 @@ crossings-decay: build/merged/decay.spice
 # Each datasheet is written from the block's last sign-off run, so CI makes
 # them after signoff run. A block whose inputs are missing fails with its
 # name, and the other blocks are still written.
-DATASHEET_BLOCKS := ota opamp decay
+# The store has no layout yet, so its datasheet is written from the
+# schematic and takes no GDS.
+DATASHEET_BLOCKS := ota opamp decay edram
+DATASHEET_DRAWN  := ota opamp decay
 
 datasheets:
 	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	@command -v gnuplot >/dev/null || { echo "gnuplot is missing (Debian package gnuplot-nox); it draws the datasheets' plots" >&2; exit 1; }
 	@status=0; for block in $(DATASHEET_BLOCKS); do \
-	    missing=""; \
+	    missing=""; gds=""; \
+	    case " $(DATASHEET_DRAWN) " in *" $$block "*) gds=build/gds/$$block.gds;; esac; \
 	    for input in build/signoff/$$block/report.json build/signoff/$$block/spec/values.csv \
-	                 build/gds/$$block.gds designs/$$block/datasheet.toml; do \
+	                 $$gds designs/$$block/datasheet.toml; do \
 	        test -f $$input || missing="$$missing $$input"; \
 	    done; \
 	    if [ -n "$$missing" ]; then \

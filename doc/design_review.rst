@@ -55,7 +55,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The model comparison read extracted figures before any sign-off had run, so CI failed on every clean runner.
      - serious
      - ``make check-models`` runs after sign-off and fails when ``spec/values.csv`` is missing.
-     - ``make check-models`` after the sign-off steps of ``.ci/run``, for the cards of ``ota``, ``opamp`` and ``decay`` (the decay card in the ``cases`` bench, each case's final value and settling ratio); ``tests/py/test_models.py`` (a missing, garbled or schematic values file fails, figures 9 % off pass and 11 % off fail in both directions, for the amplifiers' gain and GBW and for the decay cell's final value and settling); the store's model is not built yet
+     - ``make check-models`` after the sign-off steps of ``.ci/run``, for the cards of ``ota``, ``opamp`` and ``decay`` (the decay card in the ``cases`` bench, each case's final value and settling ratio); ``tests/py/test_models.py`` (a missing, garbled or schematic values file fails, figures 9 % off pass and 11 % off fail in both directions, for the amplifiers' gain and GBW and for the decay cell's final value and settling); the store's card is compared with the sign-off's pattern run on the schematic only (every latch bit and output edge, delays within 6.3 % at tt and 1.2 V in the local run of 2026-12-25 15:51 UTC on branch vm; ``tests/py/test_store_model.py`` holds delays 8 % off passing and 12 % off failing in both directions against a second run of the model), because the store has no layout yet
    * - DR9
      - The decay DC budget assumed a loop gain of 40 everywhere; it is 19 at t1c7, and t1c5 loses 7.6 to 8.2 mV at 1.08 V to finite gain.
      - serious

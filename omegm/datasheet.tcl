@@ -411,8 +411,9 @@ proc omegm::datasheet::read_description {path ports} {
                 error "$path: plot [dict get $plot name] of kind $kind lacks its $key"
             }
         }
+        set optional [expr {[dict exists $omegm::plot::optional $kind] ? [dict get $omegm::plot::optional $kind] : {}}]
         omegm::datasheet::known_keys $path "plot [dict get $plot name]" $plot \
-            [concat {name kind data title} [dict get $plot_kinds $kind]]
+            [concat {name kind data title} [dict get $plot_kinds $kind] $optional]
         if {![regexp {^[a-z][a-z0-9_]*$} [dict get $plot name]]} {
             error "$path: plot name '[dict get $plot name]' is not lower-case letters, digits and underscores"
         }
@@ -590,7 +591,7 @@ proc omegm::datasheet::stretch_note {report name} {
         set notes [dict get $report checks spec notes]
     }
     foreach note $notes {
-        if {[regexp {^stretch row (\S+), (\S+): (.*)$} $note -> row state text] && $row eq $name} {
+        if {[regexp {^stretch row (\S+), ([^:]+): (.*)$} $note -> row state text] && $row eq $name} {
             return [dict create state $state text $text]
         }
     }
@@ -694,6 +695,10 @@ proc omegm::datasheet::row_figures {report values spec corners typical_corner} {
     set path [dict get $report path]
     set name [dict get $spec name]
 
+    # A block without a layout has each binding row judged on its
+    # schematic by an item NAME/schematic, and its figures so named.
+    set figure_key spec.$name
+    set on ""
     if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
         set note [omegm::datasheet::stretch_note $report $name]
         if {$note eq ""} {
@@ -702,29 +707,52 @@ proc omegm::datasheet::row_figures {report values spec corners typical_corner} {
         set stretch 1
         set state [dict get $note state]
         set text  [dict get $note text]
-        if {$state ni {met missed measured}} {
-            error "$path gives stretch row $name the state '$state', which is not read"
+        if {$state eq "not measured"} {
+            return [omegm::datasheet::unmeasured $name $spec 1 $text ""]
         }
-        set status "$state (stretch)"
+        if {[regexp {^(\S+) on the schematic$} $state -> state]} {
+            set on schematic
+            set figure_key spec.$name.schematic
+        }
+        if {$state ni {met missed measured}} {
+            error "$path gives stretch row $name the state '[dict get $note state]', which is not read"
+        }
+        set status [expr {$on eq "" ? "$state (stretch)" : "$state (stretch, schematic)"}]
     } else {
         set item [omegm::datasheet::spec_item $report $name]
         if {$item eq ""} {
             error "$path has no result for row $name"
         }
         set stretch 0
+        set pending_text [expr {[dict exists $item pending] ? [dict get $item pending] : ""}]
+        set schematic [omegm::datasheet::spec_item $report $name/schematic]
+        if {$schematic ne ""} {
+            set on schematic
+            set figure_key spec.$name.schematic
+            set item $schematic
+        }
         set text [dict get $item text]
         switch -- [dict get $item status] {
             pass    { set status met }
             fail    { set status missed }
+            error {
+                if {$on eq ""} {
+                    error "$path gives row $name the status 'error', which is not read"
+                }
+                return [omegm::datasheet::unmeasured $name $spec 0 $text $pending_text]
+            }
             default { error "$path gives row $name the status '[dict get $item status]', which is not read" }
+        }
+        if {$on ne ""} {
+            append status " (schematic)"
         }
     }
     omegm::datasheet::check_limit $path $spec $text
 
-    if {![dict exists $report figures spec.$name]} {
-        error "$path gives no figure for row $name (no spec.$name among its figures)"
+    if {![dict exists $report figures $figure_key]} {
+        error "$path gives no figure for row $name (no $figure_key among its figures)"
     }
-    set reported [dict get $report figures spec.$name]
+    set reported [dict get $report figures $figure_key]
 
     set points {}
     foreach value [dict get $values values] {
@@ -790,14 +818,26 @@ proc omegm::datasheet::row_figures {report values spec corners typical_corner} {
     }
 
     set pending ""
-    if {!$stretch && [dict exists $item pending]} {
-        set pending [dict get $item pending]
+    if {!$stretch} {
+        set pending $pending_text
     }
     set netlists [lsort -unique [lmap point $points {dict get $point netlist}]]
-    return [dict create name $name spec $spec stretch $stretch status $status \
+    if {$on ne "" && $netlists ne $on} {
+        error "[dict get $values path] holds row $name on the [join $netlists {, }], $path judged it on the $on"
+    }
+    return [dict create name $name spec $spec stretch $stretch status $status reason "" \
                 worst [dict get $worst value] point [omegm::datasheet::parse_point [dict get $worst where] $corners] \
                 least $least greatest $greatest typical $typical unit $unit points $points netlists $netlists \
                 pending $pending]
+}
+
+# A row that the run could not measure, with the run's reason
+proc omegm::datasheet::unmeasured {name spec stretch reason pending} {
+    set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+    return [dict create name $name spec $spec stretch $stretch \
+                status [expr {$stretch ? "not measured (stretch)" : "not measured"}] reason $reason \
+                worst "" point [dict create corner "" text "n/a" vdd "" temp "" extra ""] least "" greatest "" \
+                typical {} unit $unit points {} netlists {} pending $pending]
 }
 
 # The typical corner is the one of process tt, at its own supply and
@@ -1088,6 +1128,8 @@ proc omegm::datasheet::section_electrical {rows run typical_corner} {
     set netlists [lsort -unique [concat {*}[lmap row $rows {dict get $row netlists}]]]
     if {$netlists eq "layout"} {
         set measured "measured on the netlist extracted from the layout"
+    } elseif {$netlists eq "schematic"} {
+        set measured "measured on the schematic netlist"
     } else {
         set measured "measured on the netlists named in section 3"
     }
@@ -1122,11 +1164,12 @@ proc omegm::datasheet::section_electrical {rows run typical_corner} {
         } else {
             set typical "[omegm::datasheet::figure [lindex $typical 0]] to [omegm::datasheet::figure [lindex $typical end]]"
         }
+        set shown {}
+        foreach key {worst least greatest} {
+            lappend shown [expr {[dict get $row $key] eq "" ? "n/a" : [omegm::datasheet::figure [dict get $row $key]]}]
+        }
         lappend table [list "`[dict get $row name]`" $about [omegm::datasheet::limit_text $spec] $typical \
-                           [omegm::datasheet::figure [dict get $row worst]] \
-                           [omegm::datasheet::figure [dict get $row least]] \
-                           [omegm::datasheet::figure [dict get $row greatest]] \
-                           [dict get $row unit] $corner $supply $temp [dict get $row status]]
+                           {*}$shown [dict get $row unit] $corner $supply $temp [dict get $row status]]
     }
     lappend lines [omegm::datasheet::table \
         {Row Parameter Limit Typical Worst Least Greatest Unit Corner {Supply (V)} {Temperature (C)} Status} $table] ""
@@ -1155,11 +1198,25 @@ proc omegm::datasheet::section_electrical {rows run typical_corner} {
         }
     }
 
+    foreach row $rows {
+        if {[dict get $row reason] ne ""} {
+            lappend lines "The `[dict get $row name]` row was not measured. The run gives the reason as follows:\
+                [dict get $row reason]." ""
+        }
+    }
+
     set pending [lmap row $rows {expr {[dict get $row pending] ne "" ? [dict get $row name] : [continue]}}]
     if {[llength $pending] > 0} {
         set names [lmap name $pending {string cat "`" $name "`"}]
-        lappend lines "The missed binding [expr {[llength $pending] == 1 ? "row is" : "rows are"}]\
-            [omegm::datasheet::spoken_list $names], on the run's list of open items (section 6)." ""
+        set missed [lmap row $rows {expr {[dict get $row pending] ne "" && [dict get $row status] ne "missed" ? [continue] : 1}}]
+        if {[llength $missed] == [llength $rows]} {
+            lappend lines "The missed binding [expr {[llength $pending] == 1 ? "row is" : "rows are"}]\
+                [omegm::datasheet::spoken_list $names], on the run's list of open items (section 6)." ""
+        } else {
+            lappend lines "The binding [expr {[llength $pending] == 1 ? "row" : "rows"}]\
+                [omegm::datasheet::spoken_list $names] [expr {[llength $pending] == 1 ? "stands" : "stand"}] on the\
+                run's list of open items (section 6), with the reason given there." ""
+        }
     }
     return $lines
 }
@@ -1237,6 +1294,10 @@ proc omegm::datasheet::section_conditions {rows decks report corners run descrip
             lappend row_corners  [dict get $point corner]
             lappend row_supplies [dict get $point vdd]
             lappend row_temps    [dict get $point temp]
+        }
+        if {[llength [dict get $row points]] == 0} {
+            lappend table [list "`[dict get $row name]`" $bench 0 "not measured" "n/a" "n/a"]
+            continue
         }
         if {[llength $row_corners] == 0} {
             set bench "layout"
@@ -1374,6 +1435,135 @@ proc omegm::datasheet::section_layout {block report layout gds gds_hash picture_
     return $lines
 }
 
+# ------------------------------------------------------------------------------
+# Blocks without a layout
+# ------------------------------------------------------------------------------
+
+# The configuration's [[cell]] entry of the block, or an empty dict
+proc omegm::datasheet::block_cell {configuration block} {
+    foreach cell [dict get $configuration cell] {
+        if {[dict exists $cell name] && [dict get $cell name] eq $block} {
+            return $cell
+        }
+    }
+    return {}
+}
+
+# Kit devices of a subcircuit of a SPICE netlist, counted through every
+# level of its own subcircuits: a dict of model and count.
+proc omegm::datasheet::netlist_devices {path top} {
+    set text [omegm::datasheet::read_text $path "netlist"]
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "$path starts with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    set cells [dict create]
+    set name ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {$name ne ""} {
+                error "$path: subcircuit [lindex $words 1] opens inside $name"
+            }
+            set name [lindex $words 1]
+            dict set cells $name {}
+        } elseif {$head eq ".ends"} {
+            if {$name eq ""} {
+                error "$path: .ends outside a subcircuit"
+            }
+            set name ""
+        } elseif {$name ne "" && [string match -nocase x* $head]} {
+            set plain [lmap word [lrange $words 1 end] {expr {[string first = $word] < 0 ? $word : [continue]}}]
+            if {[llength $plain] < 2} {
+                error "$path: instance without a cell: $line"
+            }
+            dict lappend cells $name [lindex $plain end]
+        } elseif {$name ne "" && [regexp -nocase {^[rcmdlq]} $head]} {
+            error "$path: element $head in $name is not a kit device that this reader counts: $line"
+        }
+    }
+    if {$name ne ""} {
+        error "$path: subcircuit $name is not closed"
+    }
+    if {![dict exists $cells $top]} {
+        error "$path has no subcircuit $top"
+    }
+    return [omegm::datasheet::count_devices $cells $top {}]
+}
+
+proc omegm::datasheet::count_devices {cells name chain} {
+    if {$name in $chain} {
+        error "subcircuit $name places itself"
+    }
+    set counts [dict create]
+    foreach child [dict get $cells $name] {
+        if {[dict exists $cells $child]} {
+            dict for {model count} [omegm::datasheet::count_devices $cells $child [linsert $chain end $name]] {
+                dict incr counts $model $count
+            }
+        } else {
+            dict incr counts $child
+        }
+    }
+    return $counts
+}
+
+proc omegm::datasheet::section_schematic {block description counts netlist_path netlist_hash} {
+    set lines {}
+    lappend lines "## 1 Description" ""
+    lappend lines [dict get $description text] ""
+    lappend lines "The ports are given in the following table." ""
+    set rows {}
+    foreach port [dict get $description ports] {
+        lappend rows [list "`[dict get $port name]`" [dict get $port direction] [dict get $port use]]
+    }
+    lappend lines [omegm::datasheet::table {Port Direction Use} $rows] ""
+    set parts {}
+    set total 0
+    foreach model [lsort [dict keys $counts]] {
+        lappend parts "[dict get $counts $model] $model"
+        incr total [dict get $counts $model]
+    }
+    lappend lines "The block contains $total devices ([omegm::datasheet::spoken_list $parts]) in the schematic netlist\
+        that the run read (`$netlist_path`, sha256 [string range $netlist_hash 0 11]), where their sizes and\
+        connections are given." ""
+    return $lines
+}
+
+# The layout section of a block whose layout is not drawn yet
+proc omegm::datasheet::section_undrawn {block report schematic run} {
+    set path [dict get $report path]
+    set lines {}
+    lappend lines "## 5 Layout" ""
+    lappend lines "No layout of `$block` is drawn yet, so every figure of this datasheet was measured on the schematic\
+        netlist `$schematic`, without the wiring's resistance and capacitance. The kit's DRC, LVS and extraction\
+        in $run gave the following results." ""
+    set table {}
+    foreach check {drc lvs pex} {
+        if {![dict exists $report checks $check]} {
+            error "$path has no $check check"
+        }
+        set entry [dict get $report checks $check]
+        if {[dict get $entry status] ni {n/a}} {
+            error "$path gives the $check check as [dict get $entry status], but the configuration draws no layout of $block"
+        }
+        set reason [expr {[dict exists $entry notes] ? [join [dict get $entry notes] "; "] : "no item"}]
+        lappend table [list [dict get $omegm::datasheet::check_titles $check] "n/a" \
+                           [omegm::datasheet::check_word [dict get $entry status]] $reason]
+    }
+    lappend lines [omegm::datasheet::table {Check Item Result Detail} $table] ""
+    return $lines
+}
+
 proc omegm::datasheet::check_word {status} {
     variable check_words
     if {[dict exists $check_words $status]} {
@@ -1382,7 +1572,7 @@ proc omegm::datasheet::check_word {status} {
     return $status
 }
 
-proc omegm::datasheet::section_record {block report identity folder root config description params command} {
+proc omegm::datasheet::section_record {block report identity folder root config description params command {drawn 1}} {
     set path [dict get $report path]
     set lines {}
     lappend lines "## 6 Sign-off record" ""
@@ -1455,8 +1645,8 @@ proc omegm::datasheet::section_record {block report identity folder root config 
     }]
     lappend lines "This datasheet is a generated file. $command wrote it, as `make datasheets` does after the sign-off\
         runs, from the run's report, values and data files and from [omegm::datasheet::spoken_list $sources].\
-        gnuplot drew its plots and `layout/render.py` its layout picture. It is rewritten after each sign-off run and\
-        never edited by hand."
+        [expr {$drawn ? "gnuplot drew its plots and `layout/render.py` its layout picture." : "gnuplot drew its plots."}]\
+        It is rewritten after each sign-off run and never edited by hand."
     return $lines
 }
 
@@ -1526,26 +1716,52 @@ proc omegm::datasheet_command {arguments} {
         }
     }
 
-    set device_params [omegm::params::read $params]
-    if {[dict get $device_params block] ne $block} {
-        error "$params is the params file of '[dict get $device_params block]', not of '$block'"
-    }
-    set words [omegm::datasheet::read_description $description [dict get $device_params ports]]
-    set params_hash [sha2::sha256 -hex -filename $params]
+    # A block with a layout is described from its params file; one whose
+    # layout is not drawn yet from the schematic netlist that the run read.
+    set cell  [omegm::datasheet::block_cell $configuration $block]
+    set drawn [expr {[dict size $cell] == 0 || ![dict exists $cell layout] || [dict get $cell layout] ne ""}]
     set inputs [expr {[dict exists $report inputs] ? [dict get $report inputs] : {}}]
-    set params_key designs/$block/$block.params.tcl
-    if {![dict exists $inputs $params_key]} {
-        error "[dict get $report path] records no hash of $params_key, so its sizes cannot be tied to the run"
+    if {$drawn} {
+        set device_params [omegm::params::read $params]
+        if {[dict get $device_params block] ne $block} {
+            error "$params is the params file of '[dict get $device_params block]', not of '$block'"
+        }
+        set ports [dict get $device_params ports]
+        set source_path $params
+        set source_key designs/$block/$block.params.tcl
+        set what "params file"
+    } else {
+        foreach key {schematic ports} {
+            if {![dict exists $cell $key] || [dict get $cell $key] eq ""} {
+                error "$config: the cell $block has no layout and no $key"
+            }
+        }
+        set ports [regexp -all -inline {\S+} [dict get $cell ports]]
+        set source_key [dict get $cell schematic]
+        set source_path [file join $root $source_key]
+        set what "schematic netlist"
     }
-    if {[dict get $inputs $params_key] ne $params_hash} {
-        error "$params (sha256 [string range $params_hash 0 11]) is not the params file that the run read\
-            (sha256 [string range [dict get $inputs $params_key] 0 11])"
+    set words [omegm::datasheet::read_description $description $ports]
+    set source_hash [sha2::sha256 -hex -filename $source_path]
+    if {![dict exists $inputs $source_key]} {
+        error "[dict get $report path] records no hash of $source_key, so its $what cannot be tied to the run"
+    }
+    if {[dict get $inputs $source_key] ne $source_hash} {
+        error "$source_path (sha256 [string range $source_hash 0 11]) is not the $what that the run read\
+            (sha256 [string range [dict get $inputs $source_key] 0 11])"
+    }
+    if {!$drawn} {
+        set counts [omegm::datasheet::netlist_devices $source_path $block]
     }
 
     set decks    [omegm::datasheet::read_decks $folder [omegm::datasheet::outputs $words]]
     set identity [omegm::datasheet::run_identity $report $folder]
     set run      [omegm::datasheet::run_name $identity]
-    set context  [dict create block $block folder $folder rows $rows decks $decks typical $typical_corner run $run]
+    set context  [dict create block $block folder $folder rows $rows decks $decks typical $typical_corner run $run \
+                      corners $corners]
+    if {!$drawn} {
+        dict set context netlist schematic
+    }
     set plot_data [lmap plot [dict get $words plots] {omegm::plot::read_data $plot $context}]
 
     # Every file is written whole or not at all; a failed run leaves any
@@ -1556,28 +1772,41 @@ proc omegm::datasheet_command {arguments} {
         set path [file join $here ${block}_[dict get $plot name].svg]
         lappend finished [file rootname $path].partial.svg $path
     }
-    lappend finished [file rootname $picture].partial.png $picture $output.partial $output
+    if {$drawn} {
+        lappend finished [file rootname $picture].partial.png $picture
+    }
+    lappend finished $output.partial $output
+    set plot_count [llength [dict get $words plots]]
     if {[catch {
         file mkdir [file dirname $picture] $here
         set figures {}
-        foreach data $plot_data {partial path} [lrange $finished 0 end-4] {
+        foreach data $plot_data {partial path} [lrange $finished 0 [expr {2 * $plot_count - 1}]] {
             omegm::plot::draw $data $partial
             lappend figures [dict create data $data link [file tail $path]]
         }
-        set picture_partial [lindex $finished end-3]
-        set layout   [omegm::datasheet::render $gds $picture_partial]
-        set gds_hash [sha2::sha256 -hex -filename $gds]
-        set link     [omegm::datasheet::relative $here $picture]
-        set command  [omegm::datasheet::command_line $block $root $folder $output]
+        set command [omegm::datasheet::command_line $block $root $folder $output]
 
         set lines [list "<!-- Generated by $command from a sign-off run; not to be edited by hand. -->" ""]
         lappend lines "# `$block` [dict get $words title]" ""
-        lappend lines {*}[omegm::datasheet::section_description $block $words $device_params $params_key $params_hash]
+        if {$drawn} {
+            lappend lines {*}[omegm::datasheet::section_description $block $words $device_params $source_key $source_hash]
+        } else {
+            lappend lines {*}[omegm::datasheet::section_schematic $block $words $counts $source_key $source_hash]
+        }
         lappend lines {*}[omegm::datasheet::section_electrical $rows $run $typical_corner]
         lappend lines {*}[omegm::datasheet::section_conditions $rows $decks $report $corners $run $words]
         lappend lines {*}[omegm::plot::section $figures $run]
-        lappend lines {*}[omegm::datasheet::section_layout $block $report $layout $gds $gds_hash $link $run]
-        lappend lines {*}[omegm::datasheet::section_record $block $report $identity $folder $root $config $description $params $command]
+        if {$drawn} {
+            set picture_partial [lindex $finished end-3]
+            set layout   [omegm::datasheet::render $gds $picture_partial]
+            set gds_hash [sha2::sha256 -hex -filename $gds]
+            set link     [omegm::datasheet::relative $here $picture]
+            lappend lines {*}[omegm::datasheet::section_layout $block $report $layout $gds $gds_hash $link $run]
+        } else {
+            lappend lines {*}[omegm::datasheet::section_undrawn $block $report $source_key $run]
+        }
+        lappend lines {*}[omegm::datasheet::section_record $block $report $identity $folder $root $config $description \
+                              $source_path $command $drawn]
 
         set handle [open [lindex $finished end-1] w]
         puts $handle [join $lines \n]

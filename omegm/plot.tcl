@@ -5,10 +5,21 @@
 namespace eval omegm::plot {
     # keys that each kind needs besides name, kind, data and title
     variable kinds {
-        bode      {bench magnitude phase}
-        steps     {bench vector label}
-        histogram {row label}
+        bode        {bench magnitude phase}
+        steps       {bench vector label}
+        histogram   {row label}
+        waves       {bench vectors}
+        temperature {rows supply label}
     }
+
+    # keys that a kind may take
+    variable optional {
+        temperature {bound}
+    }
+
+    # A waveform keeps a point where its level moves by more than this
+    # share of its span, and the points on either side of it
+    variable wave_share 0.005
 
     # A curve keeps at most this many points, so that an SVG stays small
     variable most_points 200
@@ -173,8 +184,134 @@ proc omegm::plot::read_data {plot context} {
         histogram {
             set data [dict merge $data [omegm::plot::read_samples $plot $context]]
         }
+        waves {
+            set bench  [dict get $plot bench]
+            set folder [omegm::plot::typical_folder $context $bench]
+            set table  [omegm::plot::read_table [file join $folder [dict get $plot data]]]
+            set names  [omegm::datasheet::string_list "plot [dict get $plot name]" vectors [dict get $plot vectors]]
+            if {[llength $names] == 0} {
+                error "plot [dict get $plot name] names no vector"
+            }
+            set time [omegm::plot::scale $table time]
+            set curves {}
+            foreach name $names {
+                set value [omegm::plot::column $table $name]
+                set kept  [omegm::plot::edges $value]
+                lappend curves [dict create label $name time [lmap index $kept {lindex $time $index}] \
+                                    value [lmap index $kept {lindex $value $index}]]
+            }
+            dict set data curves  $curves
+            dict set data source  [omegm::plot::shown $context [dict get $table path]]
+            dict set data netlist [omegm::plot::bench_netlists $context $bench]
+        }
+        temperature {
+            set data [dict merge $data [omegm::plot::read_temperature $plot $context]]
+        }
     }
     return $data
+}
+
+# The netlists on which a bench's rows were measured, or where none was,
+# the one that every bench of the run reads
+proc omegm::plot::bench_netlists {context bench} {
+    set netlists {}
+    foreach row [dict get $context rows] {
+        if {[lindex [split [dict get $row spec figure] .] 0] eq $bench} {
+            lappend netlists {*}[dict get $row netlists]
+        }
+    }
+    if {[llength $netlists] == 0} {
+        if {![dict exists $context netlist]} {
+            error "no row of the configuration is measured by bench $bench"
+        }
+        return [list [dict get $context netlist]]
+    }
+    return [lsort -unique $netlists]
+}
+
+# Indices of the points that keep a waveform's shape: both ends, and every
+# point that moves by more than wave_share of the span from the one before
+# or to the one after it.
+proc omegm::plot::edges {values} {
+    variable wave_share
+    set count [llength $values]
+    if {$count < 2} {
+        error "a waveform needs two points or more, it has $count"
+    }
+    set span [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    set step [expr {$span > 0 ? $wave_share * $span : 1.0}]
+    set kept [list 0]
+    set last [lindex $values 0]
+    for {set index 1} {$index < $count - 1} {incr index} {
+        set value [lindex $values $index]
+        set next  [lindex $values [expr {$index + 1}]]
+        if {abs($value - $last) > $step || abs($next - $value) > $step} {
+            lappend kept $index
+            set last $value
+        }
+    }
+    lappend kept [expr {$count - 1}]
+    return $kept
+}
+
+# A figure against temperature at one supply, a curve for each corner,
+# from the points of the named rows in values.csv
+proc omegm::plot::read_temperature {plot context} {
+    set names  [omegm::datasheet::string_list "plot [dict get $plot name]" rows [dict get $plot rows]]
+    set supply [dict get $plot supply]
+    if {![string is double -strict $supply]} {
+        error "plot [dict get $plot name] has the supply '$supply', not a number"
+    }
+    set corners [dict get $context corners]
+    set curves  [dict create]
+    set unit    ""
+    set netlists {}
+    foreach name $names {
+        set found ""
+        foreach row [dict get $context rows] {
+            if {[dict get $row name] eq $name} {
+                set found $row
+            }
+        }
+        if {$found eq ""} {
+            error "plot [dict get $plot name] names row $name, which the configuration does not define"
+        }
+        if {$unit ne "" && [dict get $found unit] ne $unit} {
+            error "plot [dict get $plot name] mixes rows in $unit and [dict get $found unit]"
+        }
+        set unit [dict get $found unit]
+        set count 0
+        foreach value [dict get $found points] {
+            set point [omegm::datasheet::parse_point [dict get $value where] $corners]
+            if {[dict get $point corner] eq "" || [dict get $point extra] ne ""
+                || [dict get $point vdd] eq "" || abs([dict get $point vdd] - $supply) > 1e-9} {
+                continue
+            }
+            dict lappend curves [dict get $point corner] [list [dict get $point temp] [dict get $value value]]
+            lappend netlists [dict get $value netlist]
+            incr count
+        }
+        if {$count == 0} {
+            error "row $name has no point at $supply V for plot [dict get $plot name]"
+        }
+    }
+    set series {}
+    dict for {corner points} $curves {
+        set temps [lmap point $points {lindex $point 0}]
+        if {[llength [lsort -unique -real $temps]] != [llength $temps]} {
+            error "corner $corner has two values at one temperature and $supply V in plot [dict get $plot name]"
+        }
+        lappend series [dict create corner $corner points [lsort -real -index 0 $points]]
+    }
+    set bound ""
+    if {[dict exists $plot bound]} {
+        set bound [dict get $plot bound]
+        if {![string is double -strict $bound]} {
+            error "plot [dict get $plot name] has the bound '$bound', not a number"
+        }
+    }
+    return [dict create series $series supply $supply unit $unit label [dict get $plot label] rows $names \
+                netlist [lsort -unique $netlists] bound $bound]
 }
 
 # The figure of a sampled row, read from the data file of each sample's run
@@ -358,6 +495,8 @@ proc omegm::plot::size {data} {
             lassign [omegm::plot::grid [llength [dict get $data curves]]] columns rows
             return "[expr {240 * $columns}],[expr {200 * $rows}]"
         }
+        waves       { return "900,[expr {60 + 90 * [llength [dict get $data curves]]}]" }
+        temperature { return "640,400" }
     }
 }
 
@@ -415,6 +554,54 @@ proc omegm::plot::script_steps {data work} {
             "plot [omegm::plot::quoted $table] using 1:2 with lines linewidth 2"
     }
     lappend lines "unset multiplot"
+    return $lines
+}
+
+# Panels stacked on one time axis in ns, the axis labelled on the last
+proc omegm::plot::script_waves {data work} {
+    set curves [dict get $data curves]
+    set count  [llength $curves]
+    set first  [lindex [dict get [lindex $curves 0] time] 0]
+    set last   [lindex [dict get [lindex $curves 0] time] end]
+    set lines [list \
+        "set multiplot layout $count,1 title [omegm::plot::quoted [dict get $data title]] margins 0.12,0.97,0.08,0.94 spacing 0,0.01" \
+        "set xrange \[[expr {$first * 1e9}]:[expr {$last * 1e9}]\]" \
+        "set format x ''" \
+        "set ytics 0.5" \
+        "set yrange \[-0.1:1.5\]"]
+    set index 0
+    foreach curve $curves {
+        incr index
+        set table [file join $work wave_$index.tsv]
+        omegm::plot::write_lines $table [lmap time [dict get $curve time] value [dict get $curve value] {
+            format "%.6g\t%s" [expr {$time * 1e9}] $value
+        }]
+        if {$index == $count} {
+            lappend lines "set format x '%g'" "set xlabel 'Time (ns)'"
+        }
+        lappend lines "set ylabel [omegm::plot::quoted [dict get $curve label]]" \
+            "plot [omegm::plot::quoted $table] using 1:2 with lines linewidth 1.5"
+    }
+    lappend lines "unset multiplot"
+    return $lines
+}
+
+proc omegm::plot::script_temperature {data work} {
+    set lines [list \
+        "set title [omegm::plot::quoted [dict get $data title]]" \
+        "set xlabel 'Temperature (C)'" \
+        "set ylabel [omegm::plot::quoted [dict get $data label]]" \
+        "set key on top left" \
+        "set offsets graph 0.1, graph 0.1, graph 0.1, graph 0.1"]
+    set plots {}
+    set index 0
+    foreach series [dict get $data series] {
+        set table [file join $work corner_[incr index].tsv]
+        omegm::plot::write_lines $table [lmap point [dict get $series points] {join $point \t}]
+        lappend plots "[omegm::plot::quoted $table] using 1:2 with linespoints linewidth 2 pointtype 7\
+            title [omegm::plot::quoted [dict get $series corner]]"
+    }
+    lappend lines "plot [join $plots {, }]"
     return $lines
 }
 
@@ -494,6 +681,33 @@ proc omegm::plot::section {figures run} {
                 lappend lines "Figure $number shows the [omegm::plot::lower $title] at $at, one panel for each of the\
                     $count data files in `[dict get $data folder]`." ""
             }
+            waves {
+                set on [omegm::plot::netlist_words [dict get $data netlist]]
+                set names [lmap curve [dict get $data curves] {string cat "`" [dict get $curve label] "`"}]
+                lappend lines "Figure $number shows the [omegm::plot::lower $title] at $at on $on, one panel for each\
+                    of [omegm::datasheet::spoken_list $names], from `[dict get $data source]`. Flat stretches are\
+                    drawn from their end points." ""
+            }
+            temperature {
+                set on [omegm::plot::netlist_words [dict get $data netlist]]
+                set rows [lmap row [dict get $data rows] {string cat "`" $row "`"}]
+                set text "Figure $number shows the [omegm::plot::lower $title] at [dict get $data supply] V on $on,\
+                    a curve for each corner, from the values of rows [omegm::datasheet::spoken_list $rows] in\
+                    `spec/values.csv` of the same run."
+                set bound [dict get $data bound]
+                if {$bound ne ""} {
+                    set at_bound 0
+                    foreach series [dict get $data series] {
+                        foreach point [dict get $series points] {
+                            incr at_bound [expr {[lindex $point 1] >= $bound}]
+                        }
+                    }
+                    append text " The bench ends its hold at [omegm::datasheet::figure $bound] [dict get $data unit] and\
+                        prints that length for a node that has not tripped by then, so a point there is a lower bound;\
+                        $at_bound of the plot's points lie there."
+                }
+                lappend lines $text ""
+            }
             histogram {
                 set unit [dict get $data unit]
                 lassign [dict get $data bins] width bins
@@ -510,6 +724,18 @@ proc omegm::plot::section {figures run} {
         lappend lines "!\[Figure $number. $title\]([dict get $figure link])" ""
     }
     return $lines
+}
+
+proc omegm::plot::netlist_words {netlists} {
+    set words {}
+    foreach netlist $netlists {
+        switch -- $netlist {
+            layout    { lappend words "the netlist extracted from the layout" }
+            schematic { lappend words "the schematic netlist" }
+            default   { lappend words "the $netlist netlist" }
+        }
+    }
+    return [omegm::datasheet::spoken_list $words]
 }
 
 proc omegm::plot::lower {text} {

@@ -577,7 +577,7 @@ foreach {name ports pattern} {
 
 test datasheet-description-kind "a plot of an unknown kind fails" -body {
     list [catch {omegm::datasheet::read_description [file join $cases description_bad_kind.toml] {VDD VSS A[2] A[1] A[0] Y}} message] \
-        [string match {*plot wave has kind 'scope', not one of bode, steps, histogram} $message]
+        [string match {*plot wave has kind 'scope', not one of bode, steps, histogram, waves, temperature} $message]
 } -result {1 1}
 
 test datasheet-description-key "a plot with a key of no meaning to its kind fails" -body {
