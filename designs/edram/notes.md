@@ -86,7 +86,7 @@ The figures of the local sign-off run of 2026-12-25 on branch ed are given in th
 | ff | 1.2 V | 0 | 220.9 | 0.471 | 1.168 | 0.900 | 4.7 | 247.4 |
 | ff | 1.32 V | 0 | 219.9 | 0.530 | 1.288 | 0.990 | 4.9 | 268.3 |
 
-The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The park is back within 50 mV of its idle level 20 ns after a write of 0xFF, and between the samples at 20 and 50 ns (73 to 106 mV and at most 15 mV off) after a write of 0x00. The run took 8.3 minutes on two cores. After the bandgap park was added, the runs at tt and 1.08 and 1.32 V stopped on a too small time step at a comparator clock with the KLU solver and 0.2 ns steps, tt at 1.32 V still did with the default solver at 0.2 ns, and tt at 1.2 V did with KLU at 0.1 ns. The bench therefore runs the default solver at 0.1 ns steps, and the local sign-off run of 2026-12-25 15:51 UTC on branch vm read 0 errors at all nine points and took 19.1 minutes on two cores for the pattern and retention benches together (1146 s in the specification check).
+The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The park is back within 50 mV of its idle level 20 ns after a write of 0xFF, and between the samples at 20 and 50 ns (73 to 106 mV and at most 15 mV off) after a write of 0x00. The run took 8.3 minutes on two cores. After the bandgap park was added, the runs at tt and 1.08 and 1.32 V stopped on a too small time step at a comparator clock with the KLU solver and 0.2 ns steps, tt at 1.32 V still did with the default solver at 0.2 ns, and tt at 1.2 V did with KLU at 0.1 ns and with the default solver at 0.15 ns (at 300.4 ns, the clock of cycle 5). Every stop named the node `REF`, so the convergence at a comparator clock stays fragile. The bench therefore runs the default solver at 0.1 ns steps, and the local sign-off run of 2026-12-25 15:51 UTC on branch vm read 0 errors at all nine points and took 19.1 minutes on two cores for the pattern and retention benches together (1146 s in the specification check).
 
 ## 7 Model
 
