@@ -166,3 +166,9 @@ Of the periphery only the column heads of section 7.3 are drawn. The plan below 
 Every leaf gets P+ and N+ ties within its own strip, so that LU.a and LU.b hold without relying on the array's ring. Supplies run on Metal5 outside the array and on the TopMetal1 sheet over it. The strips are checked against a netlist that `make_netlist.tcl` writes for the array with each added group, in the order of the table, each by lvs before the next is drawn. When the whole store is drawn, `signoff/edram.toml` takes `build/gds/edram.gds` as the layout of `edram`, the extracted netlist runs the pattern and retention benches, and `rbl_short` moves there. Section 7.1 of the architecture estimates about 1,820 um2 for the periphery and 532 um2 for its decoupling capacitors.
 
 The kit's pnpMPA needs a layout that the kit's decks accept. Signoff's notes say that Magic's npn generators give GDS that the deck refuses while the kit's cells pass, and the project's rules forbid copying a kit macro, so the pnpMPA is drawn by hand and checked alone first.
+
+## 9 Model
+
+`views/veriloga/edram.va` is a behavioural model of the store with the store's ports, compiled by OpenVAF. OpenVAF compiles event statements and `transition()` without effect, so every state is held on an inner node of the module: 64 cell nodes, one node a row that holds the time of its last write, and a latch node and an output lag for each bit of `QA` and `QB`. The addressed row follows `D` while `WE` is high. When `RE` falls, the addressed row loads `QA` on an even row and `QB` on an odd row, and each output crosses half the supply `trise` or `tfall` after the falling edge. A row older than `retention` since its last write reads every bit inverted. Cells start at 1, as the pattern bench presets them. `PRE_N` is not modelled, so a read is taken to follow the bench's precharge. Gear integration at the bench's 0.2 ns steps placed the output edges 3 to 5 % early, so the model bounds the time step while an output follows its latch.
+
+`omegm model edram -retention 1e-3` writes the card `build/models/edram.spice`. It takes `trise` and `tfall` from a transient of the schematic at tt, 1.2 V and 27 C (0x00 written to row 0 and read, then row 2 read, at the pattern's timing), as the mean over the eight bits of `QA`, and `idd` from an operating point with every input low. The retention is the 1 ms hold that the retention bench runs. `make check-models` runs the model on a deck that `make_pattern.tcl -model` writes with the pattern bench's stimuli, and compares it with the pattern run of the sign-off at tt and 1.2 V: every bit of every latch sample, and every edge of each of the 16 outputs after the first read of its parity, with its delay from the falling `RE` within 10 %. The store has no layout yet, so the comparison is made with the schematic's run.
