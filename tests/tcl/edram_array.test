@@ -9,6 +9,7 @@ namespace eval edram_array {
     variable writer [file join $::root designs edram make_netlist.tcl]
     variable leaf   [file join $::root designs edram leaf.spice]
     variable cell   [file join $::root designs edram layout gain_cell.tcl]
+    variable array  [file join $::root designs edram layout store_array.tcl]
     variable config [file join $::root signoff edram.toml]
     variable work   [file join $::root build tests edram_array]
 }
@@ -64,6 +65,35 @@ proc edram_array::instances {text cell} {
 # rectangles in um; returns the list of {layer x1 y1 x2 y2}, or the error.
 proc edram_array::draw {{setup {}}} {
     variable cell
+    set child [edram_array::recorder]
+    $child eval [list source $cell]
+    $child eval $setup
+    set status [catch {$child eval gain_cell::draw} result]
+    set painted [$child eval {set ::painted}]
+    interp delete $child
+    if {$status} {
+        return -code error $result
+    }
+    return [list $result $painted]
+}
+
+# Shields of an array of rows, their bar and corner join, painted by the
+# floor plan in a recording interpreter; returns the cell's dictionary and
+# the rectangles.
+proc edram_array::shields {rows width corner_x corner_y} {
+    variable array
+    set child [edram_array::recorder]
+    $child eval [list source $array]
+    set cell [$child eval gain_cell::draw]
+    $child eval {set ::painted {}}
+    $child eval [list store_array::shields $rows $width [dict get $cell row_pitch] $corner_x $corner_y]
+    set painted [$child eval {set ::painted}]
+    interp delete $child
+    return [list $cell $painted]
+}
+
+# Child interpreter whose box and paint record rectangles in um
+proc edram_array::recorder {} {
     set child [interp create]
     $child eval {
         set ::painted {}
@@ -77,15 +107,7 @@ proc edram_array::draw {{setup {}}} {
             lappend ::painted [concat $layer [lmap value $::current {expr {$value / 200.0}}]]
         }
     }
-    $child eval [list source $cell]
-    $child eval $setup
-    set status [catch {$child eval gain_cell::draw} result]
-    set painted [$child eval {set ::painted}]
-    interp delete $child
-    if {$status} {
-        return -code error $result
-    }
-    return [list $result $painted]
+    return $child
 }
 
 proc edram_array::rects {painted layer} {
@@ -189,21 +211,23 @@ test edram_array-1.5 {an unknown option fails} -body {
 # Gain cell
 # ------------------------------------------------------------------------------
 
-# 1.8 um plate, 0.6 um of Metal5 each side, 0.24 um to the next plate
-test edram_array-2.1 {the pitch is the plate, its margins and the wide-metal space} -body {
+# 1.8 um plate, 0.6 um of Metal5 each side, 0.24 um to the next plate; rows
+# also hold a 0.2 um shield, 0.24 um from the plate on each side
+test edram_array-2.1 {the pitch is the plate, its margins and the wide-metal space, with a shield between rows} -body {
     lassign [edram_array::draw] cell painted
-    dict get $cell pitch
-} -result 3.24
+    list [dict get $cell pitch] [dict get $cell row_pitch]
+} -result {3.24 3.68}
 
 test edram_array-2.2 {bitlines and word lines reach both edges, so cells abut} -body {
     lassign [edram_array::draw] cell painted
-    set pitch [dict get $cell pitch]
+    set pitch  [dict get $cell pitch]
+    set height [dict get $cell row_pitch]
     set found {}
     foreach {net layer} {wbl metal2 rbl metal2} {
         set x [dict get $cell $net]
         foreach rect [edram_array::rects $painted $layer] {
             lassign $rect x1 y1 x2 y2
-            if {$x1 < $x && $x < $x2 && $y1 == 0 && abs($y2 - $pitch) < 1e-9} {
+            if {$x1 < $x && $x < $x2 && $y1 == 0 && abs($y2 - $height) < 1e-9} {
                 lappend found $net
             }
         }
@@ -220,15 +244,16 @@ test edram_array-2.2 {bitlines and word lines reach both edges, so cells abut} -
     set found
 } -result {wbl rbl rwl wwl}
 
-test edram_array-2.3 {the plate stays 0.12 um inside each edge and holds MIM.c around the capacitor} -body {
+test edram_array-2.3 {the plate stays 0.12 um inside the sides and 0.34 um inside the row edges, and holds MIM.c} -body {
     lassign [edram_array::draw] cell painted
-    set pitch [dict get $cell pitch]
+    set pitch  [dict get $cell pitch]
+    set height [dict get $cell row_pitch]
     lassign [lindex [edram_array::rects $painted metal5] 0] x1 y1 x2 y2
     lassign [lindex [edram_array::rects $painted mimcap] 0] m1 n1 m2 n2
-    lmap value [list $x1 $y1 [expr {$pitch - $x2}] [expr {$pitch - $y2}] \
+    lmap value [list $x1 $y1 [expr {$pitch - $x2}] [expr {$height - $y2}] \
                     [expr {$m1 - $x1}] [expr {$n1 - $y1}] [expr {$x2 - $m2}] [expr {$y2 - $n2}] \
                     [expr {$m2 - $m1}] [expr {$n2 - $n1}]] {format %.3f $value}
-} -result {0.120 0.120 0.120 0.120 0.600 0.600 0.600 0.600 1.800 1.800}
+} -result {0.120 0.340 0.120 0.340 0.600 0.600 0.600 0.600 1.800 1.800}
 
 test edram_array-2.4 {the drawn channels are the schematic's write and read devices} -body {
     lassign [edram_array::draw] cell painted
@@ -249,3 +274,46 @@ test edram_array-2.5 {a bitline moved off the write device's contact is refused}
 test edram_array-2.6 {a word line moved off the write gate's contact is refused} -body {
     edram_array::draw {set gain_cell::wwl_y 2.70}
 } -returnCodes error -match glob -result {*not under WWL*}
+
+# ------------------------------------------------------------------------------
+# Shields between column neighbours
+# ------------------------------------------------------------------------------
+
+# 8 rows of 3.68 um, 8 columns of 3.24 um, a corner pad as in the array's ring
+test edram_array-3.1 {a shield of M5.a width lies on every row edge, 0.24 um from the plates on both sides} -body {
+    lassign [edram_array::shields 8 25.92 -1.28 -0.38] cell painted
+    set height [dict get $cell row_pitch]
+    set plate_low  0.34
+    set plate_high [expr {$height - 0.34}]
+    set found {}
+    foreach row {0 1 2 3 4 5 6 7 8} {
+        set y [expr {$row * $height}]
+        foreach rect [edram_array::rects $painted metal5] {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 < 0 && $x2 > 25.92 && $y1 < $y && $y < $y2} {
+                lappend found [format %.3f/%.3f/%.3f [expr {$y2 - $y1}] \
+                                   [expr {$y1 - ($y - $height + $plate_high)}] [expr {($y + $plate_low) - $y2}]]
+            }
+        }
+    }
+    set found
+} -result [lrepeat 9 0.200/0.240/0.240]
+
+test edram_array-3.2 {the bar that joins the shields keeps M5.e from column 0's plates and meets the corner pad} -body {
+    lassign [edram_array::shields 8 25.92 -1.28 -0.38] cell painted
+    set bar {}
+    set join {}
+    foreach rect [edram_array::rects $painted metal5] {
+        lassign $rect x1 y1 x2 y2
+        if {$y2 - $y1 > 20} {
+            set bar $rect
+        } elseif {$x1 <= -1.28 - 0.31 + 1e-9} {
+            set join $rect
+        }
+    }
+    lassign $bar x1 y1 x2 y2
+    lassign $join u1 v1 u2 v2
+    list [format %.3f [expr {0.12 - $x2}]] [format %.3f [expr {$x2 - $x1}]] \
+         [expr {$y1 <= $v1 + 1e-9 && abs($u2 - $x2) < 1e-9}] [format %.3f $y2]
+} -result {0.240 0.620 1 29.540}
+

@@ -17,8 +17,11 @@ if {[info commands ::leaf::cap_cmim] eq ""} {
 
 namespace eval gain_cell {
     # cell pitch, um: the Metal5 plate of the storage node with its MIM.c
-    # margin on each side, and the wide-metal space M5.e to the next plate
+    # margin on each side, and the wide-metal space M5.e to the next plate;
+    # rows also hold a grounded Metal5 shield of least width M5.a between
+    # their plates
     variable plate_space    0.24
+    variable shield_width   0.20
     variable mim_side       1.80
 
     # devices, um
@@ -58,10 +61,19 @@ namespace eval gain_cell {
     variable pad_long       0.50
 }
 
+# Width of a column
 proc gain_cell::pitch {} {
     variable plate_space
     variable mim_side
     return [leaf::snap [expr {$mim_side + 2 * $leaf::mim_plate_margin + $plate_space}]]
+}
+
+# Height of a row, whose edges carry the shields between column neighbours
+proc gain_cell::row_pitch {} {
+    variable plate_space
+    variable shield_width
+    variable mim_side
+    return [leaf::snap [expr {$mim_side + 2 * $leaf::mim_plate_margin + 2 * $plate_space + $shield_width}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -102,6 +114,7 @@ proc gain_cell::sd_contact {kind x y} {
 # Paints one cell in the cell being edited, its lower-left corner at the
 # origin. The nets abut those of the neighbours: WBL and RBL run up the
 # whole height on Metal2, WWL and RWL across the whole width on Metal3.
+# The shields on the row edges are the array's.
 proc gain_cell::draw {} {
     variable write_w
     variable write_l
@@ -128,6 +141,7 @@ proc gain_cell::draw {} {
     variable pad_long
 
     set pitch   [gain_cell::pitch]
+    set height  [gain_cell::row_pitch]
     set cut     $leaf::contact
     set over    $leaf::diff_over_contact
     set endcap  $leaf::poly_endcap
@@ -207,15 +221,16 @@ proc gain_cell::draw {} {
     }
 
     # lines
-    leaf::rect metal2 [expr {$wbl_x - $half}] 0 [expr {$wbl_x + $half}] $pitch
-    leaf::rect metal2 [expr {$rbl_x - $half}] 0 [expr {$rbl_x + $half}] $pitch
+    leaf::rect metal2 [expr {$wbl_x - $half}] 0 [expr {$wbl_x + $half}] $height
+    leaf::rect metal2 [expr {$rbl_x - $half}] 0 [expr {$rbl_x + $half}] $height
     leaf::rect metal3 0 [expr {$rwl_y - $half}] $pitch [expr {$rwl_y + $half}]
     leaf::rect metal3 0 [expr {$wwl_y - $half}] $pitch [expr {$wwl_y + $half}]
 
     # storage capacitor, centred, its top plate on TopMetal1
-    set corner [leaf::snap [expr {($pitch - $mim_side) / 2.0}]]
-    leaf::cap_cmim $corner $corner $mim_side $mim_side
+    set corner_x [leaf::snap [expr {($pitch - $mim_side) / 2.0}]]
+    set corner_y [leaf::snap [expr {($height - $mim_side) / 2.0}]]
+    leaf::cap_cmim $corner_x $corner_y $mim_side $mim_side
 
-    dict create pitch $pitch wbl $wbl_x rbl $rbl_x rwl $rwl_y wwl $wwl_y \
+    dict create pitch $pitch row_pitch $height wbl $wbl_x rbl $rbl_x rwl $rwl_y wwl $wwl_y \
         well [list $well_bottom $well_top]
 }

@@ -28,6 +28,11 @@ namespace eval store_array {
     # TopMetal1 sheet beyond the array on the right and top, um
     variable sheet_over    0.50
 
+    # Metal5 shields between the rows' plates, and the bar on the left that
+    # joins them to the ring's corner, um
+    variable shield_beyond 0.30
+    variable shield_bar    0.62
+
     # column heads below the array, um: the active area of each device row
     # (lowest and highest y) and its left and right edge in the column
     variable precharge_y   {-1.32 -0.51}
@@ -190,6 +195,26 @@ proc store_array::column_heads {cell columns} {
     dict create pins $pins bottom [lindex $park_n_y 0] well [lindex $heads_well 0]
 }
 
+# Grounded Metal5 lines on every row edge, between the plates of column
+# neighbours, joined by a bar left of the array down to the TopVia1 pad in
+# the ring's corner at (corner_x, corner_y). The bar keeps the wide-metal
+# space M5.e from the plates of column 0.
+proc store_array::shields {rows width row_pitch corner_x corner_y} {
+    variable shield_beyond
+    variable shield_bar
+    set half      [expr {$gain_cell::shield_width / 2.0}]
+    set inset     [expr {([gain_cell::pitch] - $gain_cell::mim_side) / 2.0 - $leaf::mim_plate_margin}]
+    set bar_right [leaf::snap [expr {$inset - $gain_cell::plate_space}]]
+    set bar_left  [expr {$bar_right - $shield_bar}]
+    set pad       [expr {$leaf::top_via / 2.0}]
+    for {set row 0} {$row <= $rows} {incr row} {
+        set y [expr {$row * $row_pitch}]
+        leaf::rect metal5 $bar_left [expr {$y - $half}] [expr {$width + $shield_beyond}] [expr {$y + $half}]
+    }
+    leaf::rect metal5 $bar_left [expr {$corner_y - $pad}] $bar_right [expr {$rows * $row_pitch + $half}]
+    leaf::rect metal5 [expr {$corner_x - $pad}] [expr {$corner_y - $pad}] $bar_right [expr {$corner_y + $pad}]
+}
+
 # Places the gain cell with its origin at (x, y).
 proc store_array::place_cell {name x y} {
     box values [leaf::internal $x] [leaf::internal $y] [leaf::internal $x] [leaf::internal $y]
@@ -230,18 +255,19 @@ proc store_array::build {block rows columns {heads 0}} {
     # cell
     load gain_cell
     cellname filepath gain_cell $mag_dir
-    set cell  [gain_cell::draw]
-    set pitch [dict get $cell pitch]
+    set cell      [gain_cell::draw]
+    set pitch     [dict get $cell pitch]
+    set row_pitch [dict get $cell row_pitch]
     save
 
     # tiles by abutment
     load $block
     cellname filepath $block $mag_dir
     set width  [expr {$columns * $pitch}]
-    set height [expr {$rows * $pitch}]
+    set height [expr {$rows * $row_pitch}]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            store_array::place_cell cell_${row}_$column [expr {$column * $pitch}] [expr {$row * $pitch}]
+            store_array::place_cell cell_${row}_$column [expr {$column * $pitch}] [expr {$row * $row_pitch}]
         }
     }
 
@@ -296,6 +322,7 @@ proc store_array::build {block rows columns {heads 0}} {
     leaf::rect metal1 $ring_x1 $ring_y1 $join_x $join_y
     lassign [leaf::top_via $corner_x $corner_y] sheet_x1 sheet_y1
     leaf::rect metal6 $sheet_x1 $sheet_y1 [expr {$width + $sheet_over}] [expr {$height + $sheet_over}]
+    store_array::shields $rows $width $row_pitch $corner_x $corner_y
 
     # pins
     for {set column 0} {$column < $columns} {incr column} {
@@ -308,7 +335,7 @@ proc store_array::build {block rows columns {heads 0}} {
     }
     for {set row 0} {$row < $rows} {incr row} {
         foreach net {wwl rwl} {
-            set y [expr {$row * $pitch + [dict get $cell $net]}]
+            set y [expr {$row * $row_pitch + [dict get $cell $net]}]
             set half [expr {$gain_cell::line_width / 2.0}]
             leaf::rect metal3 [expr {-$wordline_stub}] [expr {$y - $half}] 0 [expr {$y + $half}]
             leaf::port_label "[string toupper $net]\[$row\]" [expr {-$wordline_stub / 2.0}] $y metal3 signal
@@ -322,8 +349,8 @@ proc store_array::build {block rows columns {heads 0}} {
 
     select top cell
     set size [list [expr {$ring_x2 - $ring_x1}] [expr {$ring_y2 - $ring_y1}]]
-    puts [format "layout of %s: %d x %d cells at %.3f um, cells %.3f x %.3f um (%.1f um2), block %.3f x %.3f um (%.1f um2)" \
-        $block $rows $columns $pitch $width $height [expr {$width * $height}] {*}$size \
+    puts [format "layout of %s: %d x %d cells at %.3f by %.3f um, cells %.3f x %.3f um (%.1f um2), block %.3f x %.3f um (%.1f um2)" \
+        $block $rows $columns $pitch $row_pitch $width $height [expr {$width * $height}] {*}$size \
         [expr {[lindex $size 0] * [lindex $size 1]}]]
     gds write [file join $gds_dir $block.gds]
     save
