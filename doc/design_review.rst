@@ -169,8 +169,8 @@ The table below holds every finding of the reviews of the plan, with the case th
    * - R5-5
      - The area estimate left out the 0.6 um Metal5 enclosure of each cap_cmim; the cell pitch is at least 2.58 um, 426 um2 for 64 cells.
      - minor
-     - Estimate corrected; the coupling between neighbouring plates is taken from the extraction.
-     - stretch row ``area`` of the store (not built yet)
+     - Estimate corrected; the coupling between neighbouring plates is taken from the extraction. Grounded Metal5 shields between the rows cut the coupling of column neighbours from 0.640 to 0.023 fF, at a row height of 3.68 um.
+     - stretch row ``area`` of the store (not built yet); the neighbour-write step on the extracted array, held under 5 mV against the extraction's estimate by ``tests/tcl/edram_neighbour.test``
    * - R6-1
      - The write PMOS leaks 54 pA at ff and 85 C against 4.6 pA at 27 C, so a stored 1 on the minimum node reaches 0.953 V after 100 us at ff, 85 C and 1.08 V, above the trip levels near 0.97 V.
      - serious

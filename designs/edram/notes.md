@@ -92,7 +92,7 @@ The hold level of a 1 lies above VDD at most points, because the rising `WWL` co
 
 ### 7.1 Gain cell
 
-The cell is drawn by `designs/edram/layout/gain_cell.tcl` at a pitch of 3.24 um in both directions. The pitch is set by the storage node's Metal5 plate, which carries the 1.8 um cap_cmim with 0.6 um of Metal5 around it (MIM.c), plus the 0.24 um space to the next plate that the wide-metal rule M5.e asks for. Section 7.1 of the architecture estimated at least 2.58 um and about 426 um2 for the 64 cells, which holds for the minimum cap_cmim of 1.14 um. With the 1.8 um capacitor of the schematic the cells take 25.92 by 25.92 um, 671.8 um2, 1.58 times the estimate.
+The cell is drawn by `designs/edram/layout/gain_cell.tcl` and measures 3.24 um wide and 3.68 um high. Both sizes are set by the storage node's Metal5 plate, which carries the 1.8 um cap_cmim with 0.6 um of Metal5 around it (MIM.c). Across a row the next plate lies 0.24 um away, the space that the wide-metal rule M5.e asks for. Between rows a grounded Metal5 shield of 0.2 um (M5.a) lies on the row edge, 0.24 um from the plates on both sides, so the row is 0.44 um higher than the plate pitch (section 7.5 gives the reason). Section 7.1 of the architecture estimated at least 2.58 um and about 426 um2 for the 64 cells, which holds for the minimum cap_cmim of 1.14 um without shields. With the 1.8 um capacitor of the schematic and the shields the cells take 25.92 by 29.44 um, 763.1 um2, 1.79 times the estimate. The same cells without shields took 25.92 by 25.92 um (671.8 um2), and shields on both axes would take 29.44 by 29.44 um (866.7 um2).
 
 The layers of the cell are given in the following table. Every line runs across the whole cell, so cells tile by abutment without a gap.
 
@@ -102,11 +102,12 @@ The layers of the cell are given in the following table. Every line runs across 
 | `RBL` | Metal2, 0.22 um, vertical | x = 2.84 um, over the read device's drain |
 | `RWL` | Metal3, 0.22 um, horizontal | y = 0.55 um, on the read device's source |
 | `WWL` | Metal3, 0.22 um, horizontal | y = 2.67 um, on the write gate's contact |
-| `SN` | Metal1 strip, stacked vias, Metal5 plate of 3.0 by 3.0 um | write drain to the read gate's poly strap, then up to the plate |
+| `SN` | Metal1 strip, stacked vias, Metal5 plate of 3.0 by 3.0 um | write drain to the read gate's poly strap, then up to the plate, which lies 0.12 um inside the cell's sides and 0.34 um inside its top and bottom |
 | VSS (top plate) | TopMetal1 | one sheet over the whole array |
+| VSS (shield) | Metal5, 0.2 um, horizontal | on every row edge, drawn by the array |
 | VDD (well) | NWell strip, y = 1.90 to 2.85 um | joined from cell to cell along the row |
 
-The write sg13_lv_pmos (0.15/1 um) lies in the row's NWell strip with its contacts on widened diffusion, and the read sg13_lv_nmos (0.30/0.13 um) lies below it in the substrate. The read gate reaches the storage node through a poly strap, so the node needs no second Metal1 path past the read device's contacts. The cell holds no tie, so alone it breaks LU.a and LU.b and nothing else (the kit's two KLayout decks on `gain_cell` alone, run by hand).
+The write sg13_lv_pmos (0.15/1 um) lies in the row's NWell strip with its contacts on widened diffusion, and the read sg13_lv_nmos (0.30/0.13 um) lies below it in the substrate. The read gate reaches the storage node through a poly strap, so the node needs no second Metal1 path past the read device's contacts. The cell holds no tie, so alone it breaks LU.a and LU.b and nothing else (the kit's two KLayout decks on `gain_cell` alone, run by hand on the 3.24 um square cell before the shields; not repeated).
 
 ### 7.2 Array
 
@@ -115,17 +116,18 @@ The write sg13_lv_pmos (0.15/1 um) lies in the row's NWell strip with its contac
 - An NWell column with an N+ tie on each side of the rows, which joins every row's NWell strip; a Metal2 bridge above the top row joins the two ties as VDD.
 - A substrate ring of P+ ties, 0.6 um wide, around the block, which is VSS.
 - One TopMetal1 sheet over every top plate, joined to the ring in its lower-left corner through a TopVia1 and a via stack.
+- The Metal5 shields on the nine row edges, from 0.74 um left of the array to 0.3 um right of it, joined by a Metal5 bar of 0.62 um left of column 0 (0.24 um from its plates) that runs down to the TopVia1 pad in the ring's corner.
 - Pin stubs in the top cell, the bitlines on Metal2 below the array and the word lines on Metal3 left of it, labelled `WBL[c]`, `RBL[c]`, `WWL[r]` and `RWL[r]`.
 
-The block measures 30.22 by 29.22 um (883.0 um2 drawn, 886.6 um2 in signoff's bounding box, which holds the ring's pSD). The farthest N+ area lies 14.01 um from a substrate tie (`rules/latchup.py` on `build/gds/edram_array.gds`), and the farthest P+ area of a write device about 13.4 um from a well tie (worked by hand from the coordinates), both under the 20 um of LU.b and LU.a. The kit's maximal deck, which holds LU.a, finds no violation. `rules/wide_metal.py` finds no violation, the least Metal5 space beside a wide plate being 0.240 um.
+The block measures 30.22 by 32.74 um (989.4 um2 drawn, 993.2 um2 in signoff's bounding box, which holds the ring's pSD). The farthest N+ area lies 14.21 um from a substrate tie (`rules/latchup.py` on `build/gds/edram_array.gds`, branch sh), under the 20 um of LU.b. The farthest P+ area of a write device lies about 13.4 um from a well tie (worked by hand from the coordinates on branch ly), which the taller rows leave unchanged because the ties run along the rows' ends. The kit's maximal deck, which holds LU.a, finds no violation. `rules/wide_metal.py` finds no violation, the least Metal5 space beside a wide plate being 0.240 um.
 
 ### 7.3 Column heads
 
-The first part of the periphery is drawn below the array in `edram_heads`. Every column gets its `precharge` PMOS (1/0.13 um, `RBL` to VDD) and its `park_gate` (NMOS and PMOS of 1/0.13 um between `WBL` and `PARK`), in three rows of devices whose gates run along x. One poly line therefore carries `PREB`, `WEX` or `WEXN` across all eight columns to a contact at its end. The two PMOS rows share an NWell strip that joins the NWell columns beside the array, and the park NMOS row lies below it. `PARK` runs on Metal3 across the columns and the precharge sources meet a Metal1 VDD rail that reaches the right tie. The block measures 30.22 by 33.12 um (1000.9 um2 drawn, 1004.7 um2 in signoff's bounding box), and its farthest N+ area lies 14.21 um from a substrate tie (`rules/latchup.py`).
+The first part of the periphery is drawn below the array in `edram_heads`. Every column gets its `precharge` PMOS (1/0.13 um, `RBL` to VDD) and its `park_gate` (NMOS and PMOS of 1/0.13 um between `WBL` and `PARK`), in three rows of devices whose gates run along x. One poly line therefore carries `PREB`, `WEX` or `WEXN` across all eight columns to a contact at its end. The two PMOS rows share an NWell strip that joins the NWell columns beside the array, and the park NMOS row lies below it. `PARK` runs on Metal3 across the columns and the precharge sources meet a Metal1 VDD rail that reaches the right tie. The block measures 30.22 by 36.64 um (1107.3 um2 drawn, 1111.3 um2 in signoff's bounding box), and its farthest N+ area lies 14.21 um from a substrate tie (`rules/latchup.py`, branch sh).
 
 ### 7.4 Checks
 
-`make edram-array` builds the three layouts and their netlists, and `signoff/edram.toml` judges them by drc, lvs and the fault `rbl_short` (the table below comes from a configuration of the array alone, run with `--only drc,lvs,faults` on branch ly before these cells moved into `signoff/edram.toml`). The netlists come from `make_netlist.tcl -array`, `-cell` and `-heads`, which write the leaf subcircuits that they use and a grid of their instances, so each schematic is generated from the same leaf file as the store's. The local run of 2026-12-25 on branch ly gave the results in the following table.
+`make edram-array` builds the three layouts and their netlists, and `signoff/edram.toml` judges them by drc, lvs and the fault `rbl_short`. The netlists come from `make_netlist.tcl -array`, `-cell` and `-heads`, which write the leaf subcircuits that they use and a grid of their instances, so each schematic is generated from the same leaf file as the store's. The local run of `signoff run signoff/edram.toml` of 2026-12-25 on branch sh, with the shields, gave the results in the following table.
 
 | Check | `edram_cell` | `edram_array` | `edram_heads` |
 |---|---|---|---|
@@ -135,20 +137,39 @@ The first part of the periphery is drawn below the array in `edram_heads`. Every
 
 The density rules and the antenna rules are not run, as for every block of the project. The fault `rbl_short` joins `RBL[3]` and `RBL[4]` by a Metal3 bar below the array and is a patch of `store_array.tcl`. It is listed in `signoff/edram.toml`.
 
-### 7.5 Extracted coupling
+### 7.5 Coupling of the storage nodes
 
-Magic's extraction of the array (`signoff extract` of the cell `edram_array`, same day and branch) gives the wiring capacitances of the following table. They hold the wires of the array alone, with no periphery.
+Magic's extraction of the array (`signoff extract signoff/edram.toml edram_array`) gives the wiring capacitances of the following table, before the shields (branch ly, commit b227833) and with them (branch sh). They hold the wires of the array alone, with no periphery. The node couplings are printed by `designs/edram/benches/neighbour_step.tcl` from the extracted netlist.
 
-| Net | Wiring capacitance |
-|---|---|
-| `SN`, each cell | 2.60 to 3.62 fF |
-| `SN` to the plate of the neighbour in its row | 0.658 fF |
-| `SN` to the plate of the neighbour in its column | 0.640 fF |
-| `SN` to `RWL`, `WWL`, `RBL`, `WBL` of its own cell | 0.10 to 0.11, 0.11 to 0.12, 0.07, 0.06 to 0.07 fF |
-| `RBL`, `WBL` | 4.4 to 5.4 fF, 3.8 to 4.6 fF |
-| `RWL`, `WWL` | 5.0 to 5.4 fF, 6.1 to 6.3 fF |
+| Net | Without shields | With shields |
+|---|---|---|
+| `SN`, each cell | 2.60 to 3.62 fF | 3.09 to 3.61 fF |
+| `SN` to VSS, a cell inside the array | 0.58 fF | 1.82 fF |
+| `SN` to the node of the neighbour in its row | 0.658 fF | 0.658 fF |
+| `SN` to the node of the neighbour in its column | 0.640 fF | 0.023 fF |
+| `SN` to `RWL`, `WWL`, `RBL`, `WBL` of its own cell | 0.10 to 0.11, 0.11 to 0.12, 0.07, 0.06 to 0.07 fF | not changed |
+| `RBL`, `WBL` | 4.4 to 5.4 fF, 3.8 to 4.6 fF | not changed |
+| `RWL`, `WWL` | 5.0 to 5.4 fF, 6.1 to 6.3 fF | not changed |
 
-The plates of one row are written together, so the coupling that matters in hold is the one to the plates above and below in the same column. A node of about 8.5 fF (4.86 fF of cap_cmim at typ, about 3 fF of wiring and the devices) moves by about 0.64 / 8.5 of a neighbour's step, so a neighbour written from a 0 (about 0.48 V) to a 1 (1.2 V) moves it by about 54 mV, and both neighbours by about 110 mV. A short ngspice deck of column 0 on the extracted array at tt, 27 C and 1.2 V, with ideal sources on the lines (run by hand and not kept), moved a stored 1 up by 55 mV when the cell above it was written from 0.52 to 1.27 V, where the schematic's array moved it by less than 1 mV. The step is of the order of the margins in sections 2 and 3, so the pattern and retention benches after extraction must show whether the cell holds. Shields on Metal5 between plates or a wider plate space would cut it at the cost of pitch.
+The neighbours in a row are written together by one word line, so while one of them swings, the node is driven through its own write device. The neighbours in a column are written at other times, while the node holds its charge, so their coupling moves a stored level for the rest of the hold, by each write of the row above and of the row below. The shields are therefore drawn between rows only, where they cost 0.44 um of row height (13.6 % of the cells' area), and the plates of a row stay 0.24 um apart.
+
+`neighbour_step.tcl`, given a work folder, runs an ngspice deck on the extracted array at tt, 27 C and 1.2 V with ideal sources on the lines. Row 4 is written with 0s in columns 0 to 2 and 1s elsewhere, row 3 with 1s, and row 4 again with 1s. The step of the victim in row 3, column 1, less that of the victim in column 5 (whose row neighbour above stays at 1), is set against the estimate from the extracted capacitances: the couplings to the three nodes above times their steps, over the node's wiring, 5.15 fF of cap_cmim (1.5 fF/um2 and 40 aF/um of edge) and 0.7 fF of devices. The row neighbours of the victim step with it, so their couplings are left out of the node. The results are given in the following table.
+
+| Layout | Row above | Victim step, simulated | Estimated |
+|---|---|---|---|
+| without shields | 0.58 to 1.29 V | 58.2 mV | 56.8 mV |
+| with shields | 0.58 to 1.29 V | 2.1 mV | 2.0 mV |
+
+Without shields a node could thus move by about 116 mV when the rows above and below were both written from 0 to 1, against the least read margin of about 190 mV on the schematic. With shields the two writes move it by about 4 mV. `tests/tcl/edram_neighbour.test` runs the deck on the array as built and holds the step under 5 mV and within 20 % of the estimate.
+
+The coupling within a row still acts during a write. Short decks of one row's write on the extracted arrays (10 ns of `WWL` low, ideal sources, run by hand and not kept) ended a 0 at the levels of the following table, depending on whether its two row neighbours were written from a 1 to a 0 with it or from a 0 to a 1.
+
+| Layout | ss, 1.08 V, beside 0s | ss, 1.08 V, beside 1s | tt, 1.2 V, beside 0s | tt, 1.2 V, beside 1s |
+|---|---|---|---|---|
+| shields between rows (drawn) | 0.603 V | 0.624 V | 0.564 V | 0.587 V |
+| shields on both axes (3.68 um square cell, not kept) | 0.610 V | 0.610 V | 0.571 V | 0.571 V |
+
+The write device ends a 0 below its threshold, so it does not take back the charge that rising neighbours couple in. A written 0 therefore ends up to 21 mV higher beside rising neighbours, and a written 1 up to 6 mV lower beside falling ones. This offset is set once for each write and is not added to by later writes. The pattern and retention benches after extraction decide whether it needs the shields on both axes, at 13.6 % more cell area.
 
 The bitline wiring lies under the 10 fF and the word-line wiring under the 40 fF with which the pattern bench loads each line, before the periphery's wires are added.
 
