@@ -8,9 +8,32 @@ The store presents both coefficients of a set at once, because the decay cell ne
 
 An unselected cell that holds a 1 pulls the read bitline up as a source follower while a selected cell discharges it. The sense threshold is therefore set above the bitline level reached by a 1 drooped to its retention trip point against seven fresh 1s in the same column, with margin below the level of a stored 0. The pattern bench adds this read, with the storage nodes of the column preset, besides its corner words.
 
+The comparator's inputs kick both `RBL` and `REF` down when its clock rises, and the decision rests on the two kicks being alike. `REF` carries 150 fF of cap_cmim, and in the pattern at tt and 1.2 V it fell by about 90 mV within 0.2 ns at a clock edge. With about 600 fF on `REF` (a 20 um square, local sign-off run of 2026-12-25 on commit d303db1) `REF` stayed still while `RBL` was kicked, and every bit of a 0x00 read after 0xFF came out as a 1 at ff and 1.08 V (24 errors) although `RBL` stood 187 mV above `REF` at the clock. The 150 fF is therefore kept; a comparator with less kickback, or a kick of `REF` that matches `RBL`'s by design, is open.
+
 ## 3 Retention
 
 The trip levels come from transient reads at the 50 ns cycle with the storage node preset, not from a DC sweep, because a read is dynamic. A 1 and a 0 have separate trip levels. The retention of each is the time until the storage node reaches its own level, and a node that starts past its level reports 0 us.
+
+`benches/make_retention.tcl` writes `benches/retention.sp`, which runs on `edram_column`, column 0 of the store written by `make_netlist.tcl -column` from the same leaf circuits with its levels, timing and row drivers. A second column's rows 0 and 1 stand beside it as a reference, and six more cells of row 0 hold fresh 1s so that `VRL` carries a full row in a read. The deck writes a 1 to row 0 and a 0 to row 1 of both columns at the 50 ns cycle, then a 0 to row 2 and a 1 to row 3 of column 0 only, and `disturb_mv` is the change of each held node over that opposite write, less that of the reference column's node, toward the node's trip. It then holds rows 0 and 1 for 1 ms from an operating point with the write bitlines at the park and `RBL` and every `RWL` at VDD, and reads each node in separate short runs with row 0 preset to the level the node had reached at a time of the hold, in an array of fresh 1s and with the sense latch at the opposite bit. A node is read at 1 ms first; only where that read fails is it read at 0 and the time of the first failing read bisected in seven reads. `retention_us` is the shorter of the two times, and a node whose read at 1 ms is right reports the run length, 1000 us, as a lower bound. `holds` is 1 where both hold 100 us. The tests `edram-retention-1` and `edram-retention-2` hold the retention of a 0 at ff, 125 C and 1.08 V against C dV / I from the node's capacitance and leakage read from operating points, and the disturb of a 0 there against the extra leakage over the write window.
+
+In the local sign-off run of 2026-12-25 on commit aaf1790 every node read right after the whole 1 ms hold at tt, ss and ff, 1.08, 1.2 and 1.32 V and 27 C, and at 85 C and 1.08 V at all three corners; `retention_us` is therefore the lower bound 1000 us everywhere, ten times the row. All 40 mismatch samples at tt, 27 C and 1.2 V held (`holds` 1, mean of 40). The node levels after 100 us and 1 ms of hold and the disturb are given in the following table.
+
+| Corner | VDD | Temperature | 1 written | 1 at 100 us | 1 at 1 ms | 0 written | 0 at 100 us | 0 at 1 ms | `disturb_mv` |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 V | 27 C | 1.169 V | 1.118 V | 1.060 V | 0.462 V | 0.463 V | 0.478 V | 0.0012 |
+| tt | 1.2 V | 27 C | 1.304 V | 1.240 V | 1.180 V | 0.477 V | 0.480 V | 0.501 V | 0.0012 |
+| tt | 1.32 V | 27 C | 1.439 V | 1.361 V | 1.300 V | 0.492 V | 0.496 V | 0.528 V | 0.0012 |
+| ss | 1.08 V | 27 C | 1.154 V | 1.146 V | 1.116 V | 0.523 V | 0.523 V | 0.526 V | 0.0010 |
+| ss | 1.2 V | 27 C | 1.288 V | 1.276 V | 1.238 V | 0.538 V | 0.539 V | 0.543 V | 0.0002 |
+| ss | 1.32 V | 27 C | 1.421 V | 1.404 V | 1.360 V | 0.553 V | 0.554 V | 0.560 V | 0.0001 |
+| ff | 1.08 V | 27 C | 1.186 V | 1.047 V | 0.988 V | 0.388 V | 0.398 V | 0.472 V | 0.0196 |
+| ff | 1.2 V | 27 C | 1.320 V | 1.166 V | 1.107 V | 0.404 V | 0.418 V | 0.521 V | 0.0193 |
+| ff | 1.32 V | 27 C | 1.453 V | 1.286 V | 1.227 V | 0.419 V | 0.439 V | 0.578 V | 0.0192 |
+| tt | 1.08 V | 85 C | 1.171 V | 1.042 V | 0.977 V | 0.437 V | 0.448 V | 0.533 V | 0.0232 |
+| ss | 1.08 V | 85 C | 1.157 V | 1.099 V | 1.034 V | 0.500 V | 0.506 V | 0.560 V | 0.0033 |
+| ff | 1.08 V | 85 C | 1.175 V | 0.966 V | 0.918 V | 0.363 V | 0.391 V | 0.580 V | 0.2334 |
+
+A 1 leaks toward the park and settles near 0.92 V at ff and 85 C, where it still reads right, and a 0 rises toward the park. The deck that signoff wrote for ff, 85 C and 1.08 V, run once more in ngspice at 125 C (by hand, not kept), found the first trip: a 0 read right after 171.9 us and wrong after 179.7 us (preset levels 0.653 and 0.663 V), while a 1 still read right after 1 ms at 0.928 V. So at 85 C a 0 at 0.580 V after 1 ms lies about 75 mV under the level at which it fails at 125 C. The disturb of an opposite write is at most 0.23 mV a write at ff and 85 C, and over the 40 mismatch samples at tt and 27 C at most 0.14 mV; it is the extra leakage over the 20 ns in which the write bitline leaves the park, since the node's coupling to its own bitline returns when the bitline does.
 
 ## 4 Cell
 
@@ -24,7 +47,9 @@ The capacitor was first sized from the retention budget. The minimum node is 2.6
 | 1.6 um | 2.56 um2 | 0.965 V |
 | 1.8 um | 3.24 um2 | 0.971 V |
 
-The 1.8 um square (4.86 fF at typ, 4.37 fF at bcs, a node of about 5.5 fF at typ) is therefore drawn. Its margin over 0.968 V is only 1 to 3 mV, so the retention bench of the next issue decides the final size. These hold runs were short decks run by hand, not kept.
+The 1.8 um square (4.86 fF at typ, 4.37 fF at bcs, a node of about 5.5 fF at typ) is therefore drawn. These hold runs were short decks run by hand, not kept, and their trip level of 0.968 V came from a review's deck, not from a read.
+
+The retention bench (section 3) settles the size. With the 1.8 um square both levels read right after the whole 1 ms hold at ff, 85 C and 1.08 V, the fast-hot crossing at low supply for which section 7.2 of the architecture sizes the node, ten times the 100 us of the row and the plan's 1 ms aim reached there. The transient reads put the trip of a 1 well below the 0.968 V of the review's deck: a 1 that had drooped to 0.918 V still read right. The 1.8 um square is kept. A smaller capacitor was not run through the bench; the margin at the sizing point is the distance to the first trip, which lies beyond 1 ms there, and at 125 C a 0 trips after about 176 us (section 3).
 
 ## 5 Periphery
 
@@ -42,23 +67,26 @@ Every leaf circuit is written by hand in `leaf.spice`, and `make_netlist.tcl` wr
 | `output_latch` | static latch with transmission gates | `QA` loaded while the clock is high on an even row, `QB` on an odd row |
 | `read_timing` | six long inverters (0.3/0.85 um and 0.6/0.85 um) as delay, NOR gates | comparator clock from the falling edge of `RE`, `RWL` held for the delay |
 | `write_timing` | the same delay | the bitline drivers stay on for the delay after `WE` falls, so every `WWL` has closed before `WBL` returns to the park |
-| `levels` | rppd string, NMOS replica 4 x 0.4/1 um, follower 10 x 0.4/1 um at about 20 uA, sink 1/0.13 um, cap_cmim of 150 fF on `REF`, 294 fF on `VRL` and 294 fF on `PARK`, rppd park divider | `REF` near 0.83 VDD, `VRL` near VDD / 3, `PARK` at 0.75 VDD |
+| `levels` | rppd string, NMOS replica 4 x 0.4/1 um, follower 10 x 0.4/1 um at about 20 uA, sink 1/0.13 um, cap_cmim of 150 fF on `REF`, 294 fF on `VRL` and 294 fF on `PARK`, and `park_reference` | `REF` near 0.83 VDD, `VRL` near VDD / 3 |
+| `park_reference` | current-mode bandgap (one and eight pnpMPA, rppd R1 of 0.5/420 and 0.5/411 um, R0 of 0.5/47 um, PMOS mirror 16/2 um, NMOS amplifier 4/1 um with 1/2 um loads, start-up), R3 of 0.5/326 um, PMOS replica follower 16/0.5 um | `PARK` near 0.9 V whatever the supply |
 
-The idle levels from an operating point of `levels` alone are given in the following table, with the block's static current.
+The idle levels from an operating point of `levels` alone (ngspice, 27 C, run by hand on the netlist of commit aaf1790 and not kept) are given in the following table, with the block's static current.
 
 | Corner | VDD | REF | VRL | PARK | Current |
 |---|---|---|---|---|---|
-| tt | 1.08 V | 0.912 V | 0.349 V | 0.810 V | 32 uA |
-| tt | 1.2 V | 1.005 V | 0.398 V | 0.900 V | 38 uA |
-| tt | 1.32 V | 1.098 V | 0.446 V | 0.990 V | 44 uA |
-| ss | 1.08 V | 0.923 V | 0.326 V | 0.810 V | 28 uA |
-| ss | 1.2 V | 1.016 V | 0.375 V | 0.900 V | 33 uA |
-| ss | 1.32 V | 1.109 V | 0.425 V | 0.990 V | 39 uA |
-| ff | 1.08 V | 0.901 V | 0.369 V | 0.810 V | 38 uA |
-| ff | 1.2 V | 0.994 V | 0.414 V | 0.900 V | 45 uA |
-| ff | 1.32 V | 1.087 V | 0.452 V | 0.989 V | 51 uA |
+| tt | 1.08 V | 0.912 V | 0.349 V | 0.893 V | 53 uA |
+| tt | 1.2 V | 1.005 V | 0.398 V | 0.902 V | 58 uA |
+| tt | 1.32 V | 1.098 V | 0.446 V | 0.904 V | 63 uA |
+| ss | 1.08 V | 0.923 V | 0.326 V | 0.896 V | 46 uA |
+| ss | 1.2 V | 1.016 V | 0.375 V | 0.904 V | 51 uA |
+| ss | 1.32 V | 1.109 V | 0.425 V | 0.907 V | 56 uA |
+| ff | 1.08 V | 0.901 V | 0.369 V | 0.890 V | 61 uA |
+| ff | 1.2 V | 0.994 V | 0.414 V | 0.899 V | 66 uA |
+| ff | 1.32 V | 1.087 V | 0.452 V | 0.901 V | 72 uA |
 
-The park is an rppd divider at 0.75 VDD with a Thevenin resistance of about 37 kohm and 294 fF of cap_cmim, so it is 0.81, 0.90 and 0.99 V at 1.08, 1.2 and 1.32 V. A ratio of the supply cannot stay within 0.05 V of 0.9 V over the whole supply range, and a fixed level from device thresholds would move by more than that over the corners and temperature. Hold runs of one cell at ff, 85 C and 1.08 V with `WBL` at 0.81 V instead of 0.9 V left a 1 at 0.969 V instead of 0.971 V and a 0 at 0.436 V instead of 0.439 V after 100 us. The retention bench of the next issue measures the park's effect at every supply.
+The park was first an rppd divider at 0.75 VDD (0.81, 0.90 and 0.99 V at 1.08, 1.2 and 1.32 V). A ratio of the supply cannot stay within 0.05 V of 0.9 V over the supply range, so `park_reference` now sets it. It is a current-mode bandgap after Banba: the amplifier holds the tops of the two pnp branches equal, each branch then carries VBE / R1 + VT ln 8 / R0, and R3 turns a copy of that current into `REFO`. A PMOS replica at the density of the follower puts `PARK` at `REFO`, and the follower, biased by a fifth mirror output, holds `PARK` against the bitlines that a write returns to it. R1 of the first branch is 2 % longer than that of the second, so that with the diodes off the loop drives the current up, out of the state in which both branches are resistors, and a start-up device pulls the mirror's gate until the amplifier's tail carries current. The reference alone draws 23 to 29 uA, and the block 18 to 21 uA more than with the divider. Operating points of the reference alone (ngspice, run by hand on the same netlist and not kept) put `PARK` between 0.880 and 0.918 V at tt, ss and ff, 1.08 to 1.32 V and -40, 27 and 85 C, and a supply ramped from 0 in 1 us or 50 us brought it to the same level at tt, ss and ff, 1.08 and 1.32 V, -40 and 85 C. The test `edram-park-1` holds the level at tt and 1.2 V within 4 % of a hand calculation of the bandgap.
+
+Mismatch moves the park more than the corners do. Over the 40 mismatch samples of the retention bench at tt, 27 C and 1.2 V (sign-off run named in section 6) `PARK` spread from 0.8505 to 0.9501 V, 21.3 mV at one sigma, so about 3 in 1000 parts would lie outside 0.9 V +- 0.05 V. A run of 20 samples with mismatch on the MOS devices alone found one operating point at 0.362 V, a wrong state of the loop; a supply ramp with the same sample came up at 0.865 V, so the state is one that a DC solution finds, not one that power-up reaches, but a bench whose first analysis is an operating point could land in it. An amplifier of a 16/2 um pair with 4/2 um loads (R3 lengthened to 0.5/339 um for 0.9 V) cut the spread to 13.2 mV over 40 samples with `PARK` between 0.879 and 0.926 V over the 27 corner points; it was not kept, because its level lay 5.7 % under the hand calculation of `edram-park-1`, whose terms for the mirror's copy, the replica and its sink could not be closed in this step. It is the next step of the park.
 
 The read timing from a one-cycle transient of the full-row read is given in the following table (ss with wcs passives at 1.08 V, tt at 1.2 V, ff with bcs passives at 1.32 V). The hold of `RWL` after the clock spreads by a factor of 1.6 between these points, which a 2 to 3 ns window cannot hold at both ends, so the chain is set near the middle (1.9 to 3.1 ns).
 
@@ -70,23 +98,25 @@ The read timing from a one-cycle transient of the full-row read is given in the 
 
 ## 6 Pattern bench
 
-`benches/make_pattern.tcl` writes `benches/pattern.sp`. The deck first holds a single cell for 100 us with its `WBL` at 0.75 VDD, while the array stays idle. It then presets row 6 of the array to the level that cell reached and every other node to VDD, and runs 22 cycles of 50 ns. The full-row read of row 6 comes first, because a preset can only be made at the start of a transient. The 16 cycles on the corner words follow, then the coefficient pair (0x35 to row 0 and 0x1A to row 1, both read) and an idle cycle in which both latches are checked. At the end of every cycle after the first read of each parity, both latches are held against the word last read into them, so a latch that changes on a read of the other parity counts as errors. Each read, latch sample and park sample is echoed as a record, and `benches/pattern_figures.tcl` turns the records into the figures. The bench loads every bitline with 10 fF and every word line with 40 fF (5 fF a cell).
+`benches/make_pattern.tcl` writes `benches/pattern.sp`. The deck first writes 0xFF to row 6 through the store at the 50 ns cycle and holds it for 100 us from an operating point, with the write bitlines at the park and `RBL` and every `RWL` at VDD, as the retention bench holds. It then presets row 6 to the level that its node reached and every other node to VDD, and runs 22 cycles of 50 ns. The full-row read of row 6 comes first, because a preset can only be made at the start of a transient. The 16 cycles on the corner words follow, then the coefficient pair (0x35 to row 0 and 0x1A to row 1, both read) and an idle cycle in which both latches are checked. At the end of every cycle after the first read of each parity, both latches are held against the word last read into them, so a latch that changes on a read of the other parity counts as errors. Each read, latch sample and park sample is echoed as a record, and `benches/pattern_figures.tcl` turns the records into the figures. The bench loads every bitline with 10 fF and every word line with 40 fF (5 fF a cell).
 
-The figures of the local sign-off run of 2026-12-25 on branch ed are given in the following table. `park_settled_mv` is the worst offset of `PARK` from its idle level 50 ns after the end of a write of 0x00 or 0xFF, and `park_peak_mv` the worst offset within those 50 ns.
+The figures of the local sign-off run of 2026-12-25 on commit aaf1790 (the bandgap park, the default solver at 0.1 ns steps) are given in the following table. `park_settled_mv` is the worst offset of `PARK` from its idle level 50 ns after the end of a write of 0x00 or 0xFF, and `park_peak_mv` the worst offset within those 50 ns.
 
 | Corner | VDD | errors | read_margin_mv | rwl_low_v | hold_v | park_idle_v | park_settled_mv | park_peak_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.08 V | 0 | 201.2 | 0.390 | 1.120 | 0.810 | 8.1 | 200.8 |
-| tt | 1.2 V | 0 | 223.6 | 0.445 | 1.241 | 0.900 | 8.6 | 225.3 |
-| tt | 1.32 V | 0 | 224.4 | 0.502 | 1.362 | 0.990 | 9.1 | 251.0 |
-| ss | 1.08 V | 0 | 190.5 | 0.357 | 1.153 | 0.810 | 13.1 | 185.8 |
-| ss | 1.2 V | 0 | 206.6 | 0.420 | 1.282 | 0.900 | 13.9 | 210.6 |
-| ss | 1.32 V | 0 | 238.0 | 0.472 | 1.409 | 0.990 | 15.0 | 238.0 |
-| ff | 1.08 V | 0 | 199.0 | 0.414 | 1.048 | 0.810 | 4.2 | 217.5 |
-| ff | 1.2 V | 0 | 220.9 | 0.471 | 1.168 | 0.900 | 4.7 | 247.4 |
-| ff | 1.32 V | 0 | 219.9 | 0.530 | 1.288 | 0.990 | 4.9 | 268.3 |
+| tt | 1.08 V | 0 | 202.7 | 0.390 | 1.118 | 0.893 | 4.2 | 218.7 |
+| tt | 1.2 V | 0 | 221.8 | 0.443 | 1.240 | 0.902 | 4.2 | 218.9 |
+| tt | 1.32 V | 0 | 221.3 | 0.502 | 1.361 | 0.904 | 4.1 | 220.7 |
+| ss | 1.08 V | 0 | 198.5 | 0.356 | 1.147 | 0.896 | 4.3 | 202.9 |
+| ss | 1.2 V | 0 | 206.8 | 0.419 | 1.276 | 0.904 | 4.2 | 203.4 |
+| ss | 1.32 V | 0 | 238.1 | 0.471 | 1.404 | 0.907 | 4.1 | 206.7 |
+| ff | 1.08 V | 0 | 199.0 | 0.414 | 1.048 | 0.890 | 3.8 | 231.9 |
+| ff | 1.2 V | 0 | 221.0 | 0.471 | 1.168 | 0.899 | 4.0 | 235.8 |
+| ff | 1.32 V | 0 | 219.9 | 0.531 | 1.288 | 0.901 | 4.0 | 236.6 |
 
-The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.530 V at ff and 1.32 V, lies 78 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The park is back within 50 mV of its idle level 20 ns after a write of 0xFF, and between the samples at 20 and 50 ns (73 to 106 mV and at most 15 mV off) after a write of 0x00. The run took 8.3 minutes on two cores.
+The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.531 V at ff and 1.32 V, lies 79 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`, written before the bandgap park), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The bandgap park's follower returns within 4.3 mV of its idle level 50 ns after any write of 0x00 or 0xFF, against 15.0 mV with the divider. The run took 21.2 minutes on two cores, of which 1268 s in the specification check with the pattern and retention benches, against the 9 minutes of section 10 of the architecture.
+
+The convergence at a comparator clock is fragile. With the bandgap park in, the pattern stopped on a time step too small, always naming the node `REF` at a comparator clock edge: at tt and 1.08 and 1.32 V with the KLU solver at 0.2 ns steps, at tt and 1.2 V with KLU at 0.1 ns, at tt and 1.32 V with the default solver at 0.2 ns and at tt and 1.2 V with it at 0.15 ns (runs of this branch and of the model's branch, 2026-12-25). The default solver at 0.1 ns passed all nine points in two sign-off runs (the one above, and one on the model's branch at 15:51 UTC). At the crossings (doc/edram_crossings.md) it still stopped at tt with wcs passives and 1.32 V. A relative tolerance of 0.003 ended that stop, but then ff at 85 C and 1.32 V stopped in the same way, and the read of 0x00 after 0xFF failed at ss, -40 C and 1.32 V (131 bits), the same failure as with the stiffer `REF` of section 2; the decision itself is therefore marginal, and the tolerance is left at its default. A 1 Tohm shunt on every node ended the stop at tt and 1.32 V but moved the 100 us hold level (1.332 against 1.361 V) and was not kept.
 
 ## 7 Layout of the array
 
