@@ -267,14 +267,17 @@ DECAY_CROSSINGS        := ss_cold ff_hot tt_slow_passives tt_fast_passives ss_ty
                           ff_typical_passives ss_fast_passives ff_slow_passives
 DECAY_CROSSING_BENCHES := cases range final
 
-.PHONY: crossings crossings-amplifiers crossings-decay
+EDRAM_CROSSINGS        := $(DECAY_CROSSINGS)
+
+.PHONY: crossings crossings-amplifiers crossings-decay crossings-edram
 
 # Each corner of the crossings files carries its own temperature and
 # passives; every corner runs at both supply extremes, and a missed row
 # fails the target at the end.
 crossings:
 	@status=0; $(MAKE) --no-print-directory crossings-amplifiers || status=1; \
-	    $(MAKE) --no-print-directory crossings-decay || status=1; exit $$status
+	    $(MAKE) --no-print-directory crossings-decay || status=1; \
+	    $(MAKE) --no-print-directory crossings-edram || status=1; exit $$status
 
 crossings-amplifiers: build/netlist/ota.spice build/gds/ota.gds build/netlist/opamp.spice build/gds/opamp.gds
 	@status=0; for corner in $(CROSSINGS); do \
@@ -287,6 +290,13 @@ crossings-amplifiers: build/netlist/ota.spice build/gds/ota.gds build/netlist/op
 crossings-decay: build/merged/decay.spice
 	@status=0; for corner in $(DECAY_CROSSINGS); do \
 	    signoff sim designs/decay/crossings.toml $(DECAY_CROSSING_BENCHES) --corner $$corner --at vdd=1.08,1.32 || status=1; \
+	done; exit $$status
+
+# The store runs on the schematic, its pattern and retention benches at
+# every crossing, without the mismatch samples of the yield row.
+crossings-edram: build/netlist/edram.spice build/netlist/edram_column.spice
+	@status=0; for corner in $(EDRAM_CROSSINGS); do \
+	    signoff sim designs/edram/crossings.toml pattern retention --corner $$corner --at vdd=1.08,1.32 --samples 0 || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
