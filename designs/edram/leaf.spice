@@ -118,11 +118,12 @@ XP      RBL PRE_N VDD VDD            sg13_lv_pmos w=1u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 
 * StrongARM latch. OUTN falls when INP lies above INN, and both outputs
-* are reset high while CLK is low.
+* are reset high while CLK is low. The input devices are kept small because
+* their gate charge kicks both inputs down at the clock edge.
 .subckt strongarm INP INN CLK OUTP OUTN VDD VSS
 XT      TAIL CLK VSS VSS             sg13_lv_nmos w=2u l=0.13u ng=2
-XIP     XP INP TAIL VSS              sg13_lv_nmos w=2u l=0.26u ng=1
-XIN     XN INN TAIL VSS              sg13_lv_nmos w=2u l=0.26u ng=1
+XIP     XP INP TAIL VSS              sg13_lv_nmos w=0.5u l=0.26u ng=1
+XIN     XN INN TAIL VSS              sg13_lv_nmos w=0.5u l=0.26u ng=1
 XLNN    OUTN OUTP XP VSS             sg13_lv_nmos w=1u l=0.13u ng=1
 XLNP    OUTP OUTN XN VSS             sg13_lv_nmos w=1u l=0.13u ng=1
 XLPN    OUTN OUTP VDD VDD            sg13_lv_pmos w=1u l=0.13u ng=1
@@ -141,8 +142,13 @@ XS      S Q QN VDD VSS               nor2
 
 * Comparator and latch of one column. A bit of 1 discharges RBL under REF,
 * so OUTP falls and sets the latch.
+* The comparator sees REF through its own rppd on a local cap_cmim of about
+* the bitline's load, so the clock's kick moves both inputs alike and does
+* not reach the shared REF.
 .subckt sense RBL REF CLK Q VDD VSS
-XC      RBL REF CLK OUTP OUTN VDD VSS strongarm
+XRR     REF REFL VSS                 rppd w=0.5u l=300u
+XCR     VSS REFL                     cap_cmim w=2.8u l=2.8u
+XC      RBL REFL CLK OUTP OUTN VDD VSS strongarm
 XIS     OUTP S VDD VSS               inverter
 XIR     OUTN R VDD VSS               inverter
 XL      S R Q QN VDD VSS             sr_latch

@@ -8,6 +8,28 @@ The store presents both coefficients of a set at once, because the decay cell ne
 
 An unselected cell that holds a 1 pulls the read bitline up as a source follower while a selected cell discharges it. The sense threshold is therefore set above the bitline level reached by a 1 drooped to its retention trip point against seven fresh 1s in the same column, with margin below the level of a stored 0. The pattern bench adds this read, with the storage nodes of the column preset, besides its corner words.
 
+When the comparator clock rises, the gate charge of the input devices pulls both inputs down. With every comparator on the shared `REF` (150 fF for eight comparators) and inputs of 2/0.26 um, that kick on `REF` matched the kick on a bitline of about 15 fF only by chance. Reads of 0x00 after 0xFF then failed with about 600 fF on `REF` at ff and 1.08 V, and at ss, -40 C and 1.32 V with a relative tolerance of 0.003, and several pattern runs stopped on a time step too small at `REF`. Each comparator therefore takes `REF` through its own rppd of 0.5 by 300 um (about 150 kohm at typ) onto a local cap_cmim of 2.8 by 2.8 um (about 12 fF, which is the bench's 10 fF on a bitline and an estimate of the drains on it), and the input devices are 0.5/0.26 um, which cuts their gate charge by a factor of four. The rppd and the local capacitor give a time constant of about 2 ns, which is long against the decision and short against the 50 ns cycle.
+
+The pattern runs of the following table were made on 2026-12-25 on branch kb with the committed `benches/pattern.sp` under the header that signoff writes (ss with wcs passives, ff with bcs passives, one thread each). Every run ended without a stop, and `pattern_figures.tcl` counted no errors.
+
+| Corner | Passives | Temperature | VDD | Relative tolerance | errors | read_margin_mv |
+|---|---|---|---|---|---|---|
+| tt | typ | 27 C | 1.08 V | 0.001 (default) | 0 | 202.8 |
+| ss | wcs | 27 C | 1.08 V | 0.001 (default) | 0 | 203.3 |
+| ff | bcs | 27 C | 1.08 V | 0.001 (default) | 0 | 203.3 |
+| tt | typ | 27 C | 1.2 V | 0.001 (default) | 0 | 222.8 |
+| ss | wcs | 27 C | 1.2 V | 0.001 (default) | 0 | 215.5 |
+| ff | bcs | 27 C | 1.2 V | 0.001 (default) | 0 | 220.3 |
+| tt | typ | 27 C | 1.32 V | 0.001 (default) | 0 | 237.7 |
+| ss | wcs | 27 C | 1.32 V | 0.001 (default) | 0 | 242.0 |
+| ff | bcs | 27 C | 1.32 V | 0.001 (default) | 0 | 232.8 |
+| tt | wcs | 27 C | 1.32 V | 0.001 (default) | 0 | 240.2 |
+| ff | bcs | 85 C | 1.32 V | 0.001 (default) | 0 | 222.8 |
+| ss | wcs | -40 C | 1.32 V | 0.001 (default) | 0 | 243.5 |
+| ss | wcs | -40 C | 1.32 V | 0.003 | 0 | 252.4 |
+
+Two earlier steps fell short at ss, -40 C and 1.32 V with a relative tolerance of 0.003. The local `REF` copy alone, with the inputs at 2/0.26 um and an rppd of 0.5 by 150 um, read every bit as 1 (134 errors). In a shortened deck of that point the kick took about 320 mV off a bitline at 1.37 V and about 175 mV off the local `REF` within 0.3 ns, and the latch resolved the wrong way while the simulator stepped at the bench's 0.1 ns limit. The small inputs with the same rppd stopped on a time step too small at `REF` at 450.4 ns, at a comparator clock edge. The retention bench has not been run with this sense stage.
+
 ## 3 Retention
 
 The trip levels come from transient reads at the 50 ns cycle with the storage node preset, not from a DC sweep, because a read is dynamic. A 1 and a 0 have separate trip levels. The retention of each is the time until the storage node reaches its own level, and a node that starts past its level reports 0 us.
@@ -38,7 +60,7 @@ Every leaf circuit is written by hand in `leaf.spice`, and `make_netlist.tcl` wr
 | `wbl_driver` | tristate inverter, PMOS 2/0.13 um and NMOS 1/0.13 um stacks | drives `WBL` with `D` while the held write enable is high |
 | `park_gate` | transmission gate 1/0.13 um | joins `WBL` to `PARK` between writes |
 | `precharge` | PMOS 1/0.13 um | `RBL` to VDD while `PRE_N` is low |
-| `sense` | StrongARM latch (NMOS inputs 2/0.26 um, tail 2/0.13 um), two inverters, NOR set-reset latch | one a column, `RBL` against `REF` |
+| `sense` | StrongARM latch (NMOS inputs 0.5/0.26 um, tail 2/0.13 um), rppd 0.5/300 um and cap_cmim 2.8 by 2.8 um on its `REF` input, two inverters, NOR set-reset latch | one a column, `RBL` against its own copy of `REF` |
 | `output_latch` | static latch with transmission gates | `QA` loaded while the clock is high on an even row, `QB` on an odd row |
 | `read_timing` | six long inverters (0.3/0.85 um and 0.6/0.85 um) as delay, NOR gates | comparator clock from the falling edge of `RE`, `RWL` held for the delay |
 | `write_timing` | the same delay | the bitline drivers stay on for the delay after `WE` falls, so every `WWL` has closed before `WBL` returns to the park |
