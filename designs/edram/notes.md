@@ -28,7 +28,7 @@ The pattern runs of the following table were made on 2026-12-25 on branch kb wit
 | ss | wcs | -40 C | 1.32 V | 0.001 (default) | 0 | 243.5 |
 | ss | wcs | -40 C | 1.32 V | 0.003 | 0 | 252.4 |
 
-Two earlier steps fell short at ss, -40 C and 1.32 V with a relative tolerance of 0.003. The local `REF` copy alone, with the inputs at 2/0.26 um and an rppd of 0.5 by 150 um, read every bit as 1 (134 errors). In a shortened deck of that point the kick took about 320 mV off a bitline at 1.37 V and about 175 mV off the local `REF` within 0.3 ns, and the latch resolved the wrong way while the simulator stepped at the bench's 0.1 ns limit. The small inputs with the same rppd stopped on a time step too small at `REF` at 450.4 ns, at a comparator clock edge. The retention bench has not been run with this sense stage.
+Two earlier steps fell short at ss, -40 C and 1.32 V with a relative tolerance of 0.003. The local `REF` copy alone, with the inputs at 2/0.26 um and an rppd of 0.5 by 150 um, read every bit as 1 (134 errors). In a shortened deck of that point the kick took about 320 mV off a bitline at 1.37 V and about 175 mV off the local `REF` within 0.3 ns, and the latch resolved the wrong way while the simulator stepped at the bench's 0.1 ns limit. The small inputs with the same rppd stopped on a time step too small at `REF` at 450.4 ns, at a comparator clock edge. With this sense stage the retention bench, run locally at tt and 1.08, 1.2 and 1.32 V and at ss with wcs passives and 1.08 V (27 C), still gives 1000 us for a 1 and for a 0. Its other points have not been run.
 
 ## 3 Retention
 
