@@ -25,7 +25,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - An off 0.15/0.13 um NMOS leaks 40 to 44 pA at ff; a 2 fF storage node holds about 20 us against 100 us.
      - serious
      - Budget at ff and 1.32 V: at least 15 fF with an NMOS write device, or 5 fF with a PMOS write device of L 1 um or more; write bitlines parked at a hold level; the retention bench runs 1 ms and prints a lower bound.
-     - ``retention`` row of the store: PMOS write device 0.15/1 um, cap_cmim of 1.8 um square, write bitlines at the 0.9 V park; both levels read right after 1 ms at tt, ss and ff, 1.08 to 1.32 V and 27 C, and at 85 C and 1.08 V, so the bench prints its lower bound of 1000 us everywhere (local sign-off run of 2026-12-25 on commit aaf1790, on the schematic); the layout is listed in ``signoff/pending``
+     - ``retention`` row of the store: PMOS write device 0.15/1 um, cap_cmim of 1.8 um square, write bitlines at the 0.9 V park; both levels read right after 1 ms at tt, ss and ff, 1.08 to 1.32 V and 27 C, and at 85 C and 1.08 V, so the bench prints its lower bound of 1000 us everywhere (local sign-off run of 2026-12-25 on commit 2324fec, on the schematic); the layout is listed in ``signoff/pending``
    * - DR3
      - The OTA output range within 6 dB of peak gain at 1.08 V is 0.40 V for the planned stack, and at most 0.57 V for any ideal stack that keeps 60 dB.
      - serious
@@ -70,7 +70,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The store's outputs came from a precharged sense inverter and were valid only during a read.
      - minor
      - One output latch for each column.
-     - ``pattern`` bench of the store: one static latch for each parity of the row in every column, both latches held against the word last read into them at the end of every cycle after the first read of each parity, 0 errors at nine points on the schematic (local sign-off run of 2026-12-25 on commit aaf1790); the layout is listed in ``signoff/pending``
+     - ``pattern`` bench of the store: one static latch for each parity of the row in every column, both latches held against the word last read into them at the end of every cycle after the first read of each parity, 0 errors at nine points on the schematic (local sign-off run of 2026-12-25 on commit 2324fec); the layout is listed in ``signoff/pending``
    * - DR12
      - A 30 % band on gain in dB hides a gain error of eight times.
      - minor
@@ -80,12 +80,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The decay cell needs ``A[5:0]`` and ``B[4:0]`` at once, but the store has a single 8-bit latch, so reading row 1 overwrites the ``A`` read from row 0.
      - serious
      - Two static output latches, ``QA`` loaded by reads of even rows and ``QB`` by reads of odd rows; ``QA[5:0]`` drives ``A`` and ``QB[4:0]`` drives ``B``; the pattern bench checks both. Written into the store's design notes.
-     - ``pattern`` bench of the store: the coefficient pair and both latches checked after every read and in an idle cycle after the reads, 0 errors at nine points on the schematic (local sign-off run of 2026-12-25 on commit aaf1790); the layout is listed in ``signoff/pending``
+     - ``pattern`` bench of the store: the coefficient pair and both latches checked after every read and in an idle cycle after the reads, 0 errors at nine points on the schematic (local sign-off run of 2026-12-25 on commit 2324fec); the layout is listed in ``signoff/pending``
    * - R2-2
      - While one cell is read, every unselected cell of the column that holds a 1 pulls the read bitline up as a source follower; with seven fresh 1s a drooped 1 can stay above a mid-supply sense trip. The pattern never fills a column.
      - serious
      - Sense threshold set above the bitline level of a drooped 1 against seven fresh 1s, with margin for a stored 0; the pattern bench adds that read with storage nodes preset. Written into the store's design notes.
-     - ``pattern`` bench of the store: full-row read with the row preset after 100 us of hold in an array of fresh 1s, least comparator input difference 198.5 mV (ss, 1.08 V) on the schematic, same run; the layout is listed in ``signoff/pending``
+     - ``pattern`` bench of the store: full-row read with the row preset after 100 us of hold in an array of fresh 1s, least comparator input difference 202.8 mV (tt, 1.08 V) on the schematic, same run; the layout is listed in ``signoff/pending``
    * - R2-3
      - The retention trip point came from a DC sweep, but a read is dynamic, so the retention of either a 1 or a 0 is overstated.
      - serious
@@ -115,7 +115,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The CI budget summed to 64 minutes against the limit of 60.
      - serious
      - Budget of 50 minutes; each fault simulates only the row it must fail; one ngspice run per Monte Carlo sample covers all 13 decay cases.
-     - minutes of each step printed by ``.ci/run`` for the OTA, ``opamp`` and the decay cell, and the decay sign-off's minutes beside its 14-minute budget (11.6 minutes on 2 cores in the local run on commit 213e441); the store's sign-off on the schematic took 21.2 minutes on 2 cores in the local run on commit aaf1790, against its 9-minute budget, which it misses (the pattern bench at 0.1 ns steps on the default solver, section 6 of the store's design notes, and the retention bench's 40 mismatch samples)
+     - minutes of each step printed by ``.ci/run`` for the OTA, ``opamp`` and the decay cell, and the decay sign-off's minutes beside its 14-minute budget (11.6 minutes on 2 cores in the local run on commit 213e441); the store's sign-off on the schematic took 21.2 minutes on 2 cores in the local run on commit aaf1790 and 10.1 minutes on 4 cores on commit 2324fec, against its 9-minute budget, which it misses (the pattern bench at 0.1 ns steps on the default solver, section 6 of the store's design notes, and the retention bench's 40 mismatch samples)
    * - R3-5
      - The ``pattern`` bench checked ``QB`` from row 1, which it never wrote, and never filled a column.
      - minor
@@ -155,17 +155,17 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The pattern's last phase preset the storage node exactly at its trip level, so ``errors`` passed or failed on numerical noise.
      - serious
      - The node is preset at the level it reaches after the 100 us of the binding retention, and the comparator's margin is printed.
-     - ``pattern`` row and the stretch row ``read_margin`` of the store: the preset comes from 0xFF written to the same row through the store and held 100 us at the park in the same deck, as the retention bench holds; margin 198.5 to 238.1 mV over nine points on the schematic (local sign-off run of 2026-12-25 on commit aaf1790); ``read_margin_mv`` is held against a plain transient in ``tests/tcl/edram_bench.test``
+     - ``pattern`` row and the stretch row ``read_margin`` of the store: the preset comes from 0xFF written to the same row through the store and held 100 us at the park in the same deck, as the retention bench holds; margin 202.8 to 242.0 mV over nine points on the schematic (local sign-off run of 2026-12-25 on commit 2324fec); ``read_margin_mv`` is held against a plain transient in ``tests/tcl/edram_bench.test``
    * - R5-3
      - A read of 0xFF at ff and 1.32 V sinks about 0.16 mA into the 0.4 V read level for 20 ns, and the trip level of a 1 follows ``RWL`` about one to one against a margin of 110 mV at ss.
      - serious
      - The 0.4 V level holds under a full row, from a switched source or local decoupling; the pattern's last phase reads a full row in an array of 1s through the real driver and prints ``rwl_low_v``.
-     - ``pattern`` row of the store: ``VRL`` from a flipped-follower sink, highest selected ``RWL`` 0.531 V at ff and 1.32 V (0.452 V idle) on the schematic (local sign-off run of 2026-12-25 on commit aaf1790); ``rwl_low_v`` is held against the driver's drop in ``tests/tcl/edram_bench.test``
+     - ``pattern`` row of the store: ``VRL`` from a flipped-follower sink, highest selected ``RWL`` 0.532 V at ff and 1.32 V (0.452 V idle) on the schematic (local sign-off run of 2026-12-25 on commit 2324fec); ``rwl_low_v`` is held against the driver's drop in ``tests/tcl/edram_bench.test``
    * - R5-4
      - A stored 1 leaks toward the 0.9 V park and its droop counts down from VDD, so at ff and 1.08 V it trips after about 1.3 ms at 27 C and 0.55 ms at 85 C, short of the 1 ms aim.
      - minor
      - The storage capacitor is sized at ff and 1.08 V as well as at 1.32 V.
-     - ``retention`` row of the store at 1.08 V: a 1 at ff and 1.08 V drooped to 0.988 V after 1 ms at 27 C and 0.918 V at 85 C and still read right (local sign-off run of 2026-12-25 on commit aaf1790, on the schematic)
+     - ``retention`` row of the store at 1.08 V: a 1 at ff and 1.08 V drooped to 0.988 V after 1 ms at 27 C and 0.918 V at 85 C and still read right (local sign-off run of 2026-12-25 on commit 2324fec, on the schematic)
    * - R5-5
      - The area estimate left out the 0.6 um Metal5 enclosure of each cap_cmim; the cell pitch is at least 2.58 um, 426 um2 for 64 cells.
      - minor
@@ -175,12 +175,12 @@ The table below holds every finding of the reviews of the plan, with the case th
      - The write PMOS leaks 54 pA at ff and 85 C against 4.6 pA at 27 C, so a stored 1 on the minimum node reaches 0.953 V after 100 us at ff, 85 C and 1.08 V, above the trip levels near 0.97 V.
      - serious
      - The storage node is sized by the retention bench at ff, 85 C and 1.08 V, about 1.7 times the minimum node for 100 us.
-     - ``retention`` bench of the store at ff, 85 C and 1.08 V: the 1.8 um cap_cmim holds both levels for the whole 1 ms run there (local sign-off run of 2026-12-25 on commit aaf1790, on the schematic); the sizing is written in the store's design notes
+     - ``retention`` bench of the store at ff, 85 C and 1.08 V: the 1.8 um cap_cmim holds both levels for the whole 1 ms run there (local sign-off run of 2026-12-25 on commit 2324fec, on the schematic); the sizing is written in the store's design notes
    * - R6-2
      - At ff, 85 C and 1.08 V a stored 0 rises to 0.567 V in 100 us with the park at 1.0 V against 0.408 V at 0.9 V, with its trip near 0.61 V; a divider park moved to 1.12 V after a full-word write.
      - serious
      - Park at 0.9 V within 0.05 V, back within one cycle after a write of 0x00 or 0xFF; the disturb run is made at ff and 85 C too.
-     - Rows ``park_level`` and ``park_recovery`` of the store's own: the park comes from a current-mode bandgap with a replica follower, idle at 0.890 to 0.907 V at the nine points, back within 4.3 mV of its idle level 50 ns after a write of 0x00 or 0xFF, 236.6 mV at the worst peak (local sign-off run of 2026-12-25 on commit aaf1790, on the schematic); 0.880 to 0.918 V over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C in operating points run by hand; over 40 mismatch samples at tt it spread from 0.851 to 0.950 V (21.3 mV one sigma), which the store's design notes list as open. ``disturb_mv`` of the ``retention`` bench at 27 C and at ff and 85 C: at most 0.23 mV a write
+     - Rows ``park_level`` and ``park_recovery`` of the store's own: the park comes from a current-mode bandgap with a replica follower, idle at 0.890 to 0.907 V at the nine points, back within 4.3 mV of its idle level 50 ns after a write of 0x00 or 0xFF, 236.6 mV at the worst peak (local sign-off run of 2026-12-25 on commit 2324fec, on the schematic); 0.880 to 0.918 V over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C in operating points run by hand; over 40 mismatch samples at tt it spread from 0.851 to 0.950 V (21.3 mV one sigma), which the store's design notes list as open. ``disturb_mv`` of the ``retention`` bench at 27 C and at ff and 85 C: at most 0.23 mV a write
    * - R6-3
      - Each settling bench recalibrated the decay cell's trim at its own supply and temperature, so sign-off could judge a code the part never keeps.
      - serious
@@ -195,7 +195,7 @@ The table below holds every finding of the reviews of the plan, with the case th
      - After 1 ms of hold a 0 at ss stands 179 mV above the 0.900 V reference tap, under three times the comparator's worst 3-sigma offset.
      - minor
      - Text corrected; the 1 ms aim needs a lower tap at ss or a comparator offset under 60 mV.
-     - Not measured yet: the retention bench reads right after 1 ms at every corner at 27 C (local sign-off run of 2026-12-25 on commit aaf1790), but the read margin after 1 ms at ss against three times the comparator's 3-sigma offset is not printed; the stretch row ``read_margin`` holds the pattern's reads after 100 us
+     - Not measured yet: the retention bench reads right after 1 ms at every corner at 27 C (local sign-off run of 2026-12-25 on commit 2324fec), but the read margin after 1 ms at ss against three times the comparator's 3-sigma offset is not printed; the stretch row ``read_margin`` holds the pattern's reads after 100 us
    * - R6-6
      - The amplifiers' share of the decay settling ratio at a = 31.5 was quoted as 0.21 next to a formula that gives 0.107.
      - minor

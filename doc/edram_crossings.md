@@ -38,6 +38,10 @@ The worst figure of each row at each crossing, as `signoff sim` printed it, and 
 
 Every row that was measured is met at every crossing; the least read margin is 183.6 mV at ff, 85 C and 1.08 V, and the park stays between 0.8806 and 0.9176 V. The pattern at tt with wcs passives and 1.32 V gave no value: ngspice stopped at 1.050 us on a time step too small, naming the node `REF`, at the comparator clock after the read of cycle 20. Section 6 of the store's design notes gives the solver settings tried and why none is kept: a relative tolerance of 0.003 ended that stop, but ff at 85 C and 1.32 V then stopped in the same way, and the read of 0x00 after 0xFF failed at ss, -40 C and 1.32 V (131 bits), the failure that a stiffer `REF` gave at ff and 1.08 V. The comparator's decision against the shared reference is therefore marginal under its own kickback, and that crossing stays open in `signoff/pending` as `crossings:edram`.
 
-## 3 Not run
+## 3 After the sense change
+
+The runs above were made before the sense stage changed (commit b6725d8: each comparator reads `REF` through its own rppd onto a local cap_cmim, and its inputs are 0.5/0.26 um; section 2 of the store's design notes). On the new sense stage only single pattern decks were run at crossing points, on branch kb with the header that signoff writes: tt with wcs passives at 27 C and 1.32 V (0 errors, read margin 240.2 mV, no stop, where the old sense gave no value), ff with bcs passives at 85 C and 1.32 V (0 errors, 222.8 mV) and ss with wcs passives at -40 C and 1.32 V (0 errors, 243.5 mV, and 252.4 mV with a relative tolerance of 0.003, where the old sense failed 131 bits). The eight crossings with both benches at both supplies have not been run again on the new sense.
+
+## 4 Not run
 
 The crossings ran on the schematic only; the store after extraction waits for its layout. The yield row's 40 samples were not run at the crossings. The read margin after 1 ms of hold against three times the comparator's 3-sigma offset (finding R6-5 of the design review) is not printed by any bench yet.

@@ -38,7 +38,7 @@ The trip levels come from transient reads at the 50 ns cycle with the storage no
 
 `benches/make_retention.tcl` writes `benches/retention.sp`, which runs on `edram_column`, column 0 of the store written by `make_netlist.tcl -column` from the same leaf circuits with its levels, timing and row drivers. A second column's rows 0 and 1 stand beside it as a reference, and six more cells of row 0 hold fresh 1s so that `VRL` carries a full row in a read. The deck writes a 1 to row 0 and a 0 to row 1 of both columns at the 50 ns cycle, then a 0 to row 2 and a 1 to row 3 of column 0 only, and `disturb_mv` is the change of each held node over that opposite write, less that of the reference column's node, toward the node's trip. It then holds rows 0 and 1 for 1 ms from an operating point with the write bitlines at the park and `RBL` and every `RWL` at VDD, and reads each node in separate short runs with row 0 preset to the level the node had reached at a time of the hold, in an array of fresh 1s and with the sense latch at the opposite bit. A node is read at 1 ms first; only where that read fails is it read at 0 and the time of the first failing read bisected in seven reads. `retention_us` is the shorter of the two times, and a node whose read at 1 ms is right reports the run length, 1000 us, as a lower bound. `holds` is 1 where both hold 100 us. The tests `edram-retention-1` and `edram-retention-2` hold the retention of a 0 at ff, 125 C and 1.08 V against C dV / I from the node's capacitance and leakage read from operating points, and the disturb of a 0 there against the extra leakage over the write window.
 
-In the local sign-off run of 2026-12-25 on commit aaf1790 every node read right after the whole 1 ms hold at tt, ss and ff, 1.08, 1.2 and 1.32 V and 27 C, and at 85 C and 1.08 V at all three corners; `retention_us` is therefore the lower bound 1000 us everywhere, ten times the row. All 40 mismatch samples at tt, 27 C and 1.2 V held (`holds` 1, mean of 40). The node levels after 100 us and 1 ms of hold and the disturb are given in the following table.
+In the local sign-off runs of 2026-12-25 on commit aaf1790 and, with the sense stage of section 2, on commit 2324fec (the same figures to the digits printed), every node read right after the whole 1 ms hold at tt, ss and ff, 1.08, 1.2 and 1.32 V and 27 C, and at 85 C and 1.08 V at all three corners; `retention_us` is therefore the lower bound 1000 us everywhere, ten times the row. All 40 mismatch samples at tt, 27 C and 1.2 V held (`holds` 1, mean of 40). The node levels after 100 us and 1 ms of hold and the disturb are given in the following table.
 
 | Corner | VDD | Temperature | 1 written | 1 at 100 us | 1 at 1 ms | 0 written | 0 at 100 us | 0 at 1 ms | `disturb_mv` |
 |---|---|---|---|---|---|---|---|---|---|
@@ -122,23 +122,25 @@ The read timing from a one-cycle transient of the full-row read is given in the 
 
 `benches/make_pattern.tcl` writes `benches/pattern.sp`. The deck first writes 0xFF to row 6 through the store at the 50 ns cycle and holds it for 100 us from an operating point, with the write bitlines at the park and `RBL` and every `RWL` at VDD, as the retention bench holds. It then presets row 6 to the level that its node reached and every other node to VDD, and runs 22 cycles of 50 ns. The full-row read of row 6 comes first, because a preset can only be made at the start of a transient. The 16 cycles on the corner words follow, then the coefficient pair (0x35 to row 0 and 0x1A to row 1, both read) and an idle cycle in which both latches are checked. At the end of every cycle after the first read of each parity, both latches are held against the word last read into them, so a latch that changes on a read of the other parity counts as errors. Each read, latch sample and park sample is echoed as a record, and `benches/pattern_figures.tcl` turns the records into the figures. The bench loads every bitline with 10 fF and every word line with 40 fF (5 fF a cell).
 
-The figures of the local sign-off run of 2026-12-25 on commit aaf1790 (the bandgap park, the default solver at 0.1 ns steps) are given in the following table. `park_settled_mv` is the worst offset of `PARK` from its idle level 50 ns after the end of a write of 0x00 or 0xFF, and `park_peak_mv` the worst offset within those 50 ns.
+The figures of the local sign-off run of 2026-12-25 on commit 2324fec (the bandgap park, the sense stage of section 2, the default solver at 0.1 ns steps) are given in the following table. `park_settled_mv` is the worst offset of `PARK` from its idle level 50 ns after the end of a write of 0x00 or 0xFF, and `park_peak_mv` the worst offset within those 50 ns.
 
 | Corner | VDD | errors | read_margin_mv | rwl_low_v | hold_v | park_idle_v | park_settled_mv | park_peak_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.08 V | 0 | 202.7 | 0.390 | 1.118 | 0.893 | 4.2 | 218.7 |
-| tt | 1.2 V | 0 | 221.8 | 0.443 | 1.240 | 0.902 | 4.2 | 218.9 |
-| tt | 1.32 V | 0 | 221.3 | 0.502 | 1.361 | 0.904 | 4.1 | 220.7 |
-| ss | 1.08 V | 0 | 198.5 | 0.356 | 1.147 | 0.896 | 4.3 | 202.9 |
-| ss | 1.2 V | 0 | 206.8 | 0.419 | 1.276 | 0.904 | 4.2 | 203.4 |
-| ss | 1.32 V | 0 | 238.1 | 0.471 | 1.404 | 0.907 | 4.1 | 206.7 |
-| ff | 1.08 V | 0 | 199.0 | 0.414 | 1.048 | 0.890 | 3.8 | 231.9 |
-| ff | 1.2 V | 0 | 221.0 | 0.471 | 1.168 | 0.899 | 4.0 | 235.8 |
-| ff | 1.32 V | 0 | 219.9 | 0.531 | 1.288 | 0.901 | 4.0 | 236.6 |
+| tt | 1.08 V | 0 | 202.8 | 0.395 | 1.118 | 0.893 | 4.2 | 218.7 |
+| tt | 1.2 V | 0 | 222.8 | 0.445 | 1.240 | 0.902 | 4.2 | 218.9 |
+| tt | 1.32 V | 0 | 237.7 | 0.504 | 1.361 | 0.904 | 4.1 | 220.7 |
+| ss | 1.08 V | 0 | 203.3 | 0.362 | 1.147 | 0.896 | 4.3 | 202.9 |
+| ss | 1.2 V | 0 | 215.5 | 0.423 | 1.276 | 0.904 | 4.2 | 203.4 |
+| ss | 1.32 V | 0 | 242.0 | 0.473 | 1.404 | 0.907 | 4.1 | 206.7 |
+| ff | 1.08 V | 0 | 203.3 | 0.415 | 1.048 | 0.890 | 3.8 | 231.9 |
+| ff | 1.2 V | 0 | 220.4 | 0.473 | 1.168 | 0.899 | 4.0 | 235.8 |
+| ff | 1.32 V | 0 | 232.8 | 0.532 | 1.288 | 0.901 | 4.0 | 236.6 |
 
-The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.531 V at ff and 1.32 V, lies 79 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`, written before the bandgap park), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The bandgap park's follower returns within 4.3 mV of its idle level 50 ns after any write of 0x00 or 0xFF, against 15.0 mV with the divider. The run took 21.2 minutes on two cores, of which 1268 s in the specification check with the pattern and retention benches, against the 9 minutes of section 10 of the architecture.
+The hold level of a 1 lies above VDD at most points, because the rising `WWL` couples the node up at the end of the write and the node leaks little in 100 us at 27 C. The highest selected `RWL`, 0.532 V at ff and 1.32 V, lies 80 mV above the idle `VRL` of 0.452 V there. In a plain transient of the full-row read at that point (the test of `rwl_low_v`, written before the bandgap park), the row drew 98 uA through the driver, `VRL` rose to 0.482 V and the driver's 231 ohm added 23 mV. The bandgap park's follower returns within 4.3 mV of its idle level 50 ns after any write of 0x00 or 0xFF, against 15.0 mV with the divider. The run on commit aaf1790, with the older sense stage and the same solver settings, took 21.2 minutes on two cores, of which 1268 s in the specification check with the pattern and retention benches, against the 9 minutes of section 10 of the architecture; the run on commit 2324fec took 10.1 minutes on four cores.
 
 The convergence at a comparator clock is fragile. With the bandgap park in, the pattern stopped on a time step too small, always naming the node `REF` at a comparator clock edge: at tt and 1.08 and 1.32 V with the KLU solver at 0.2 ns steps, at tt and 1.2 V with KLU at 0.1 ns, at tt and 1.32 V with the default solver at 0.2 ns and at tt and 1.2 V with it at 0.15 ns (runs of this branch and of the model's branch, 2026-12-25). The default solver at 0.1 ns passed all nine points in two sign-off runs (the one above, and one on the model's branch at 15:51 UTC). At the crossings (doc/edram_crossings.md) it still stopped at tt with wcs passives and 1.32 V. A relative tolerance of 0.003 ended that stop, but then ff at 85 C and 1.32 V stopped in the same way, and the read of 0x00 after 0xFF failed at ss, -40 C and 1.32 V (131 bits), the same failure as with the stiffer `REF` of section 2; the decision itself is therefore marginal, and the tolerance is left at its default. A 1 Tohm shunt on every node ended the stop at tt and 1.32 V but moved the 100 us hold level (1.332 against 1.361 V) and was not kept.
+
+All of these stops and failures were on the sense stage that read the shared `REF` directly with 2/0.26 um inputs. With the sense stage of section 2 (each comparator on its own copy of `REF`, inputs of 0.5/0.26 um) none of the 13 pattern runs listed there stopped, at the same default solver and 0.1 ns steps, including tt with wcs passives and 1.32 V and ss at -40 C and 1.32 V at a relative tolerance of 0.003. One pass at each point is no proof that the node is robust: an intermediate step of that change still stopped once at ss, -40 C and 1.32 V at a tolerance of 0.003 (section 2).
 
 ## 7 Layout of the array
 
