@@ -1546,19 +1546,35 @@ proc omegm::datasheet::section_undrawn {block report schematic run} {
     lappend lines "## 5 Layout" ""
     lappend lines "No layout of `$block` is drawn yet, so every figure of this datasheet was measured on the schematic\
         netlist `$schematic`, without the wiring's resistance and capacitance. The kit's DRC, LVS and extraction\
-        in $run gave the following results." ""
+        in $run gave the following results; where they judged a cell, it is a drawn part of the block, not the\
+        block." ""
+    # A check that ran judges only drawn parts of the block, each an item of
+    # its own; one that judged the block itself, or judged nothing, contradicts
+    # a configuration without the block's layout.
     set table {}
     foreach check {drc lvs pex} {
         if {![dict exists $report checks $check]} {
             error "$path has no $check check"
         }
         set entry [dict get $report checks $check]
-        if {[dict get $entry status] ni {n/a}} {
-            error "$path gives the $check check as [dict get $entry status], but the configuration draws no layout of $block"
+        set status [dict get $entry status]
+        set title [dict get $omegm::datasheet::check_titles $check]
+        if {$status eq "n/a"} {
+            set reason [expr {[dict exists $entry notes] ? [join [dict get $entry notes] "; "] : "no item"}]
+            lappend table [list $title "n/a" [omegm::datasheet::check_word $status] $reason]
+            continue
         }
-        set reason [expr {[dict exists $entry notes] ? [join [dict get $entry notes] "; "] : "no item"}]
-        lappend table [list [dict get $omegm::datasheet::check_titles $check] "n/a" \
-                           [omegm::datasheet::check_word [dict get $entry status]] $reason]
+        set items [expr {[dict exists $entry items] ? [dict get $entry items] : {}}]
+        if {[llength $items] == 0} {
+            error "$path gives the $check check as $status, but the configuration draws no layout of $block"
+        }
+        foreach item $items {
+            set name [dict get $item name]
+            if {$name eq $block || [string match "$block/*" $name]} {
+                error "$path gives the $check check an item $name, but the configuration draws no layout of $block"
+            }
+            lappend table [list $title "`$name`" [omegm::datasheet::check_word [dict get $item status]] [dict get $item text]]
+        }
     }
     lappend lines [omegm::datasheet::table {Check Item Result Detail} $table] ""
     return $lines

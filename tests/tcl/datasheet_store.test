@@ -208,6 +208,29 @@ test datasheet-store-drawn-check "fails where the run judged a layout that the c
     datasheet_store::write drawn report.json "\"drc\": \{\"status\": \"n/a\"" "\"drc\": \{\"status\": \"pass\""
 } -returnCodes error -match glob -result {*gives the drc check as pass, but the configuration draws no layout of edram*}
 
+# The store's configuration draws its gain-cell array but not the store, so
+# drc, lvs and pex judge the array alone; the datasheet lists those items.
+namespace eval datasheet_store {
+    variable drc_undrawn {"drc": {"status": "n/a", "seconds": 0.0, "items": [], "figures": {}, "notes": ["no cell has a layout yet, so no row of spec can be met"]}}
+}
+
+test datasheet-store-drawn-part "lists the checks of a drawn part of the store, item by item" -body {
+    set text [datasheet_store::write part report.json $datasheet_store::drc_undrawn \
+        {"drc": {"status": "pass", "seconds": 6.7, "items": [{"name": "edram_array", "status": "pass", "text": "no violation"}], "figures": {}, "notes": []}}]
+    list [regexp {No layout of `edram` is drawn yet} $text] \
+        [regexp {\| [^|\n]+ \| `edram_array` \| [^|\n]+ \| no violation \|} $text]
+} -result {1 1}
+
+test datasheet-store-drawn-block "fails where a check judged the store itself, which the configuration does not draw" -body {
+    datasheet_store::write block report.json $datasheet_store::drc_undrawn \
+        {"drc": {"status": "pass", "seconds": 6.7, "items": [{"name": "edram", "status": "pass", "text": "no violation"}], "figures": {}, "notes": []}}
+} -returnCodes error -match glob -result {*gives the drc check an item edram, but the configuration draws no layout of edram*}
+
+test datasheet-store-drawn-garbled "fails on an item of a drawn part without its text" -body {
+    datasheet_store::write garbled_item report.json $datasheet_store::drc_undrawn \
+        {"drc": {"status": "pass", "seconds": 6.7, "items": [{"name": "edram_array", "status": "pass"}], "figures": {}, "notes": []}}
+} -returnCodes error -match glob -result {*an item of check drc has no 'text'*}
+
 test datasheet-store-waves "fails on a plotted vector that the data file lacks" -body {
     datasheet_store::write waves spec/pattern/tt_vdd_1.2/pattern.dat {v(xdut.ref)} {v(xdut.rf)}
 } -returnCodes error -match glob -result {*has no vector v(xdut.ref)*}

@@ -20,11 +20,11 @@ The ports are given in the following table.
 | `QA[7:0]` | output | Static word of the last even row read |
 | `QB[7:0]` | output | Static word of the last odd row read |
 
-The block contains 931 devices (68 cap_cmim, 9 pnpMPA, 10 rppd, 413 sg13_lv_nmos and 431 sg13_lv_pmos) in the schematic netlist that the run read (`build/netlist/edram.spice`, sha256 9892b28769b2), where their sizes and connections are given.
+The block contains 947 devices (76 cap_cmim, 9 pnpMPA, 18 rppd, 413 sg13_lv_nmos and 431 sg13_lv_pmos) in the schematic netlist that the run read (`build/netlist/edram.spice`, sha256 6326d2d0b368), where their sizes and connections are given.
 
 ## 2 Electrical characteristics
 
-The following table holds every row of the specification with the figures that the sign-off run of 2026-12-25 15:51 UTC measured on the schematic netlist. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
+The following table holds every row of the specification with the figures that the sign-off run of 2026-12-25 18:01 UTC measured on the schematic netlist. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
 
 | Row | Parameter | Limit | Typical | Worst | Least | Greatest | Unit | Corner | Supply (V) | Temperature (C) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The following table holds every row of the specification with the figures that t
 | `retention` | Storage-node retention until a read fails, at 27 C | at least 100 | 1000 | 1000 | 1000 | 1000 | us | tt | 1.08 | 27 | met (schematic) |
 | `retention_hot` | Retention at 85 C and 1.08 V | at least 100 | n/a | 1000 | 1000 | 1000 | us | tt | 1.08 | 85 | met (stretch, schematic) |
 | `retention_yield` | Share of 40 mismatch samples that hold 100 us at 27 C | at least 1 | n/a | 1 | 1 | 1 |  | tt (mean of 40 samples) | 1.2 | 27 | met (stretch, schematic) |
-| `read_margin` | Least comparator input difference over the pattern's reads | at least 100 | 221.84 | 198.54 | 198.54 | 238.12 | mV | ss | 1.08 | 27 | met (stretch, schematic) |
+| `read_margin` | Least comparator input difference over the pattern's reads | at least 100 | 222.76 | 202.83 | 202.83 | 241.98 | mV | tt | 1.08 | 27 | met (stretch, schematic) |
 | `area` | Layout bounding box | no limit | n/a | n/a | n/a | n/a | um2 | n/a | n/a | n/a | not measured (stretch) |
 | `park_level` | Idle level of the write-bitline park | at least 0.85, at most 0.95 | 0.9017 | 0.8904 | 0.8904 | 0.9067 | V | ff | 1.08 | 27 | met (schematic) |
 | `park_recovery` | Park offset from its idle level 50 ns after a write of 0x00 or 0xFF | at most 50 | 4.174 | 4.296 | 3.821 | 4.296 | mV | ss | 1.08 | 27 | met (schematic) |
@@ -46,7 +46,7 @@ The binding rows `pattern`, `cycle`, `retention`, `park_level` and `park_recover
 
 ## 3 Conditions
 
-The sign-off run of 2026-12-25 15:51 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
+The sign-off run of 2026-12-25 18:01 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
 
 | Corner | MOS | rppd | cap_cmim | Supplies (V) | Temperatures (C) |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The `retention_yield` row ran 40 mismatch samples at tt and 1.2 V with the model
 
 ## 4 Characteristic plots
 
-The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-25 15:51 UTC wrote.
+The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-25 18:01 UTC wrote.
 
 Figure 1 shows the waveforms of the write and read pattern at tt, 1.2 V and 27 C on the schematic netlist, one panel for each of `v(a2)`, `v(a1)`, `v(a0)`, `v(we)`, `v(re)`, `v(pre_n)`, `v(xdut.clk)`, `v(xdut.rbl0)`, `v(xdut.ref)`, `v(qa0)` and `v(qb0)`, from `spec/pattern/tt_vdd_1.2/pattern.dat`. Flat stretches are drawn from their end points.
 
@@ -86,43 +86,58 @@ Figure 2 shows the retention against temperature at 1.08 V on the schematic netl
 
 ## 5 Layout
 
-No layout of `edram` is drawn yet, so every figure of this datasheet was measured on the schematic netlist `build/netlist/edram.spice`, without the wiring's resistance and capacitance. The kit's DRC, LVS and extraction in the sign-off run of 2026-12-25 15:51 UTC gave the following results.
+No layout of `edram` is drawn yet, so every figure of this datasheet was measured on the schematic netlist `build/netlist/edram.spice`, without the wiring's resistance and capacitance. The kit's DRC, LVS and extraction in the sign-off run of 2026-12-25 18:01 UTC gave the following results; where they judged a cell, it is a drawn part of the block, not the block.
 
 | Check | Item | Result | Detail |
 |---|---|---|---|
-| DRC | n/a | nothing to judge | no cell has a layout yet, so no row of spec can be met |
-| LVS | n/a | nothing to judge | no cell has a layout yet, so no row of spec can be met |
-| Extraction | n/a | nothing to judge | no cell has a layout yet, so no row of spec can be met |
+| DRC | `edram_array` | passed | no violation |
+| DRC | `edram_cell` | passed | no violation |
+| DRC | `edram_heads` | passed | no violation |
+| LVS | `edram_array` | passed | 192 devices and 34 ports match |
+| LVS | `edram_array/port_order` | passed | as the configuration's ports |
+| LVS | `edram_cell` | passed | 3 devices and 6 ports match |
+| LVS | `edram_cell/port_order` | passed | as the configuration's ports |
+| LVS | `edram_heads` | passed | 216 devices and 38 ports match |
+| LVS | `edram_heads/port_order` | passed | as the configuration's ports |
+| Extraction | `edram_array` | passed | 294.2 fF and 0 resistors of wiring in build/signoff/edram/netlists/edram_array.spice |
+| Extraction | `edram_cell` | passed | 6.478 fF and 0 resistors of wiring in build/signoff/edram/netlists/edram_cell.spice |
+| Extraction | `edram_heads` | passed | 316.9 fF and 0 resistors of wiring in build/signoff/edram/netlists/edram_heads.spice |
 
 ## 6 Sign-off record
 
 The run of `signoff run signoff/edram.toml` ended with the verdict line `SIGNOFF OPEN`.
 
-The report holds no date, so the run is dated by its report file, written 2026-12-25 15:51 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, de25317b13da7fb5ce786d4b9c91d90852065deb, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/edram`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/edram/spec`.
+The report holds no date, so the run is dated by its report file, written 2026-12-25 18:01 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, 124db6d09aed48a1dea20ec59f02bd6efcbaf378, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/edram`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/edram/spec`.
 
 Each check of the run gave the result in the following table.
 
 | Check | What | Result | Items passed |
 |---|---|---|---|
 | `lock` | Locked files | passed | 3 of 3 |
-| `drc` | DRC | nothing to judge | 0 of 0 |
-| `lvs` | LVS | nothing to judge | 0 of 0 |
-| `pex` | Extraction | nothing to judge | 0 of 0 |
+| `drc` | DRC | passed | 3 of 3 |
+| `lvs` | LVS | passed | 6 of 6 |
+| `pex` | Extraction | passed | 3 of 3 |
 | `lef` | LEF | nothing to judge | 0 of 0 |
 | `spec` | Specification | open | 6 of 11 |
 | `rebuilt` | Rebuilt views | passed | 5 of 5 |
 | `goals` | Goals | nothing to judge | 0 of 0 |
-| `faults` | Planted faults | nothing to judge | 0 of 0 |
+| `faults` | Planted faults | passed | 1 of 1 |
+
+Each planted fault was applied to a copy of the design, with the result in the following table.
+
+| Fault | Result | How it was caught |
+|---|---|---|
+| `rbl_short` | passed | caught by lvs:edram_array: the ports RBL[4] and RBL[3] are shorted |
 
 The run listed the following open items, which stand on the pending list.
 
 | Item | Measured | Reason |
 |---|---|---|
-| `edram:spec:pattern` | edram has no layout yet; met on the schematic | 0 errors at the nine points on the schematic (tt, ss with wcs passives, ff with bcs passives, at 1.08, 1.2 and 1.32 V; local sign-off run of 2026-12-25 on branch ed); the layout is not drawn yet, nor its fault rbl_short |
-| `edram:spec:cycle` | edram has no layout yet; met on the schematic | 50 ns at the nine points on the schematic, same run; the layout is not drawn yet |
-| `edram:spec:retention` | edram_column has no layout yet; met on the schematic | retention bench not built yet: trip levels from transient reads, hold at the park, disturb run (second review R2-3, R5-1, R5-4, R6-1, R6-2) |
-| `edram:spec:park_level` | edram has no layout yet; met on the schematic | write-bitline park within 0.05 V of 0.9 V not met: the rppd divider at 0.75 VDD with 294 fF gives 0.81, 0.90 and 0.99 V at 1.08, 1.2 and 1.32 V (local sign-off run of 2026-12-25 on branch ed, commit a6f57b7); a level independent of the supply is not built (second review R6-2) |
-| `edram:spec:park_recovery` | edram has no layout yet; met on the schematic | back within 15.0 mV of its idle level 50 ns after a write of 0x00 or 0xFF on the schematic (worst ss, 1.32 V; same run); the layout is not drawn yet |
+| `edram:spec:pattern` | edram has no layout yet; met on the schematic | 0 errors at the nine points on the schematic (tt, ss with wcs passives, ff with bcs passives, at 1.08, 1.2 and 1.32 V; local sign-off run of 2026-12-25 on commit aaf1790); not judged after extraction yet: of the layout only the 8x8 array of gain cells with Metal5 shields between its rows, its ties and the precharge and park devices of its columns are drawn, clean in DRC and LVS in signoff/edram.toml, where the fault rbl_short is caught by lvs; the rest of the periphery is not drawn |
+| `edram:spec:cycle` | edram has no layout yet; met on the schematic | 50 ns at the nine points on the schematic, same run; not judged after extraction yet: only the array and its column heads are drawn |
+| `edram:spec:retention` | edram_column has no layout yet; met on the schematic | both levels read right after the whole 1 ms hold at the nine points on the schematic, so the bench prints its lower bound of 1000 us (same run); not judged after extraction yet: the column's periphery is not drawn |
+| `edram:spec:park_level` | edram has no layout yet; met on the schematic | 0.890 to 0.907 V at the nine points on the schematic from the bandgap park (same run); not judged after extraction yet: the park gates are drawn, the park reference is not |
+| `edram:spec:park_recovery` | edram has no layout yet; met on the schematic | back within 4.3 mV of its idle level 50 ns after a write of 0x00 or 0xFF on the schematic (worst ss, 1.08 V; same run); not judged after extraction yet: the park gates are drawn, the park reference and the write drivers are not |
 
 Every check of the configuration was run.
 
