@@ -296,3 +296,8 @@ The table below holds the cases that runs of the built blocks outside their own 
      - minor
      - Each is compared at one point: ``idd_ua`` at t1c5 with two operating points of one amplifier and the bank's current (92.4594 against 92.4597 uA), ``ripple_mv`` on a stand-in with a known sine (1.9925 against 2 mV) and a pulse just outside its window.
      - ``tests/tcl/benches_decay.test``
+   * - P10
+     - Precharging as ``RE`` falls reads every stored 1 as 0, and the store's datasheet gave neither timing nor the write disturb of retention.
+     - serious
+     - The datasheet gives the bench's timing, the ``PRE_N`` hold and the retention's conditions.
+     - ``tests/tcl/datasheet_store.test`` (words only)

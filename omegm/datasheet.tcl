@@ -348,18 +348,30 @@ proc omegm::datasheet::read_description {path ports} {
     }
 
     # A key or table of no meaning here is more likely a typing error
-    omegm::datasheet::known_keys $path "the file" [dict get $toml top] {title description}
+    omegm::datasheet::known_keys $path "the file" [dict get $toml top] \
+        {title description timing_text timing_note characteristics_note}
     if {[dict size [dict get $toml tables]] > 0} {
         error "$path has the table \[[lindex [dict keys [dict get $toml tables]] 0]\], which a description does not take"
     }
     foreach name [dict keys [dict get $toml arrays]] {
-        if {$name ni {port plot}} {
+        if {$name ni {port plot timing}} {
             error "$path has the table \[\[$name\]\], which a description does not take"
         }
     }
     set text [join [omegm::datasheet::string_list $path description [dict get $toml top description]] " "]
     if {[string trim $text] eq ""} {
         error "$path: its description is empty"
+    }
+    set words [dict create]
+    foreach key {timing_text timing_note characteristics_note} {
+        set words_text ""
+        if {[dict exists $toml top $key]} {
+            set words_text [join [omegm::datasheet::string_list $path $key [dict get $toml top $key]] " "]
+            if {[string trim $words_text] eq ""} {
+                error "$path: its $key is empty"
+            }
+        }
+        dict set words $key $words_text
     }
 
     # ports, a bus given as NAME[HIGH:LOW]
@@ -395,6 +407,8 @@ proc omegm::datasheet::read_description {path ports} {
         error "$path describes [join $extra {, }], which the block does not have"
     }
 
+    set timing [omegm::datasheet::read_timing $path $toml $port_rows $words]
+
     set plots {}
     foreach plot [omegm::datasheet::toml_array $toml plot] {
         foreach key {name kind data title} {
@@ -422,7 +436,82 @@ proc omegm::datasheet::read_description {path ports} {
         }
         lappend plots $plot
     }
-    return [dict create path $path title [dict get $toml top title] text $text ports $port_rows plots $plots]
+    return [dict create path $path title [dict get $toml top title] text $text ports $port_rows plots $plots \
+                timing $timing timing_text [dict get $words timing_text] timing_note [dict get $words timing_note] \
+                characteristics_note [dict get $words characteristics_note]]
+}
+
+# Timing within a cycle: each row names an input port as the description
+# gives it, the cycle it acts in, its state, and the span of that state in
+# ns from the start of the cycle.
+proc omegm::datasheet::read_timing {path toml port_rows words} {
+    set rows [omegm::datasheet::toml_array $toml timing]
+    if {[llength $rows] == 0} {
+        foreach key {timing_text timing_note} {
+            if {[dict get $words $key] ne ""} {
+                error "$path has a $key but no \[\[timing\]\] row"
+            }
+        }
+        return {}
+    }
+    if {[dict get $words timing_text] eq ""} {
+        error "$path has \[\[timing\]\] rows but no timing_text to introduce their table"
+    }
+    set inputs [lmap port $port_rows {
+        expr {[dict get $port direction] eq "input" ? [dict get $port name] : [continue]}
+    }]
+    set timing {}
+    foreach row $rows {
+        foreach key {signal cycle state from_ns to_ns} {
+            if {![dict exists $row $key]} {
+                error "$path: a \[\[timing\]\] row lacks its $key"
+            }
+        }
+        set signal [dict get $row signal]
+        omegm::datasheet::known_keys $path "timing row $signal" $row {signal cycle state from_ns to_ns}
+        if {$signal ni $inputs} {
+            error "$path: timing row $signal names no input port of the description"
+        }
+        foreach key {from_ns to_ns} {
+            if {![omegm::datasheet::is_number [dict get $row $key]]} {
+                error "$path: timing row $signal has $key '[dict get $row $key]', not a number"
+            }
+        }
+        set from [dict get $row from_ns]
+        set to   [dict get $row to_ns]
+        if {$from < 0 || $to <= $from} {
+            error "$path: timing row $signal runs from $from to $to ns, not forward from the start of the cycle"
+        }
+        lappend timing $row
+    }
+    return $timing
+}
+
+# The description, the ports and the timing within a cycle, for a block
+# with or without its own layout
+proc omegm::datasheet::description_lines {description} {
+    set lines {}
+    lappend lines "## 1 Description" ""
+    lappend lines [dict get $description text] ""
+    lappend lines "The ports are given in the following table." ""
+    set rows {}
+    foreach port [dict get $description ports] {
+        lappend rows [list "`[dict get $port name]`" [dict get $port direction] [dict get $port use]]
+    }
+    lappend lines [omegm::datasheet::table {Port Direction Use} $rows] ""
+
+    if {[llength [dict get $description timing]] > 0} {
+        lappend lines [dict get $description timing_text] ""
+        set rows [lmap row [dict get $description timing] {
+            list "`[dict get $row signal]`" [dict get $row cycle] [dict get $row state] \
+                [dict get $row from_ns] [dict get $row to_ns]
+        }]
+        lappend lines [omegm::datasheet::table {Signal Cycle State {From (ns)} {To (ns)}} $rows] ""
+        if {[dict get $description timing_note] ne ""} {
+            lappend lines [dict get $description timing_note] ""
+        }
+    }
+    return $lines
 }
 
 proc omegm::datasheet::known_keys {path owner entry keys} {
@@ -1025,16 +1114,7 @@ proc omegm::datasheet::render {gds picture} {
 # ------------------------------------------------------------------------------
 
 proc omegm::datasheet::section_description {block description params params_path params_hash} {
-    set lines {}
-    lappend lines "## 1 Description" ""
-    lappend lines [dict get $description text] ""
-
-    lappend lines "The ports are given in the following table." ""
-    set rows {}
-    foreach port [dict get $description ports] {
-        lappend rows [list "`[dict get $port name]`" [dict get $port direction] [dict get $port use]]
-    }
-    lappend lines [omegm::datasheet::table {Port Direction Use} $rows] ""
+    set lines [omegm::datasheet::description_lines $description]
 
     # placed blocks, each with its own datasheet
     set instances [dict get $params instances]
@@ -1121,7 +1201,7 @@ proc omegm::datasheet::passive_row {name device} {
     return [list $name $kind [dict get $device model] $width $length [join $terminals {, }] $nominal]
 }
 
-proc omegm::datasheet::section_electrical {rows run typical_corner} {
+proc omegm::datasheet::section_electrical {rows run typical_corner {note ""}} {
     set lines {}
     lappend lines "## 2 Electrical characteristics" ""
 
@@ -1173,6 +1253,9 @@ proc omegm::datasheet::section_electrical {rows run typical_corner} {
     }
     lappend lines [omegm::datasheet::table \
         {Row Parameter Limit Typical Worst Least Greatest Unit Corner {Supply (V)} {Temperature (C)} Status} $table] ""
+    if {$note ne ""} {
+        lappend lines $note ""
+    }
 
     foreach row $rows {
         set spec [dict get $row spec]
@@ -1518,15 +1601,7 @@ proc omegm::datasheet::count_devices {cells name chain} {
 }
 
 proc omegm::datasheet::section_schematic {block description counts netlist_path netlist_hash} {
-    set lines {}
-    lappend lines "## 1 Description" ""
-    lappend lines [dict get $description text] ""
-    lappend lines "The ports are given in the following table." ""
-    set rows {}
-    foreach port [dict get $description ports] {
-        lappend rows [list "`[dict get $port name]`" [dict get $port direction] [dict get $port use]]
-    }
-    lappend lines [omegm::datasheet::table {Port Direction Use} $rows] ""
+    set lines [omegm::datasheet::description_lines $description]
     set parts {}
     set total 0
     foreach model [lsort [dict keys $counts]] {
@@ -1809,7 +1884,8 @@ proc omegm::datasheet_command {arguments} {
         } else {
             lappend lines {*}[omegm::datasheet::section_schematic $block $words $counts $source_key $source_hash]
         }
-        lappend lines {*}[omegm::datasheet::section_electrical $rows $run $typical_corner]
+        lappend lines {*}[omegm::datasheet::section_electrical $rows $run $typical_corner \
+                              [dict get $words characteristics_note]]
         lappend lines {*}[omegm::datasheet::section_conditions $rows $decks $report $corners $run $words]
         lappend lines {*}[omegm::plot::section $figures $run]
         if {$drawn} {

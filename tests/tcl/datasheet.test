@@ -585,6 +585,84 @@ test datasheet-description-key "a plot with a key of no meaning to its kind fail
         [string match {*plot wave has the key vectr, which is not one of name, kind, data, title, bench, vector, label} $message]
 } -result {1 1}
 
+# A copy of description_timing.toml with one edit, read as a description
+proc timing_words {name old new} {
+    set handle [open [file join $::cases description_timing.toml] r]
+    set text [read $handle]
+    close $handle
+    if {[string first $old $text] < 0} {
+        error "description_timing.toml holds no '$old'"
+    }
+    set path [file join [makeDirectory datasheet_timing] $name.toml]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $old $new] $text]
+    close $handle
+    return [omegm::datasheet::read_description $path {VDD VSS A[2] A[1] A[0] CK Y}]
+}
+
+test datasheet-timing-read "timing rows keep their order, with the words around their table" -body {
+    set words [omegm::datasheet::read_description [file join $cases description_timing.toml] {VDD VSS A[2] A[1] A[0] CK Y}]
+    list [lmap row [dict get $words timing] {dict get $row signal}] [dict get $words timing_note] \
+        [dict get $words characteristics_note]
+} -result {{{A[2:0]} CK} {EN must stay high until CK falls.} {The rows hold with no load.}}
+
+test datasheet-timing-lines "the table follows the ports with its sentence before it and its note after it" -body {
+    set words [omegm::datasheet::read_description [file join $cases description_timing.toml] {VDD VSS A[2] A[1] A[0] CK Y}]
+    set text [join [omegm::datasheet::description_lines $words] \n]
+    list [regexp {\| `Y` \| output \| Output \|\n\nThe timing within a 20 ns cycle is given in the following table\.\n\n\| Signal \| Cycle \| State \| From \(ns\) \| To \(ns\) \|\n\|---\|---\|---\|---\|---\|\n\| `A\[2:0\]` \| every \| valid \| 0 \| 20 \|\n\| `CK` \| every \| high \| 5 \| 5\.1 \|\n\nEN must stay high until CK falls\.} $text]
+} -result 1
+
+test datasheet-timing-none "a description without timing rows writes no timing table" -body {
+    set words [omegm::datasheet::read_description [file join $cases description_bus.toml] {VDD VSS A[2] A[1] A[0] Y}]
+    list [dict get $words timing] [regexp {Signal} [join [omegm::datasheet::description_lines $words] \n]]
+} -result {{} 0}
+
+test datasheet-timing-note-electrical "the note on the characteristics follows their table" -body {
+    set lines [omegm::datasheet::section_electrical {} "the run" {name tt vdd 1.2 temp 27} "The rows hold with no load."]
+    set at [lsearch -exact $lines "The rows hold with no load."]
+    list [expr {$at > 0}] [string match {| Row | Parameter*} [lindex $lines [expr {$at - 2}]]]
+} -result {1 1}
+
+test datasheet-timing-start "a span from the start of the cycle is read, and one just before it fails" -body {
+    set words [timing_words start_zero "from_ns = 5\n" "from_ns = 0\n"]
+    list [dict get [lindex [dict get $words timing] 1] from_ns] \
+        [catch {timing_words start_before "from_ns = 5\n" "from_ns = -0.1\n"} message] \
+        [string match {*timing row CK runs from -0.1 to 5.1 ns, not forward from the start of the cycle} $message]
+} -result {0 1 1}
+
+foreach {name old new pattern} {
+    empty-span   {to_ns   = 5.1}       {to_ns   = 5}         {*timing row CK runs from 5 to 5 ns, not forward*}
+    backward     {to_ns   = 5.1}       {to_ns   = 4.9}       {*timing row CK runs from 5 to 4.9 ns, not forward*}
+    unit         {to_ns   = 5.1}       {to_ns   = "5.1n"}    {*timing row CK has to_ns '5.1n', not a number}
+    lacks-key    {state   = "high"}    {}                     {*a \[\[timing\]\] row lacks its state}
+    extra-key    {state   = "high"}    "state = \"high\"\nedge = 1" {*timing row CK has the key edge, which is not one of*}
+    not-port     {signal  = "CK"}      {signal  = "CLK"}      {*timing row CLK names no input port of the description}
+    output       {signal  = "CK"}      {signal  = "Y"}        {*timing row Y names no input port of the description}
+    no-text      {timing_text          = ["The timing within a 20 ns cycle is given in the following table."]} {}
+                 {*has \[\[timing\]\] rows but no timing_text to introduce their table}
+    empty-note   {characteristics_note = ["The rows hold with no load."]} {characteristics_note = [""]}
+                 {*its characteristics_note is empty}
+    garbled-note {timing_note          = ["EN must stay high until CK falls."]} {timing_note = "EN must stay high."}
+                 {*timing_note is not a list of plain strings*}
+} {
+    test datasheet-timing-$name "a garbled timing table or note fails ($name)" -body {
+        list [catch {timing_words $name $old $new} message] [string match $pattern $message]
+    } -result {1 1}
+}
+
+test datasheet-timing-note-alone "a timing note without timing rows fails" -body {
+    set handle [open [file join $cases description_timing.toml] r]
+    set text [read $handle]
+    close $handle
+    set text [string range $text 0 [expr {[string first {[[timing]]} $text] - 1}]]
+    set path [file join [makeDirectory datasheet_timing] alone.toml]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    list [catch {omegm::datasheet::read_description $path {VDD VSS A[2] A[1] A[0] CK Y}} message] \
+        [string match {*has a timing_text but no \[\[timing\]\] row} $message]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Plot data
 # ------------------------------------------------------------------------------

@@ -183,6 +183,16 @@ test datasheet-store-whole "writes the store's datasheet from its schematic run"
         [regexp {The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of [0-9-]+ [0-9:]+ UTC wrote} $text]
 } -result {1 1 1 1 1 1 1}
 
+# The store's own words: the pattern bench's timing after the ports with
+# the precharge hazard after it, and the retention's conditions after the
+# electrical table.
+test datasheet-store-timing "writes the timing within the cycle and the conditions of the retention rows" -body {
+    set text [datasheet_store::write timing]
+    list [regexp {\| `QB\[7:0\]` \| output \| [^\n]+\n\nEvery row of section 2 holds at the timing of the pattern bench} $text] \
+        [regexp {\| `PRE_N` \| read \| high \| 8 \| 40 \|\n\| `RE` \| read \| high \| 10 \| 30 \|\n\n`PRE_N` must stay high after `RE` falls} $text] \
+        [regexp {\| `park_recovery` \| [^\n]+\n\nThe retention rows are measured with no write to the store during the hold} $text]
+} -result {1 1 1}
+
 test datasheet-store-unmeasured "lists a row that the run could not measure with the run's reason" -body {
     set text [datasheet_store::write unmeasured report.json \
         {"name": "cycle/schematic", "status": "pass"} {"name": "cycle/schematic", "status": "error"}]

@@ -69,6 +69,6 @@ The decay cell's model, `views/veriloga/decay.va`, solves the cell's equation R0
 
 `make check-models` runs the decay card in the `cases` bench, calibration included, and holds the final value of every case (as its distance from VCM) and its settling ratio within 10 % of the extracted figures of the rows `final_deviation` and `settling` at tt and 1.2 V. `final_deviation` is a stretch row without a limit that keeps the sign that `final_error` drops. Sign-off keeps each distinct value of a row once, so the cases that repeat an earlier word (t2c1 and t2c3) have no value of their own, and the check fails when the count of values is not the count of distinct words. Every ngspice run of the check stops an analysis after 100,000 points and then fails. In a local `signoff sim` of the `cases` bench on the merged extraction of the layout of 6860bab at tt and 1.2 V, the model's final values lay within 0.21 % of the block's and its settling ratios 3.4 to 6.0 % above them. The block's calibration fell near the midpoint of codes 2 and 3 and so printed the worse code 2, while the model's calibration kept code 3, and one code moves the ratio by about 7 %.
 
-The store's model, `views/veriloga/edram.va`, has the store's ports. OpenVAF compiles event statements and `transition()` without effect, so the model holds its 64 bits, the time of each row's last write and its 16 latches on inner nodes. The addressed row follows `D` while `WE` is high; when `RE` falls, the addressed row loads `QA` (even row) or `QB` (odd row), and each output crosses half the supply `trise` or `tfall` later. A row older than `retention` since its last write reads every bit inverted. `PRE_N` is not modelled. `omegm model edram -retention 1e-3` writes the card from a transient of the store's schematic at tt, 1.2 V and 27 C (0x00 written to row 0 and read, then row 2 read at the pattern's timing; the mean delay over the eight bits of `QA`) and its idle supply current. The store's pattern bench probes inner nodes, so `make_pattern.tcl -model` writes the model's own deck with the same stimuli, and `make check-models` compares that run with the sign-off's pattern run at tt and 1.2 V: every bit of every latch sample, and every output edge after the first read of its parity in order, with its delay from the falling `RE` within 10 %. The check fails when the two decks' stimuli differ. The store has no layout yet, so the comparison is made with the run on the schematic.
+The store's model, `views/veriloga/edram.va`, has the store's ports. OpenVAF compiles event statements and `transition()` without effect, so the model holds its 64 bits, the time of each row's last write and its 16 latches on inner nodes. The addressed row follows `D` while `WE` is high; when `RE` falls, the addressed row loads `QA` (even row) or `QB` (odd row), and each output crosses half the supply `trise` or `tfall` later. A row older than `retention` since its last write reads every bit inverted. `PRE_N` is not modelled, so a tile simulated on the model does not show that a precharge begun as `RE` falls reads every stored 1 as 0 (the store's datasheet, section 1). `omegm model edram -retention 1e-3` writes the card from a transient of the store's schematic at tt, 1.2 V and 27 C (0x00 written to row 0 and read, then row 2 read at the pattern's timing; the mean delay over the eight bits of `QA`) and its idle supply current. The store's pattern bench probes inner nodes, so `make_pattern.tcl -model` writes the model's own deck with the same stimuli, and `make check-models` compares that run with the sign-off's pattern run at tt and 1.2 V: every bit of every latch sample, and every output edge after the first read of its parity in order, with its delay from the falling `RE` within 10 %. The check fails when the two decks' stimuli differ. The store has no layout yet, so the comparison is made with the run on the schematic.
 
-`omegm datasheet NAME` writes the datasheet of a block from its latest sign-off run in `build/signoff/NAME/` (`report.json`, `spec/values.csv` and the decks, logs and data files of each bench's runs). It takes the rows and corners from `signoff/NAME.toml` and the files that it includes, the sizes from the params file that the run read, and the words that no run can give from `designs/NAME/datasheet.toml`: the title, a description of the circuit, each port's direction and use (a bus as `A[5:0]`), and the plots. A plot is of one of five kinds, each drawn by gnuplot as an SVG beside the datasheet from the data that the benches write with `wrdata` or from the run's values. A `bode` plot takes the magnitude and phase vectors of a frequency-scaled file of a bench at the typical corner (process tt, at its own supply and temperature), a `steps` plot draws one panel for each file of a bench at the typical corner whose name matches a pattern, a `histogram` reads one value of a sampled row's figure from each sample's file and must give the mean and spread of the row's statistic, a `waves` plot stacks one panel for each named vector of a bench's file at the typical corner, and a `temperature` plot draws the values of named rows at one supply against temperature, a curve for each corner. A block whose configuration gives its cell no layout (the store) is described from the schematic netlist that the run read, whose hash the report must hold, with its kit devices counted through the hierarchy; its rows are taken from the run's items on the schematic, a row that the run could not measure is listed as not measured with the run's reason, and its layout section states that no layout is drawn. The electrical table gives each row's typical figure beside its worst. A new block needs its `datasheet.toml` and no new code. A missing or garbled input, a missing data file or a missing gnuplot fails the block's datasheet and leaves the older files as they were.
+`omegm datasheet NAME` writes the datasheet of a block from its latest sign-off run in `build/signoff/NAME/` (`report.json`, `spec/values.csv` and the decks, logs and data files of each bench's runs). It takes the rows and corners from `signoff/NAME.toml` and the files that it includes, the sizes from the params file that the run read, and the words that no run can give from `designs/NAME/datasheet.toml`: the title, a description of the circuit, each port's direction and use (a bus as `A[5:0]`), and the plots. It may add a table of the timing within a cycle (`[[timing]]` rows, each an input port with its cycle, state and span in ns, after a `timing_text` that introduces them and before an optional `timing_note`), written after the ports, and a `characteristics_note` written after the electrical table. A plot is of one of five kinds, each drawn by gnuplot as an SVG beside the datasheet from the data that the benches write with `wrdata` or from the run's values. A `bode` plot takes the magnitude and phase vectors of a frequency-scaled file of a bench at the typical corner (process tt, at its own supply and temperature), a `steps` plot draws one panel for each file of a bench at the typical corner whose name matches a pattern, a `histogram` reads one value of a sampled row's figure from each sample's file and must give the mean and spread of the row's statistic, a `waves` plot stacks one panel for each named vector of a bench's file at the typical corner, and a `temperature` plot draws the values of named rows at one supply against temperature, a curve for each corner. A block whose configuration gives its cell no layout (the store) is described from the schematic netlist that the run read, whose hash the report must hold, with its kit devices counted through the hierarchy; its rows are taken from the run's items on the schematic, a row that the run could not measure is listed as not measured with the run's reason, and its layout section states that no layout is drawn. The electrical table gives each row's typical figure beside its worst. A new block needs its `datasheet.toml` and no new code. A missing or garbled input, a missing data file or a missing gnuplot fails the block's datasheet and leaves the older files as they were.
