@@ -301,3 +301,8 @@ The table below holds the cases that runs of the built blocks outside their own 
      - serious
      - The datasheet gives the bench's timing, the ``PRE_N`` hold and the retention's conditions.
      - ``tests/tcl/datasheet_store.test`` (words only)
+   * - P11
+     - The store's retention note counted the writes a held 0 stands from reads in a row of 1s; in a row of 0s it fails sooner.
+     - minor
+     - Condition stated; counts withdrawn.
+     - ``tests/tcl/datasheet_store.test`` (words only)

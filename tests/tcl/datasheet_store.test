@@ -185,13 +185,17 @@ test datasheet-store-whole "writes the store's datasheet from its schematic run"
 
 # The store's own words: the pattern bench's timing after the ports with
 # the precharge hazard after it, and the retention's conditions after the
-# electrical table.
+# electrical table, with no count of writes, which no run measured in a row
+# of 0s.
 test datasheet-store-timing "writes the timing within the cycle and the conditions of the retention rows" -body {
     set text [datasheet_store::write timing]
     list [regexp {\| `QB\[7:0\]` \| output \| [^\n]+\n\nEvery row of section 2 holds at the timing of the pattern bench} $text] \
         [regexp {\| `PRE_N` \| read \| high \| 8 \| 40 \|\n\| `RE` \| read \| high \| 10 \| 30 \|\n\n`PRE_N` must stay high after `RE` falls} $text] \
-        [regexp {\| `park_recovery` \| [^\n]+\n\nThe retention rows are measured with no write to the store during the hold} $text]
-} -result {1 1 1}
+        [regexp {\| `park_recovery` \| [^\n]+\n\nThe retention rows are measured with no write to the store during the hold} $text] \
+        [regexp {each node is read with the other cells of its read row holding 1s\.} $text] \
+        [regexp {A 0 in a row whose other bits are 0 is read wrong from a lower level, so sooner and after fewer writes; no run of the project measures that level or that number of writes\.} $text] \
+        [regexp {about [0-9,]+ writes} $text]
+} -result {1 1 1 1 1 0}
 
 test datasheet-store-unmeasured "lists a row that the run could not measure with the run's reason" -body {
     set text [datasheet_store::write unmeasured report.json \

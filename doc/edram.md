@@ -36,7 +36,7 @@ The block contains 947 devices (76 cap_cmim, 9 pnpMPA, 18 rppd, 413 sg13_lv_nmos
 
 ## 2 Electrical characteristics
 
-The following table holds every row of the specification with the figures that the sign-off run of 2026-12-26 03:52 UTC measured on the schematic netlist. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
+The following table holds every row of the specification with the figures that the sign-off run of 2026-12-26 07:15 UTC measured on the schematic netlist. Typical is the figure at the typical corner, tt at 1.2 V and 27 C, and n/a for a row not measured there. Worst is the figure that the run held against the limit, found at the corner, supply and temperature given. Least and greatest span every point of the row, and stretch rows are measured without gating the sign-off.
 
 | Row | Parameter | Limit | Typical | Worst | Least | Greatest | Unit | Corner | Supply (V) | Temperature (C) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The following table holds every row of the specification with the figures that t
 | `park_level` | Idle level of the write-bitline park | at least 0.85, at most 0.95 | 0.9017 | 0.8904 | 0.8904 | 0.9067 | V | ff | 1.08 | 27 | met (schematic) |
 | `park_recovery` | Park offset from its idle level 50 ns after a write of 0x00 or 0xFF | at most 50 | 4.174 | 4.296 | 3.821 | 4.296 | mV | ss | 1.08 | 27 | met (schematic) |
 
-The retention rows are measured with no write to the store during the hold, with every write bitline at the park. A write of the opposite level to another row of the same column moves a held node by at most 0.23 mV at ff, 85 C and 1.08 V, by at most 0.02 mV at the nine points at 27 C, and by at most 0.14 mV over the 40 mismatch samples at tt, 1.2 V and 27 C (the retention bench's `disturb_mv`, local sign-off run of 2026-12-26 on commit 922df35). A 0 whose write bitline is held at VDD through the hold is read wrong after 34 to 36 us at ff, 85 C and 1.08 V, from a level between 0.72 and 0.74 V, and after 398 to 406 us at ff, 27 C and 1.08 V (the retention bench with `WE` and `D` held high through the hold, run once on the schematic of commit 922df35 and not kept). At ff, 85 C and 1.08 V a fresh 0 at 0.363 V is therefore lost after about 1,600 writes of 1s to other rows of its column, and one that has risen to 0.580 V in 1 ms after about 640, so a refresh interval of 1000 us holds there only for fewer than about 640 such writes between refreshes.
+The retention rows are measured with no write to the store during the hold, with every write bitline at the park, and each node is read with the other cells of its read row holding 1s. A write of the opposite level to another row of the same column moves a held node by at most 0.23 mV at ff, 85 C and 1.08 V, by at most 0.02 mV at the nine points at 27 C, and by at most 0.14 mV over the 40 mismatch samples at tt, 1.2 V and 27 C (the retention bench's `disturb_mv`, local sign-off run of 2026-12-26 on commit 922df35). A 0 whose write bitline is held at VDD through the hold, read in the same way, is read wrong after 34 to 36 us at ff, 85 C and 1.08 V, from a level between 0.72 and 0.74 V, and after 398 to 406 us at ff, 27 C and 1.08 V (the retention bench with `WE` and `D` held high through the hold, run once on the schematic of commit 922df35 and not kept). A 0 in a row whose other bits are 0 is read wrong from a lower level, so sooner and after fewer writes; no run of the project measures that level or that number of writes.
 
 The `retention_yield` row is the mean statistic over 40 mismatch samples, and its worst is the figure that the run reports.
 
@@ -60,7 +60,7 @@ The binding rows `pattern`, `cycle`, `retention`, `park_level` and `park_recover
 
 ## 3 Conditions
 
-The sign-off run of 2026-12-26 03:52 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
+The sign-off run of 2026-12-26 07:15 UTC covered the corners below. The model sections are those that the run's decks load, and the supplies and temperatures are those at which its rows were measured.
 
 | Corner | MOS | rppd | cap_cmim | Supplies (V) | Temperatures (C) |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The `retention_yield` row ran 40 mismatch samples at tt and 1.2 V with the model
 
 ## 4 Characteristic plots
 
-The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-26 03:52 UTC wrote.
+The plots below were drawn by gnuplot from the data files that the benches of the sign-off run of 2026-12-26 07:15 UTC wrote.
 
 Figure 1 shows the waveforms of the write and read pattern at tt, 1.2 V and 27 C on the schematic netlist, one panel for each of `v(a2)`, `v(a1)`, `v(a0)`, `v(we)`, `v(re)`, `v(pre_n)`, `v(xdut.clk)`, `v(xdut.rbl0)`, `v(xdut.ref)`, `v(qa0)` and `v(qb0)`, from `spec/pattern/tt_vdd_1.2/pattern.dat`. Flat stretches are drawn from their end points.
 
@@ -100,7 +100,7 @@ Figure 2 shows the retention against temperature at 1.08 V on the schematic netl
 
 ## 5 Layout
 
-No layout of `edram` is drawn yet, so every figure of this datasheet was measured on the schematic netlist `build/netlist/edram.spice`, without the wiring's resistance and capacitance. The kit's DRC, LVS and extraction in the sign-off run of 2026-12-26 03:52 UTC gave the following results; where they judged a cell, it is a drawn part of the block, not the block.
+No layout of `edram` is drawn yet, so every figure of this datasheet was measured on the schematic netlist `build/netlist/edram.spice`, without the wiring's resistance and capacitance. The kit's DRC, LVS and extraction in the sign-off run of 2026-12-26 07:15 UTC gave the following results; where they judged a cell, it is a drawn part of the block, not the block.
 
 | Check | Item | Result | Detail |
 |---|---|---|---|
@@ -121,7 +121,7 @@ No layout of `edram` is drawn yet, so every figure of this datasheet was measure
 
 The run of `signoff run signoff/edram.toml` ended with the verdict line `SIGNOFF OPEN`.
 
-The report holds no date, so the run is dated by its report file, written 2026-12-26 03:52 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, 922df357ddeba9fc67394c6412157ae3c2d76a41, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/edram`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/edram/spec`.
+The report holds no date, so the run is dated by its report file, written 2026-12-26 07:15 UTC. The report holds no commit, so the commit given is that of the work tree that holds the run's folder when this datasheet was written, dbd8697b25aab244c4ef06541b4a1b81830f7d1c, with no uncommitted change to the files that the run read (clean). The figures were read from `report.json` and `spec/values.csv` in `build/signoff/edram`, and the plots from the data files that the run's benches wrote beside their decks under `build/signoff/edram/spec`.
 
 Each check of the run gave the result in the following table.
 
